@@ -1,0 +1,37 @@
+# SUIL make targets
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= tt
+
+.PHONY: all deps amplifier twotone test pytest signoff clean
+
+all: amplifier
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# Run the amplifier's benches at one corner and print their figures
+amplifier: deps
+	signoff sim signoff/suil.toml rf --corner $(CORNER)
+	signoff sim signoff/suil.toml stability --corner $(CORNER)
+	signoff sim signoff/suil.toml function --corner $(CORNER)
+
+twotone: deps
+	signoff sim signoff/suil.toml twotone --corner tt
+
+# Run what CI runs
+test: deps pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build spec

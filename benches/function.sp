@@ -1,0 +1,80 @@
+SUIL whole-circuit function at power-up and after a code step
+.include circuit/suil_lna.sp
+.include benches/mixer.sp
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* Window and step times, written out again in the measures below
+.param ton1=2.10u ton2=4.30u tstep=2.30u twin=30n amp=31.7m
+
+* Amplifier, reference and supply
+Xlna rfin rfout iref en code0 code1 code2 code3 code4 vdd 0 suil_lna
+Vdd vdd 0 {vdd}
+Iref 0 iref 50u
+
+* Pins through kit buffers with real edges
+* Enable rises at 50 ns with the code at 31, then every bit falls at tstep.
+Ven_in en_in 0 pwl(0 0 50n 0 50.1n {vdd})
+Vcode_in code_in 0 pwl(0 {vdd} {tstep} {vdd} {tstep+100p} 0)
+Xbuf_en en en_in vdd 0 sg13g2_buf_1
+Xbuf0 code0 code_in vdd 0 sg13g2_buf_1
+Xbuf1 code1 code_in vdd 0 sg13g2_buf_1
+Xbuf2 code2 code_in vdd 0 sg13g2_buf_1
+Xbuf3 code3 code_in vdd 0 sg13g2_buf_1
+Xbuf4 code4 code_in vdd 0 sg13g2_buf_1
+
+* Gated 2.44 GHz tone behind 50 ohm
+* The tone is on only in two short windows, so power-up and the code step run with large steps.
+Vgate gate 0 pwl(0 0 {ton1} 0 {ton1+1n} 1 {ton1+twin} 1 {ton1+twin+1n} 0 {ton2} 0 {ton2+1n} 1 {ton2+twin} 1 {ton2+twin+1n} 0)
+Bemf emf 0 v = {amp}*v(gate)*sin(2*pi*2.44e9*time)
+Rsrc emf rfin 50
+Xmixer rfout 0 suil_mixer_load
+
+* Settling error in half steps, against tap 31 and then against vss
+Bstep step 0 v = max(v(xlna.idac) - v(xlna.xdac.tap30), 1u)
+Berr_up err_up 0 v = abs(v(xlna.vaux) - v(xlna.idac)) / v(step) * 2
+Berr_down err_down 0 v = abs(v(xlna.vaux)) / v(step) * 2
+
+.option method=gear reltol=1e-4
+.save v(rfout) v(emf) v(err_up) v(err_down) v(xlna.vaux)
+.save @n.xlna.xrf.xm1.nsg13_lv_nmos[vds] @n.xlna.xrf.xm1.nsg13_lv_nmos[vdss]
+.save @n.xlna.xrf.xm2.nsg13_lv_nmos[vds] @n.xlna.xrf.xm2.nsg13_lv_nmos[vdss]
+.tran 10p 4.34u 0 20n
+
+.control
+run
+
+* Gain over 49 periods at the end of each window
+meas tran out1_rms rms v(rfout) from=2.10992u to=2.13u
+meas tran out1_avg avg v(rfout) from=2.10992u to=2.13u
+meas tran emf1_rms rms v(emf) from=2.10992u to=2.13u
+meas tran out2_rms rms v(rfout) from=4.30992u to=4.33u
+meas tran out2_avg avg v(rfout) from=4.30992u to=4.33u
+meas tran emf2_rms rms v(emf) from=4.30992u to=4.33u
+
+* Settling after enable and after the largest code step
+meas tran t_up when v(err_up)=1 fall=last from=50n to=2.10u
+meas tran t_down when v(err_down)=1 fall=last from=2.30u to=4.30u
+
+* Least headroom of M1 and M2 while the tone is on
+let head_m1 = @n.xlna.xrf.xm1.nsg13_lv_nmos[vds] - @n.xlna.xrf.xm1.nsg13_lv_nmos[vdss]
+let head_m2 = @n.xlna.xrf.xm2.nsg13_lv_nmos[vds] - @n.xlna.xrf.xm2.nsg13_lv_nmos[vdss]
+meas tran head1_m1 min head_m1 from=2.10u to=2.13u
+meas tran head1_m2 min head_m2 from=2.10u to=2.13u
+meas tran head2_m1 min head_m1 from=4.30u to=4.33u
+meas tran head2_m2 min head_m2 from=4.30u to=4.33u
+
+* Remove the rectified offset from each output
+let gain_powerup_db = db(sqrt(out1_rms*out1_rms - out1_avg*out1_avg)/emf1_rms)
+let gain_step_db = db(sqrt(out2_rms*out2_rms - out2_avg*out2_avg)/emf2_rms)
+let gain_db = (gain_powerup_db + gain_step_db - abs(gain_powerup_db - gain_step_db))/2
+
+* Take the slower settling and the least headroom
+let settle_up = t_up - 50e-9
+let settle_down = t_down - 2.30e-6
+let settle_ns = (settle_up + settle_down + abs(settle_up - settle_down))/2*1e9
+let head1 = (head1_m1 + head1_m2 - abs(head1_m1 - head1_m2))/2
+let head2 = (head2_m1 + head2_m2 - abs(head2_m1 - head2_m2))/2
+let headroom_mv = (head1 + head2 - abs(head1 - head2))/2*1e3
+print gain_powerup_db gain_step_db gain_db settle_ns headroom_mv
+.endc
+.end

@@ -1,0 +1,92 @@
+SUIL design review
+==================
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given
+only the requirements and the plan. Each finding below was worked as a concrete failing case and
+the plan was fixed before the first circuit. The last column says what covers the case and what the
+schematic first cut measured. Figures marked *rf*, *twotone*, *function* and *stability* come from
+``signoff sim signoff/suil.toml BENCH --corner tt`` on the schematic. Figures marked *block check*
+come from ``benches/blocks/*_check.sp``, run at each corner outside the sign-off tool.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 28 31
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - A 12 mV DAC step multiplies a weak-inversion g3 by 1.43 (1.58 at -40 C), which caps the
+       improvement over aux off near 7.5 dB before any residue.
+     - serious
+     - Step of at most 4 mV at -40 C on a base from a diode-connected replica of MA, and the
+       best code at least 3 codes from each end.
+     - DAC block check: 3.30 mV at tt, 3.59 mV at ss and -40 C, 3.62 mV at worst, monotonic at
+       every corner. The rf trim chose code 6 at tt and codes 3 to 7 over 8 mismatch samples,
+       so the end margin is not met yet (listed in signoff/pending under the model).
+   * - 2
+     - Ls scales the third-order residue but does not set its phase, so an imaginary residue of
+       about 0.1 of M1's g3 caps the improvement near 10 dB.
+     - serious
+     - Ls low in its 0.45 to 0.7 nH window (0.6 nH), the improvement budgeted as M1's g3 over
+       the residue, and the bias-network knob dropped.
+     - twotone: the residue at the trimmed code is mostly imaginary (upper product at -72 to -84
+       degrees). The model's A3 against Ls and Ctot is not built yet.
+   * - 3
+     - The mixer's on switch caps IIP3, and neither the trim nor the model saw it.
+     - serious
+     - Gain of 18 to 19.5 dB at tt, the load swept as a third path in the model and the trim.
+     - The first cut found the on switch expansive, not compressive, so the aux device cannot
+       cancel it (doc/notes/mixer-load-is-expansive.md). twotone and a diagnostic run with a
+       linear 518 ohm load measure its share. Open: iip3_gain stands in signoff/pending.
+   * - 4
+     - IM3 at the best code lies near the Newton tolerance on the 1.2 V drain node, so
+       iip3_gain or agreement could pass or fail on a numerical spur.
+     - serious
+     - Two levels 6 dB apart with a slope of 3 within 0.3, settings from a convergence run, a
+       settled window with two consecutive windows agreeing, and an all-passive deck showing IM3
+       below -110 dBc.
+     - tests/test_passive_floor.py (-238 dBc at reltol 1e-5 and a fixed 1 ps step). twotone
+       fails when its two windows differ by more than 0.5 dB in IM3, and prints the slope.
+   * - 5
+     - A PMOS-fed cascode gate at ss, -40 C and 1.08 V puts node x near 0.06 V and M1 in triode.
+     - serious
+     - vbc is vdd less a small mirrored drop through rppd, no PMOS in its path, M2 at an overdrive
+       of at most 0.15 V.
+     - Mirror block check: with M2 at 160 um M1 kept only 61 mV over VDsat at ss and -40 C, so M2
+       was doubled to 320 um and the drop cut to 10 mV. function prints headroom_mv (208 mV at tt).
+   * - 6
+     - Eight two-tone transients of 95 to 190 s each put 12 to 25 minutes on CI's critical path.
+     - moderate
+     - Six transients in CI, at most three ngspice processes at once, wider searches as a make target.
+     - twotone runs six transients in two rounds of three; its CPU seconds are printed and
+       recorded in the README.
+   * - 7
+     - At ss, -40 C and 1.08 V a 5/0.13 um transmission gate near 0.55 V conducts about 35 uS, so
+       the tree cannot settle within 1 us behind a large bypass.
+     - moderate
+     - Gates sized at ss_cold, settling budget of 2 us for enable and for the largest code step.
+     - DAC block check: 697 ns at ss and -40 C for the 0 to 31 step (3 um gates). function prints
+       settle_ns (496 ns at tt).
+   * - 8
+     - A 2% main-mirror sigma needs a replica of 0.5 to 1.9 mA, over the bias budget.
+     - moderate
+     - A replica of at least 100 uA from repeated instances, a budgeted sigma of about 5%.
+     - Mirror block check, 8 seeds at tt: M1 sigma 4.8%. rf under mismatch prints M1's current
+       in each sample (gain_mismatch and power_mismatch rows).
+   * - 9
+     - .noise holds the 50 ohm source at the corner's temperature, so NF reads 0.5 dB low at 85 C.
+     - moderate
+     - The noise figure refers the source noise to 290 K.
+     - tests/test_noise.py: a matched 3.01 dB pad reads 3.01, 3.49 and 2.56 dB at 16.85, 85 and
+       -40 C.
+   * - 10
+     - The rows that bind on the extracted core can all pass on schematics, because the limits are
+       held in a configuration of kind models and no row is tied to an extracted netlist.
+     - serious
+     - When the core is drawn, a configuration of kind analog puts the extracted suil_rf and
+       suil_mirror into suil_lna and holds the rf, twotone and agreement rows there, failing if
+       either extracted netlist is missing.
+     - Not built yet: listed in signoff/pending (layout of suil_rf and suil_mirror, extracted rows).

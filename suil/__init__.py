@@ -1,0 +1,1 @@
+# SUIL measurement package

@@ -1,0 +1,186 @@
+# Command bench plumbing
+
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+from suil.raw import read_raw
+from suil.spice import run_ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+CODES = range(32)
+CODE_BITS = 5
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(text):
+    print(f"# {text}", flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+class Bench:
+    def __init__(self, name):
+        self.name = name
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                   "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not os.environ.get(key)]
+        if missing:
+            raise BenchError(f"{name}: {', '.join(missing)} not set; run the bench through "
+                             f"'signoff sim signoff/suil.toml {name} --corner tt'")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{name}: {path} is missing")
+        self.started = time.time()
+        say(f"{name} at {self.corner}, {self.vdd:g} V, {self.temp:g} C"
+            + (f", mismatch seed {self.seed}" if self.seed else ""))
+
+    def deck_text(self, title, body, lna=True):
+        parts = [f"{title}", f".include {self.header}", f".include {self.netlist}"]
+        if lna:
+            parts.append(f".include {ROOT / 'circuit' / 'suil_lna.sp'}")
+        parts.append(f".include {ROOT / 'benches' / 'mixer.sp'}")
+        return "\n".join(parts) + "\n" + body.strip() + "\n.end\n"
+
+    def run(self, stem, title, body, lna=True):
+        deck = self.folder / f"{stem}.sp"
+        deck.write_text(self.deck_text(title, body, lna))
+        say(f"running {deck.name}")
+        begun = time.time()
+        log = run_ngspice(deck, self.folder, self.folder / f"{stem}.log")
+        say(f"{deck.name} done in {time.time() - begun:.1f} s")
+        return log
+
+    def raw(self, stem):
+        path = self.folder / f"{stem}.raw"
+        return read_raw(path)
+
+    def finish(self):
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figure("cpu_seconds", used.ru_utime + used.ru_stime)
+
+
+def code_sources(code, level="{vdd}"):
+    if code not in CODES:
+        raise BenchError(f"code {code} is outside 0 to {CODES[-1]}")
+    lines = []
+    for bit in range(CODE_BITS):
+        value = level if (code >> bit) & 1 else "0"
+        lines.append(f"Vcode{bit} code{bit} 0 {value}")
+    return "\n".join(lines)
+
+
+SOURCE = """Vsrc emf 0 dc 0 ac 1
+Rsrc emf rfin 50"""
+PORTS = """Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50"""
+
+
+def fixture(code, source=SOURCE, enable="{vdd}"):
+    return f"""
+* Amplifier, reference and supply
+Xlna rfin rfout iref en code0 code1 code2 code3 code4 vdd 0 suil_lna
+Vdd vdd 0 {{vdd}}
+Iref 0 iref 50u
+Ven en 0 {enable}
+{code_sources(code)}
+
+* Source and mixer load
+{source}
+Xmixer rfout 0 suil_mixer_load
+"""
+
+
+def main(function):
+    try:
+        function()
+    except Exception as error:
+        print(f"error: {type(error).__name__}: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+
+
+TAPS = 31
+SWEEP_MV = 20
+SWEEP_STEP_MV = 1
+
+
+def tap_voltages(bench):
+    # Read the bias nodes and every string tap at the operating point
+    nodes = ["xlna.vbm", "xlna.vbc", "xlna.d", "xlna.vbase", "xlna.idac"]
+    nodes += [f"xlna.xdac.tap{index}" for index in range(1, TAPS)]
+    saved = " ".join(f"v({node})" for node in nodes)
+    bench.run("trim_op", "trim operating point", fixture(code=1) + f"""
+.control
+op
+write trim_op.raw {saved}
+.endc
+""")
+    plot = bench.raw("trim_op")[0]
+    values = {node: float(plot[f"v({node})"][0]) for node in nodes}
+    taps = [0.0]
+    taps += [values[f"xlna.xdac.tap{index}"] for index in range(1, TAPS)]
+    taps.append(values["xlna.idac"])
+    return values, taps
+
+
+def summed_g3(bench):
+    from suil.trim import coefficients
+
+    values, taps = tap_voltages(bench)
+    blocks = []
+    for code, tap in enumerate(taps):
+        blocks.append(f"alter Vga dc = {tap:.9g}\n"
+                      f"dc Vs {-SWEEP_MV}m {SWEEP_MV}m {SWEEP_STEP_MV}m\n"
+                      f"write trim_sweep_{code}.raw i(Vd)")
+    bench.run("trim_sweep", "trim sweep of the common source node", f"""
+* Core alone at the bias of the operating point
+Xcore d gm ga vbc s 0 suil_rf
+Vd d 0 {values['xlna.d']:.9g}
+Vgm gm 0 {values['xlna.vbm']:.9g}
+Vga ga 0 0
+Vbc vbc 0 {values['xlna.vbc']:.9g}
+Vs s 0 0
+.control
+""" + "\n".join(blocks) + "\n.endc\n", lna=False)
+
+    # Fit the drain current against the source node
+    g3 = []
+    for code in range(len(taps)):
+        plot = bench.raw(f"trim_sweep_{code}")[0]
+        sweep = plot.data[plot.variables[0]].real
+        current = -plot["i(vd)"].real
+        fit = coefficients(sweep, current, order=5)
+        g3.append(-fit.g3)
+    return list(range(len(taps))), g3, taps
+
+
+def trim(bench):
+    from suil.trim import TrimError, crossing_code
+
+    codes, g3, taps = summed_g3(bench)
+    try:
+        crossing = crossing_code(codes, g3)
+        code, note = crossing.code, crossing.note
+        say(f"trim: summed g3 crosses zero at code {crossing.fraction:.2f}")
+    except TrimError as error:
+        code = min(codes, key=lambda index: abs(g3[index]))
+        note = f"no crossing ({error}), took the code of least |g3|"
+    if note:
+        say(f"trim: {note}")
+    for index in codes:
+        say(f"trim: code {index:2d} vaux {taps[index]:.4f} V g3 {g3[index]:+.4g} A/V^3")
+    return code

@@ -1,0 +1,23 @@
+Passive two-tone floor
+
+* Tones of -35 dBm available each from a 50 ohm source
+V1 tone1 0 dc 0 sin(0 11.2468m 2.40g)
+V2 tone2 tone1 dc 0 sin(0 11.2468m 2.48g)
+Rs tone2 in 50
+
+* L match from 50 ohm up to the 200 ohm load
+L1 in out 5.65n
+C1 out 0 0.565p
+Rload out 0 200
+
+* The settings file is written beside the deck from suil/twotone.py,
+* so the deck runs only in a folder prepared that way.
+.include twotone_settings.inc
+
+.control
+set filetype=binary
+run
+write passive_twotone.raw v(in) v(out)
+.endc
+
+.end
