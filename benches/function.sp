@@ -38,6 +38,9 @@ Berr_down err_down 0 v = abs(v(xlna.vaux)) / v(step) * 2
 .save v(rfout) v(emf) v(err_up) v(err_down) v(xlna.vaux)
 .save @n.xlna.xrf.xm1.nsg13_lv_nmos[vds] @n.xlna.xrf.xm1.nsg13_lv_nmos[vdss]
 .save @n.xlna.xrf.xm2.nsg13_lv_nmos[vds] @n.xlna.xrf.xm2.nsg13_lv_nmos[vdss]
+.save @n.xlna.xmirror.xpfeed.nsg13_lv_pmos[vds] @n.xlna.xmirror.xpfeed.nsg13_lv_pmos[vdss]
+.save @n.xlna.xmirror.xpdac.nsg13_lv_pmos[vds] @n.xlna.xmirror.xpdac.nsg13_lv_pmos[vdss]
+.save @n.xlna.xmirror.xndrop_top.nsg13_lv_nmos[vds] @n.xlna.xmirror.xndrop_top.nsg13_lv_nmos[vdss]
 .tran 10p 4.34u 0 20n
 
 .control
@@ -55,13 +58,19 @@ meas tran emf2_rms rms v(emf) from=4.30992u to=4.33u
 meas tran t_up when v(err_up)=1 fall=last from=50n to=2.10u
 meas tran t_down when v(err_down)=1 fall=last from=2.30u to=4.30u
 
-* Least headroom of M1 and M2 while the tone is on
+* Least headroom of M1, M2 and the mirror outputs while the tone is on
 let head_m1 = @n.xlna.xrf.xm1.nsg13_lv_nmos[vds] - @n.xlna.xrf.xm1.nsg13_lv_nmos[vdss]
 let head_m2 = @n.xlna.xrf.xm2.nsg13_lv_nmos[vds] - @n.xlna.xrf.xm2.nsg13_lv_nmos[vdss]
+let head_feed = abs(@n.xlna.xmirror.xpfeed.nsg13_lv_pmos[vds]) - abs(@n.xlna.xmirror.xpfeed.nsg13_lv_pmos[vdss])
+let head_dac = abs(@n.xlna.xmirror.xpdac.nsg13_lv_pmos[vds]) - abs(@n.xlna.xmirror.xpdac.nsg13_lv_pmos[vdss])
+let head_drop = @n.xlna.xmirror.xndrop_top.nsg13_lv_nmos[vds] - @n.xlna.xmirror.xndrop_top.nsg13_lv_nmos[vdss]
 meas tran head1_m1 min head_m1 from=2.10u to=2.13u
 meas tran head1_m2 min head_m2 from=2.10u to=2.13u
 meas tran head2_m1 min head_m1 from=4.30u to=4.33u
 meas tran head2_m2 min head_m2 from=4.30u to=4.33u
+meas tran head_feed_min min head_feed from=2.10u to=2.13u
+meas tran head_dac_min min head_dac from=2.10u to=2.13u
+meas tran head_drop_min min head_drop from=2.10u to=2.13u
 
 * Remove the rectified offset from each output
 let gain_powerup_db = db(sqrt(out1_rms*out1_rms - out1_avg*out1_avg)/emf1_rms)
@@ -74,7 +83,11 @@ let settle_down = t_down - 2.30e-6
 let settle_ns = (settle_up + settle_down + abs(settle_up - settle_down))/2*1e9
 let head1 = (head1_m1 + head1_m2 - abs(head1_m1 - head1_m2))/2
 let head2 = (head2_m1 + head2_m2 - abs(head2_m1 - head2_m2))/2
-let headroom_mv = (head1 + head2 - abs(head1 - head2))/2*1e3
+let head_rf = (head1 + head2 - abs(head1 - head2))/2
+let head_bias = (head_feed_min + head_dac_min - abs(head_feed_min - head_dac_min))/2
+let head_bias = (head_bias + head_drop_min - abs(head_bias - head_drop_min))/2
+let headroom_mv = (head_rf + head_bias - abs(head_rf - head_bias))/2*1e3
 print gain_powerup_db gain_step_db gain_db settle_ns headroom_mv
+rusage totcputime
 .endc
 .end

@@ -1,4 +1,4 @@
-# Two-tone IIP3 at the trimmed code, its neighbours and code 0
+# Two-tone IIP3 of the best code against the aux off
 
 import math
 from concurrent.futures import ThreadPoolExecutor
@@ -10,6 +10,9 @@ LEVEL_LOW_DBM = -38.0
 LEVEL_HIGH_DBM = -32.0
 T_SETTLE = 20e-9
 PROCESSES = 3
+COARSE_STEP = 4
+COARSE_ROUNDS = 2
+FINE_ROUNDS = 3
 
 
 def transient(bench, code, level_dbm):
@@ -46,16 +49,37 @@ write {stem}.raw v(rfout)
     return iip3, im3_dbm
 
 
+def search(bench, centre):
+    # Step outward from the trimmed code by 4 until the best code is bracketed, then by 1.
+    # The trim sees M1 and MA alone, so the optimum with the mixer and cascode lies codes away.
+    found = {}
+
+    def evaluate(codes):
+        codes = [code for code in dict.fromkeys(codes) if code in CODES and code > 0 and code not in found]
+        with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+            found.update(zip(codes, pool.map(lambda code: transient(bench, code, LEVEL_LOW_DBM), codes)))
+        return codes
+
+    def best():
+        return max(found, key=lambda code: found[code][0])
+
+    evaluate([centre - COARSE_STEP, centre, centre + COARSE_STEP])
+    for _ in range(COARSE_ROUNDS):
+        direction = 1 if best() == max(found) else -1 if best() == min(found) else 0
+        if not direction or not evaluate([best() + direction * COARSE_STEP * step for step in (1, 2, 3)]):
+            break
+    for _ in range(FINE_ROUNDS):
+        if not evaluate([best() - 1, best() + 1]):
+            break
+
+    for code in sorted(found):
+        say(f"search: code {code:2d} IIP3 {found[code][0]:.2f} dBm at {LEVEL_LOW_DBM:g} dBm")
+    return best(), found
+
+
 def run():
     bench = Bench("twotone")
-    centre = trim(bench)
-    candidates = [code for code in (centre - 1, centre, centre + 1) if code in CODES and code > 0]
-
-    # Search the neighbours at the low level, three at once
-    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        found = dict(zip(candidates, pool.map(lambda code: transient(bench, code, LEVEL_LOW_DBM),
-                                              candidates)))
-    best = max(candidates, key=lambda code: found[code][0])
+    best, found = search(bench, trim(bench))
 
     # Add the high level for the best code and both levels with the aux off
     jobs = [(best, LEVEL_HIGH_DBM), (0, LEVEL_LOW_DBM), (0, LEVEL_HIGH_DBM)]
@@ -72,7 +96,9 @@ def run():
     figure("slope", (more[(best, LEVEL_HIGH_DBM)][1] - found[best][1]) / step)
     figure("slope_off", (more[(0, LEVEL_HIGH_DBM)][1] - more[(0, LEVEL_LOW_DBM)][1]) / step)
     figure("iip3_high_dbm", more[(best, LEVEL_HIGH_DBM)][0])
+    figure("transients", len(found) + len(jobs))
     bench.finish()
 
 
-main(run)
+if __name__ == "__main__":
+    main(run)

@@ -4,11 +4,12 @@
 
 * Input match
 * Lg and Ls resonate with M1, MA and Cex near 2.44 GHz, and M1's gm Ls over that
-* capacitance makes up the 50 ohm less the two coils' loss.
+* capacitance makes up the 50 ohm less the two coils' loss. Cex is small so the input Q
+* is near 3, which lets M1's compressive g3 outweigh the expansive mixer switch.
 XCin rfin lgin cap_cmim w=51.5u l=51.5u
-XLg lgin gm suil_coil l=8.5n
-XCex gm s cap_cmim w=14.8u l=14.8u
-XLs s vss suil_coil l=0.6n
+XLg lgin gm suil_coil l=15.5n
+XCex gm s cap_cmim w=5.5u l=5.5u
+XLs s vss suil_coil l=0.15n
 
 * Main gate bias
 XRbm vbm gm vss rppd w=1u l=38.6u b=0
@@ -21,12 +22,17 @@ XRaux vaux ga vss rppd w=1u l=93u b=0
 XCvaux vaux vss cap_cmim w=25.8u l=25.8u
 
 * Cascode gate bypass
-XCbc vbc vss cap_cmim w=36.5u l=36.5u
+* 20 pF holds M2's gate still at the 80 MHz tone spacing too, where the mirror's 1 kohm
+* drop resistor alone would let it move and tilt the lower IM3 product.
+XCbc vbc vss cap_cmim w=115.5u l=115.5u
 
 * Output tank and coupling
-* Ld of 4 nH at Q 10 in parallel with the mixer sets about 19 dB of gain.
-XLd vdd d suil_coil l=4.0n
-XCt d vss cap_cmim w=22u l=22u
+* Ld of 3 nH is loaded to a tank Q near 3 by Rq (about 285 ohm), which holds the tank's phase
+* within 15 degrees from 2.32 to 2.56 GHz. A sharper tank turns the mixer's IM3 against M1's
+* by up to 40 degrees between the lower and upper products, so no code cancels both.
+XLd vdd d suil_coil l=3n
+XRq d vdd vss rppd w=4u l=4.2u b=0
+XCt d vss cap_cmim w=23.1u l=23.1u
 XCout d rfout cap_cmim w=44.7u l=44.7u
 
 * Blocks

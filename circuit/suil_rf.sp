@@ -10,7 +10,8 @@ XM1 x gm s vss sg13_lv_nmos w=57.6u l=0.13u ng=48
 * code range spans about 3 to 50 uA and its g3 rises over every code.
 XMA x ga s vss sg13_lv_nmos w=100u l=0.13u ng=20
 
-* Cascode wide enough that M1 keeps 100 mV over VDsat at ss, -40 C and 1.08 V
-XM2 d vbc x vss sg13_lv_nmos w=320u l=0.13u ng=128
+* Cascode in moderate inversion, which holds x high and still, so M1's drain adds little
+* distortion and keeps 100 mV over VDsat at ss, -40 C and 1.08 V
+XM2 d vbc x vss sg13_lv_nmos w=640u l=0.13u ng=256
 
 .ends suil_rf

@@ -21,7 +21,7 @@ SETTINGS = {
     "abstol": 1e-13,
     "method": "gear",
     "maxord": 2,
-    "tmax": 1e-12,
+    "tmax": 2e-12,
 }
 
 # Tone ratios beyond this denominator are not treated as a common grid
