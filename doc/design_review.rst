@@ -30,17 +30,20 @@ come from ``benches/blocks/*_check.sp``, run at each corner outside the sign-off
      - Ls scales the third-order residue but does not set its phase, so an imaginary residue of
        about 0.1 of M1's g3 caps the improvement near 10 dB.
      - serious
-     - Ls low in its 0.45 to 0.7 nH window (0.6 nH), the improvement budgeted as M1's g3 over
-       the residue, and the bias-network knob dropped.
-     - twotone: the residue at the trimmed code is mostly imaginary (upper product at -72 to -84
-       degrees). The model's A3 against Ls and Ctot is not built yet.
+     - Ls low, the improvement budgeted as M1's g3 over the residue, and the bias-network knob
+       dropped. The first cut went further: Ls is 0.15 nH, below the planned 0.45 to 0.7 nH,
+       because the input Q was raised to near 3 (finding 3).
+     - twotone: the residue left at the best code is mostly imaginary in the lower product. The
+       model's A3 against Ls and Ctot is not built yet.
    * - 3
      - The mixer's on switch caps IIP3, and neither the trim nor the model saw it.
      - serious
      - Gain of 18 to 19.5 dB at tt, the load swept as a third path in the model and the trim.
-     - The first cut found the on switch expansive, not compressive, so the aux device cannot
-       cancel it (doc/notes/mixer-load-is-expansive.md). twotone and a diagnostic run with a
-       linear 518 ohm load measure its share. Open: iip3_gain stands in signoff/pending.
+       The first cut found the on switch expansive, the same sign as the aux device, so M1 must
+       outweigh it: the input Q was raised to near 3, the cascode widened and the tank loaded to
+       a Q near 3 (doc/notes/mixer-load-is-expansive.md, three recorded attempts).
+     - twotone at tt, and a diagnostic two-tone with a linear 518 ohm load in place of the mixer
+       (doc/notes/linear-load-diagnostic.md). The model's load path is not built yet.
    * - 4
      - IM3 at the best code lies near the Newton tolerance on the 1.2 V drain node, so
        iip3_gain or agreement could pass or fail on a numerical spur.
@@ -55,14 +58,17 @@ come from ``benches/blocks/*_check.sp``, run at each corner outside the sign-off
      - serious
      - vbc is vdd less a small mirrored drop through rppd, no PMOS in its path, M2 at an overdrive
        of at most 0.15 V.
-     - Mirror block check: with M2 at 160 um M1 kept only 61 mV over VDsat at ss and -40 C, so M2
-       was doubled to 320 um and the drop cut to 10 mV. function prints headroom_mv (208 mV at tt).
+     - Mirror block check: with M2 at 160 um M1 kept only 61 mV over VDsat at ss and -40 C. M2 is
+       now 640 um and the drop 10 mV. function prints headroom_mv at every corner (README).
    * - 6
      - Eight two-tone transients of 95 to 190 s each put 12 to 25 minutes on CI's critical path.
      - moderate
-     - Six transients in CI, at most three ngspice processes at once, wider searches as a make target.
-     - twotone runs six transients in two rounds of three; its CPU seconds are printed and
-       recorded in the README.
+     - Six transients in CI, at most three ngspice processes at once, wider searches as a make
+       target.
+     - Until the model picks the code, twotone searches from the trim in rounds of at most three
+       transients (up to 18 in all, by count), because the trim's DC crossing lies about 12 codes
+       from the two-tone optimum. Its CPU seconds and transient count are printed and recorded in
+       the README. The 2 ps step from the convergence run cut each transient by about 40%.
    * - 7
      - At ss, -40 C and 1.08 V a 5/0.13 um transmission gate near 0.55 V conducts about 35 uS, so
        the tree cannot settle within 1 us behind a large bypass.

@@ -10,5 +10,4 @@ VGS = 0.68 V, gm/ID = 7.8 and 43 uA/um. The most negative g3 per unit current, a
 -6.4 V^-3, lies near VGS = 0.8 V, gm/ID = 5.5.
 
 ## Fix
-M1 is 48 fingers of 1.2 um at 5 mA, about 87 uA/um and VGS = 0.81 V. The gm is then
-27 mS, so Ls stays at 0.6 nH for the match, inside its 0.45 to 0.7 nH window.
+M1 is 48 fingers of 1.2 um at 5 mA, about 87 uA/um and VGS = 0.81 V, with a gm of 27 mS.
