@@ -16,10 +16,12 @@ XRbm vbm gm vss rppd w=1u l=38.6u b=0
 XCbm vbm vss cap_cmim w=36.5u l=36.5u
 
 * Aux gate coupling and bias
-* Raux of 24 kohm keeps the tree and its bypass off the RF gate.
-XCc gm ga cap_cmim w=36.5u l=36.5u
+* Raux of 24 kohm keeps the tree and its bypass off the RF gate. Cc of 1 pF still passes
+* 94% of the gate swing to MA, and it is small enough for the tree to settle vaux within
+* 2 us of enable at ss, -40 C, where Cc through Raux is most of the tree's load.
+XCc gm ga cap_cmim w=25.8u l=25.8u
 XRaux vaux ga vss rppd w=1u l=93u b=0
-XCvaux vaux vss cap_cmim w=25.8u l=25.8u
+XCvaux vaux vss cap_cmim w=14.1u l=14.1u
 
 * Cascode gate bypass
 * 20 pF holds M2's gate still at the 80 MHz tone spacing too, where the mirror's 1 kohm
