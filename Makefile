@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps amplifier twotone test pytest signoff clean
+.PHONY: all deps amplifier twotone test pytest signoff crossings clean
 
 all: amplifier
 
@@ -32,6 +32,12 @@ signoff:
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Run the block checks at the crossings of the specification's ranges
+CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot
+crossings: deps
+	PYTHONPATH=. $(PYTHON) benches/blocks/run.py dac $(CROSSINGS)
+	PYTHONPATH=. $(PYTHON) benches/blocks/run.py mirror $(CROSSINGS)
 
 clean:
 	rm -rf build spec

@@ -88,6 +88,5 @@ let head_bias = (head_feed_min + head_dac_min - abs(head_feed_min - head_dac_min
 let head_bias = (head_bias + head_drop_min - abs(head_bias - head_drop_min))/2
 let headroom_mv = (head_rf + head_bias - abs(head_rf - head_bias))/2*1e3
 print gain_powerup_db gain_step_db gain_db settle_ns headroom_mv
-rusage totcputime
 .endc
 .end

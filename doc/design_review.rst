@@ -24,8 +24,9 @@ come from ``benches/blocks/*_check.sp``, run at each corner outside the sign-off
      - Step of at most 4 mV at -40 C on a base from a diode-connected replica of MA, and the
        best code at least 3 codes from each end.
      - DAC block check: 3.30 mV at tt, 3.59 mV at ss and -40 C, 3.62 mV at worst, monotonic at
-       every corner. The rf trim chose code 6 at tt and codes 3 to 7 over 8 mismatch samples,
-       so the end margin is not met yet (listed in signoff/pending under the model).
+       every corner. The rf trim, a DC crossing of M1 and MA alone, chose code 5 at tt, 3 to 6 over
+       8 mismatch samples and 0 to 11 over the corners, so the end margin is not met yet (listed
+       in signoff/pending until the model picks the code). twotone found code 20 best at tt.
    * - 2
      - Ls scales the third-order residue but does not set its phase, so an imaginary residue of
        about 0.1 of M1's g3 caps the improvement near 10 dB.
@@ -59,7 +60,9 @@ come from ``benches/blocks/*_check.sp``, run at each corner outside the sign-off
      - vbc is vdd less a small mirrored drop through rppd, no PMOS in its path, M2 at an overdrive
        of at most 0.15 V.
      - Mirror block check: with M2 at 160 um M1 kept only 61 mV over VDsat at ss and -40 C. M2 is
-       now 640 um and the drop 10 mV. function prints headroom_mv at every corner (README).
+       now 640 um and the drop 10 mV. function prints headroom_mv at every corner with the tone
+       on: M1 keeps 78 mV at ss and -40 C, still short of the 100 mV budget (listed in
+       signoff/pending).
    * - 6
      - Eight two-tone transients of 95 to 190 s each put 12 to 25 minutes on CI's critical path.
      - moderate
@@ -74,8 +77,9 @@ come from ``benches/blocks/*_check.sp``, run at each corner outside the sign-off
        the tree cannot settle within 1 us behind a large bypass.
      - moderate
      - Gates sized at ss_cold, settling budget of 2 us for enable and for the largest code step.
-     - DAC block check: 697 ns at ss and -40 C for the 0 to 31 step (3 um gates). function prints
-       settle_ns (496 ns at tt).
+     - DAC block check: 697 ns at ss and -40 C for the 0 to 31 step (3 um gates, 1 pF load).
+       function prints settle_ns at every corner: 356 ns at tt and 1182 ns at ss and -40 C, after
+       Cc was cut from 2 pF to 1 pF because Cc through Raux was most of the tree's load.
    * - 8
      - A 2% main-mirror sigma needs a replica of 0.5 to 1.9 mA, over the bias budget.
      - moderate

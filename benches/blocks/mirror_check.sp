@@ -16,7 +16,7 @@ XMIR iref vbm vbc idac vbase bias_en bias_en_b vdd 0 suil_mirror
 
 * Add bypasses and DAC string
 Cvbm vbm 0 2p
-Cvbc vbc 0 2p
+Cvbc vbc 0 20p
 Vidac idac string_top 0
 XRstring string_top vbase 0 rppd w=2u l=79u b=0
 
@@ -28,7 +28,7 @@ XM1 drain1 gate1 0 0 sg13_lv_nmos w=57.6u l=0.13u ng=48
 * Add M1 under M2
 XRgate2 vbm gate2 0 rppd w=1u l=38.7u b=0
 XM1s x gate2 0 0 sg13_lv_nmos w=57.6u l=0.13u ng=48
-XM2s vrf vbc x 0 sg13_lv_nmos w=160u l=0.13u ng=64
+XM2s vrf vbc x 0 sg13_lv_nmos w=640u l=0.13u ng=256
 
 * Delay each settling signal by 2 us
 * Each signal is compared with itself 2 us later, which is exact wherever it settles within
