@@ -8,10 +8,14 @@ from pathlib import Path
 
 from suil.raw import read_raw
 from suil.spice import run_ngspice
+from suil.trim import TrimError, coefficients, crossing_code
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(32)
 CODE_BITS = 5
+TAPS = 31
+SWEEP_MV = 20
+SWEEP_STEP_MV = 1
 
 
 class BenchError(Exception):
@@ -113,14 +117,11 @@ def main(function):
         sys.exit(1)
 
 
-TAPS = 31
-SWEEP_MV = 20
-SWEEP_STEP_MV = 1
-
 
 def tap_voltages(bench):
-    # Read the bias nodes and every string tap at the operating point
-    nodes = ["xlna.vbm", "xlna.vbc", "xlna.d", "xlna.vbase", "xlna.idac"]
+    # Read the bias nodes and every string tap at the operating point.
+    # The taps carry no DC load, so any enabled code gives them all.
+    nodes = ["xlna.vbm", "xlna.vbc", "xlna.d", "xlna.idac"]
     nodes += [f"xlna.xdac.tap{index}" for index in range(1, TAPS)]
     saved = " ".join(f"v({node})" for node in nodes)
     bench.run("trim_op", "trim operating point", fixture(code=1) + f"""
@@ -131,15 +132,12 @@ write trim_op.raw {saved}
 """)
     plot = bench.raw("trim_op")[0]
     values = {node: float(plot[f"v({node})"][0]) for node in nodes}
-    taps = [0.0]
-    taps += [values[f"xlna.xdac.tap{index}"] for index in range(1, TAPS)]
+    taps = [0.0] + [values[f"xlna.xdac.tap{index}"] for index in range(1, TAPS)]
     taps.append(values["xlna.idac"])
     return values, taps
 
 
 def summed_g3(bench):
-    from suil.trim import coefficients
-
     values, taps = tap_voltages(bench)
     blocks = []
     for code, tap in enumerate(taps):
@@ -169,8 +167,6 @@ Vs s 0 0
 
 
 def trim(bench):
-    from suil.trim import TrimError, crossing_code
-
     codes, g3, taps = summed_g3(bench)
     try:
         crossing = crossing_code(codes, g3)
