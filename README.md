@@ -128,4 +128,5 @@ run uses one thread.
 | pytest | 1 | | about 2 s |
 
 The whole `signoff run` took 9 min 53 s of wall time and 26.5 min of CPU. The twotone testbench
-sets the wall time, with up to three transients at once in six rounds.
+sets the wall time, with up to three transients at once in six rounds. `.ci/run` in a fresh clone
+with an empty HOME took 11 min 53 s of wall time and 31.5 min of CPU, and ended in SIGNOFF OPEN.
