@@ -29,7 +29,7 @@ XCvaux vaux vss cap_cmim w=14.1u l=14.1u
 XCbc vbc vss cap_cmim w=115.5u l=115.5u
 
 * Output tank and coupling
-* Ld of 3 nH is loaded to a tank Q near 3 by Rq (about 285 ohm), which holds the tank's phase
+* Ld of 3 nH is loaded to a tank Q near 3 by Rq (about 290 ohm), which holds the tank's phase
 * within 15 degrees from 2.32 to 2.56 GHz. A sharper tank turns the mixer's IM3 against M1's
 * by up to 40 degrees between the lower and upper products, so no code cancels both.
 XLd vdd d suil_coil l=3n

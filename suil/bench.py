@@ -117,7 +117,6 @@ def main(function):
         sys.exit(1)
 
 
-
 def tap_voltages(bench):
     # Read the bias nodes and every string tap at the operating point.
     # The taps carry no DC load, so any enabled code gives them all.
