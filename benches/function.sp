@@ -1,7 +1,6 @@
 SUIL whole-circuit function at power-up and after a code step
 .include circuit/suil_lna.sp
 .include benches/mixer.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Window and step times, written out again in the measures below
 .param ton1=2.10u ton2=4.30u tstep=2.30u twin=30n amp=31.7m
@@ -12,15 +11,17 @@ Vdd vdd 0 {vdd}
 Iref 0 iref 50u
 
 * Pins through kit buffers with real edges
-* Enable rises at 50 ns with the code at 31, then every bit falls at tstep.
+* Enable rises at 50 ns with the code at 31, then every bit falls at tstep. The buffers have
+* their own supply so that the amplifier's supply current with en low is read alone.
+Vpins vpins 0 {vdd}
 Ven_in en_in 0 pwl(0 0 50n 0 50.1n {vdd})
 Vcode_in code_in 0 pwl(0 {vdd} {tstep} {vdd} {tstep+100p} 0)
-Xbuf_en en en_in vdd 0 sg13g2_buf_1
-Xbuf0 code0 code_in vdd 0 sg13g2_buf_1
-Xbuf1 code1 code_in vdd 0 sg13g2_buf_1
-Xbuf2 code2 code_in vdd 0 sg13g2_buf_1
-Xbuf3 code3 code_in vdd 0 sg13g2_buf_1
-Xbuf4 code4 code_in vdd 0 sg13g2_buf_1
+Xbuf_en en en_in vpins 0 sg13g2_buf_1
+Xbuf0 code0 code_in vpins 0 sg13g2_buf_1
+Xbuf1 code1 code_in vpins 0 sg13g2_buf_1
+Xbuf2 code2 code_in vpins 0 sg13g2_buf_1
+Xbuf3 code3 code_in vpins 0 sg13g2_buf_1
+Xbuf4 code4 code_in vpins 0 sg13g2_buf_1
 
 * Gated 2.44 GHz tone behind 50 ohm
 * The tone is on only in two short windows, so power-up and the code step run with large steps.
@@ -34,13 +35,35 @@ Bstep step 0 v = max(v(xlna.idac) - v(xlna.xdac.tap30), 1u)
 Berr_up err_up 0 v = abs(v(xlna.vaux) - v(xlna.idac)) / v(step) * 2
 Berr_down err_down 0 v = abs(v(xlna.vaux)) / v(step) * 2
 
+* Saturation sense copies
+* Each is one finger of the device it watches, driven by its terminal voltages, so its vdss is
+* that device's saturation voltage. The drawn cells keep their net names but not their device
+* names, so the devices themselves cannot be probed once extracted.
+Esm1_d sm1_d 0 xlna.xrf.x 0 1
+Esm1_g sm1_g 0 xlna.gm 0 1
+Esm1_s sm1_s 0 xlna.s 0 1
+XSm1 sm1_d sm1_g sm1_s 0 sg13_lv_nmos w=1.2u l=0.13u ng=1
+Esm2_d sm2_d 0 xlna.d 0 1
+Esm2_g sm2_g 0 xlna.vbc 0 1
+Esm2_s sm2_s 0 xlna.xrf.x 0 1
+XSm2 sm2_d sm2_g sm2_s 0 sg13_lv_nmos w=2.5u l=0.13u ng=1
+Esfeed_d sfeed_d 0 xlna.vbm 0 1
+Espbias spbias 0 xlna.xmirror.pbias 0 1
+XSfeed sfeed_d spbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+Esdac_d sdac_d 0 xlna.idac 0 1
+XSdac sdac_d spbias vdd vdd sg13_lv_pmos w=3.9u l=2u ng=1
+Esdrop_d sdrop_d 0 xlna.vbc 0 1
+Esdrop_g sdrop_g 0 xlna.xmirror.nbias 0 1
+Esdrop_s sdrop_s 0 xlna.xmirror.drop_mid 0 1
+XSdrop sdrop_d sdrop_g sdrop_s 0 sg13_lv_nmos w=4u l=1u ng=1
+
 .option method=gear reltol=1e-4
-.save v(rfout) v(emf) v(err_up) v(err_down) v(xlna.vaux)
-.save @n.xlna.xrf.xm1.nsg13_lv_nmos[vds] @n.xlna.xrf.xm1.nsg13_lv_nmos[vdss]
-.save @n.xlna.xrf.xm2.nsg13_lv_nmos[vds] @n.xlna.xrf.xm2.nsg13_lv_nmos[vdss]
-.save @n.xlna.xmirror.xpfeed.nsg13_lv_pmos[vds] @n.xlna.xmirror.xpfeed.nsg13_lv_pmos[vdss]
-.save @n.xlna.xmirror.xpdac.nsg13_lv_pmos[vds] @n.xlna.xmirror.xpdac.nsg13_lv_pmos[vdss]
-.save @n.xlna.xmirror.xndrop_top.nsg13_lv_nmos[vds] @n.xlna.xmirror.xndrop_top.nsg13_lv_nmos[vdss]
+.save v(rfout) v(emf) v(err_up) v(err_down) v(xlna.vaux) i(Vdd)
+.save @n.xsm1.nsg13_lv_nmos[vds] @n.xsm1.nsg13_lv_nmos[vdss]
+.save @n.xsm2.nsg13_lv_nmos[vds] @n.xsm2.nsg13_lv_nmos[vdss]
+.save @n.xsfeed.nsg13_lv_pmos[vds] @n.xsfeed.nsg13_lv_pmos[vdss]
+.save @n.xsdac.nsg13_lv_pmos[vds] @n.xsdac.nsg13_lv_pmos[vdss]
+.save @n.xsdrop.nsg13_lv_nmos[vds] @n.xsdrop.nsg13_lv_nmos[vdss]
 .tran 10p 4.34u 0 20n
 
 .control
@@ -58,12 +81,17 @@ meas tran emf2_rms rms v(emf) from=4.30992u to=4.33u
 meas tran t_up when v(err_up)=1 fall=last from=50n to=2.10u
 meas tran t_down when v(err_down)=1 fall=last from=2.30u to=4.30u
 
+* Supply current with en low, before enable
+* The circuit is static there, so the steps are long, and avg needs more points than it gets.
+let supply_ua = -i(Vdd)*1e6
+meas tran supply_off_charge integ supply_ua from=20n to=45n
+
 * Least headroom of M1, M2 and the mirror outputs while the tone is on
-let head_m1 = @n.xlna.xrf.xm1.nsg13_lv_nmos[vds] - @n.xlna.xrf.xm1.nsg13_lv_nmos[vdss]
-let head_m2 = @n.xlna.xrf.xm2.nsg13_lv_nmos[vds] - @n.xlna.xrf.xm2.nsg13_lv_nmos[vdss]
-let head_feed = abs(@n.xlna.xmirror.xpfeed.nsg13_lv_pmos[vds]) - abs(@n.xlna.xmirror.xpfeed.nsg13_lv_pmos[vdss])
-let head_dac = abs(@n.xlna.xmirror.xpdac.nsg13_lv_pmos[vds]) - abs(@n.xlna.xmirror.xpdac.nsg13_lv_pmos[vdss])
-let head_drop = @n.xlna.xmirror.xndrop_top.nsg13_lv_nmos[vds] - @n.xlna.xmirror.xndrop_top.nsg13_lv_nmos[vdss]
+let head_m1 = @n.xsm1.nsg13_lv_nmos[vds] - @n.xsm1.nsg13_lv_nmos[vdss]
+let head_m2 = @n.xsm2.nsg13_lv_nmos[vds] - @n.xsm2.nsg13_lv_nmos[vdss]
+let head_feed = abs(@n.xsfeed.nsg13_lv_pmos[vds]) - abs(@n.xsfeed.nsg13_lv_pmos[vdss])
+let head_dac = abs(@n.xsdac.nsg13_lv_pmos[vds]) - abs(@n.xsdac.nsg13_lv_pmos[vdss])
+let head_drop = @n.xsdrop.nsg13_lv_nmos[vds] - @n.xsdrop.nsg13_lv_nmos[vdss]
 meas tran head1_m1 min head_m1 from=2.10u to=2.13u
 meas tran head1_m2 min head_m2 from=2.10u to=2.13u
 meas tran head2_m1 min head_m1 from=4.30u to=4.33u
@@ -87,6 +115,7 @@ let head_rf = (head1 + head2 - abs(head1 - head2))/2
 let head_bias = (head_feed_min + head_dac_min - abs(head_feed_min - head_dac_min))/2
 let head_bias = (head_bias + head_drop_min - abs(head_bias - head_drop_min))/2
 let headroom_mv = (head_rf + head_bias - abs(head_rf - head_bias))/2*1e3
-print gain_powerup_db gain_step_db gain_db settle_ns headroom_mv
+let supply_off_ua = supply_off_charge/25e-9
+print gain_powerup_db gain_step_db gain_db settle_ns headroom_mv supply_off_ua
 .endc
 .end

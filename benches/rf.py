@@ -1,64 +1,88 @@
-# Small-signal bench at the trimmed code
+# Small-signal bench over every code
 
 import numpy as np
 
-from suil.bench import Bench, fixture, figure, main, say, trim
+from suil.bench import CODE_BITS, CODES, Bench, fixture, figure, main, say, trim
 from suil.noise import noise_figure_db
 
 F_CENTRE = 2.44e9
 BAND = (2.40e9, 2.48e9)
 BAND_POINTS = 17
 IDLE_WINDOW = (0.8e-6, 1.0e-6)
+IDLE_CODES = (0, CODES[-1])
+SOURCE_COIL = "@l.xlna.xls.l1[i]"
+
+
+def code_lines(code, vdd):
+    return [f"alter Vcode{bit} dc = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(CODE_BITS)]
 
 
 def run():
     bench = Bench("rf")
-    code = trim(bench)
+    trimmed = trim(bench)
 
-    # Run AC, noise and an idle transient at the trimmed code
-    bench.run("rf", "rf small signal", fixture(code) + f"""
-.control
-ac lin {BAND_POINTS} {BAND[0]} {BAND[1]}
-write rf_ac.raw v(emf) v(rfin) v(rfout)
-noise v(rfout) Vsrc lin 1 {F_CENTRE} {F_CENTRE}
-setplot noise1
-write rf_noise.raw inoise_spectrum onoise_spectrum
-save i(Vdd) @n.xlna.xrf.xm1.nsg13_lv_nmos[ids]
-tran 2n {IDLE_WINDOW[1]}
-write rf_idle.raw i(Vdd) @n.xlna.xrf.xm1.nsg13_lv_nmos[ids]
-.endc
-""")
+    # Run AC and noise at every code, then idle transients at both ends of the range
+    blocks = []
+    for code in CODES:
+        blocks += code_lines(code, bench.vdd)
+        blocks += [f"ac lin {BAND_POINTS} {BAND[0]} {BAND[1]}",
+                   f"write rf_ac_{code}.raw v(emf) v(rfin) v(rfout)",
+                   f"noise v(rfout) Vsrc lin 1 {F_CENTRE} {F_CENTRE}",
+                   f"write rf_noise_{code}.raw inoise_spectrum"]
+    for code in IDLE_CODES:
+        blocks += code_lines(code, bench.vdd)
+        blocks += [f"save i(Vdd) {SOURCE_COIL}",
+                   f"tran 2n {IDLE_WINDOW[1]}",
+                   f"write rf_idle_{code}.raw i(Vdd) {SOURCE_COIL}"]
+    bench.run("rf", "rf small signal over every code",
+              fixture(0) + ".control\n" + "\n".join(blocks) + "\n.endc\n")
 
-    # Reduce gain and match
-    ac = bench.raw("rf_ac")[0]
-    frequency = ac.data[ac.variables[0]].real
-    emf, rfin, rfout = ac["v(emf)"], ac["v(rfin)"], ac["v(rfout)"]
-    centre = int(np.argmin(abs(frequency - F_CENTRE)))
-    if abs(frequency[centre] - F_CENTRE) > 1e3:
-        raise RuntimeError(f"no AC point at {F_CENTRE:g} Hz")
-    gain_db = 20 * np.log10(abs(rfout[centre] / emf[centre]))
-    impedance = 50 * rfin / (emf - rfin)
-    s11_db = 20 * np.log10(abs((impedance - 50) / (impedance + 50)))
+    # Reduce gain, match and noise at each code
+    gain, s11, nf = {}, {}, {}
+    for code in CODES:
+        ac = bench.raw(f"rf_ac_{code}")[0]
+        frequency = ac.data[ac.variables[0]].real
+        emf, rfin, rfout = ac["v(emf)"], ac["v(rfin)"], ac["v(rfout)"]
+        centre = int(np.argmin(abs(frequency - F_CENTRE)))
+        if abs(frequency[centre] - F_CENTRE) > 1e3:
+            raise RuntimeError(f"no AC point at {F_CENTRE:g} Hz")
+        gain[code] = float(20 * np.log10(abs(rfout[centre] / emf[centre])))
+        impedance = 50 * rfin / (emf - rfin)
+        s11[code] = float(np.max(20 * np.log10(abs((impedance - 50) / (impedance + 50)))))
 
-    # Refer the source noise to 290 K
-    noise = bench.raw("rf_noise")[0]
-    density = float(abs(noise["inoise_spectrum"][0])) ** 2
-    nf_db = noise_figure_db(density, bench.temp)
+        # Refer the source noise to 290 K
+        noise = bench.raw(f"rf_noise_{code}")[0]
+        density = float(abs(noise["inoise_spectrum"][0])) ** 2
+        nf[code] = noise_figure_db(density, bench.temp)
+        say(f"code {code:2d}: gain {gain[code]:.2f} dB, S11 {s11[code]:.2f} dB, NF {nf[code]:.3f} dB")
 
-    # Average the idle current
-    idle = bench.raw("rf_idle")[0]
-    time = idle.data[idle.variables[0]].real
-    window = (time >= IDLE_WINDOW[0]) & (time <= IDLE_WINDOW[1])
-    supply = -np.trapezoid(idle["i(vdd)"].real[window], time[window]) / (IDLE_WINDOW[1] - IDLE_WINDOW[0])
-    m1 = float(np.mean(idle["i(@n.xlna.xrf.xm1.nsg13_lv_nmos[ids])"].real[window]))
+    # Average the idle currents
+    power, source = {}, {}
+    for code in IDLE_CODES:
+        idle = bench.raw(f"rf_idle_{code}")[0]
+        time = idle.data[idle.variables[0]].real
+        window = (time >= IDLE_WINDOW[0]) & (time <= IDLE_WINDOW[1])
+        span = IDLE_WINDOW[1] - IDLE_WINDOW[0]
+        supply = -np.trapezoid(idle["i(vdd)"].real[window], time[window]) / span
+        power[code] = supply * bench.vdd * 1e3
+        source[code] = np.trapezoid(idle[f"i({SOURCE_COIL})"].real[window], time[window]) / span
+        say(f"code {code:2d}: supply power {power[code]:.3f} mW, source current {source[code] * 1e3:.3f} mA")
 
-    say(f"worst S11 at {frequency[int(np.argmax(s11_db))] / 1e9:.3f} GHz")
-    figure("code", code)
-    figure("gain_db", gain_db)
-    figure("s11_db", float(np.max(s11_db)))
-    figure("nf_db", nf_db)
-    figure("power_mw", supply * bench.vdd * 1e3)
-    figure("m1_current_ma", m1 * 1e3)
+    # Take the worst code of each figure
+    worst_gain = min(CODES, key=lambda code: gain[code])
+    worst_s11 = max(CODES, key=lambda code: s11[code])
+    worst_nf = max(CODES, key=lambda code: nf[code])
+    say(f"worst codes: gain {worst_gain}, S11 {worst_s11}, NF {worst_nf}")
+    figure("code", trimmed)
+    figure("gain_db", gain[worst_gain])
+    figure("s11_db", s11[worst_s11])
+    figure("nf_db", nf[worst_nf])
+    figure("power_mw", max(power.values()))
+    figure("gain_trim_db", gain[trimmed])
+    figure("s11_trim_db", s11[trimmed])
+    figure("nf_trim_db", nf[trimmed])
+    figure("power_off_code_mw", power[0])
+    figure("m1_current_ma", source[0] * 1e3)
     bench.finish()
 
 

@@ -27,7 +27,10 @@ class SpiceError(Exception):
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    return Path(root)
 
 
 def kit_dir():

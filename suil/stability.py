@@ -4,36 +4,34 @@ import numpy as np
 import skrf
 
 
-def _parameters(network):
-    if isinstance(network, skrf.Network):
-        if network.nports != 2:
-            raise ValueError(f"network {network.name!r} has "
-                             f"{network.nports} ports, not 2")
-        s = network.s
-        return s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
-    s = np.asarray(network, dtype=complex)
-    if s.ndim == 2 and s.shape == (2, 2):
-        s = s[np.newaxis]
-    if s.ndim != 3 or s.shape[1:] != (2, 2):
-        raise ValueError(f"expected S-parameters of shape (n, 2, 2), "
-                         f"got {s.shape}")
-    return s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+def _network(s11, s12=None, s21=None, s22=None):
+    if isinstance(s11, skrf.Network):
+        if s12 is not None:
+            raise ValueError("give a network or four S-parameter arrays, not both")
+        if s11.nports != 2:
+            raise ValueError(f"network {s11.name!r} has {s11.nports} ports, not 2")
+        return s11
+    if s12 is None:
+        s = np.asarray(s11, dtype=complex)
+        if s.ndim == 2 and s.shape == (2, 2):
+            s = s[np.newaxis]
+        if s.ndim != 3 or s.shape[1:] != (2, 2):
+            raise ValueError(f"expected S-parameters of shape (n, 2, 2), got {s.shape}")
+    else:
+        parts = [np.atleast_1d(np.asarray(x, dtype=complex)) for x in (s11, s12, s21, s22)]
+        if len({part.shape for part in parts}) != 1 or parts[0].ndim != 1:
+            raise ValueError("S11, S12, S21 and S22 differ in length")
+        s = np.stack([np.stack(parts[:2], axis=-1), np.stack(parts[2:], axis=-1)], axis=-2)
+
+    # Frequencies are only labels here, because K and the determinant are taken point by point
+    frequency = skrf.Frequency.from_f(np.arange(1, len(s) + 1, dtype=float), unit="hz")
+    return skrf.Network(frequency=frequency, s=s)
 
 
 def rollett(s11, s12=None, s21=None, s22=None):
-    if s12 is None:
-        s11, s12, s21, s22 = _parameters(s11)
-    s11, s12, s21, s22 = (np.atleast_1d(np.asarray(x, dtype=complex))
-                          for x in (s11, s12, s21, s22))
-    if not s11.shape == s12.shape == s21.shape == s22.shape:
-        raise ValueError("S11, S12, S21 and S22 differ in length")
-
-    # Count a unilateral point as stable, because it has no feedback path
-    delta = np.abs(s11 * s22 - s12 * s21)
-    numerator = 1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta ** 2
-    with np.errstate(divide="ignore", invalid="ignore"):
-        k = numerator / (2 * np.abs(s12 * s21))
-    k = np.where(np.abs(s12 * s21) == 0, np.inf, k)
+    network = _network(s11, s12, s21, s22)
+    k = np.asarray(network.stability, dtype=float)
+    delta = np.abs(np.linalg.det(network.s))
     return k, delta
 
 
@@ -52,8 +50,7 @@ def unconditionally_stable(*arguments):
 
 def worst(k_arrays, delta_arrays):
     k_all = [np.atleast_1d(np.asarray(k, dtype=float)) for k in k_arrays]
-    delta_all = [np.atleast_1d(np.asarray(d, dtype=float))
-                 for d in delta_arrays]
+    delta_all = [np.atleast_1d(np.asarray(d, dtype=float)) for d in delta_arrays]
     if not k_all or not delta_all:
         raise ValueError("no networks given")
     k_values = np.concatenate(k_all)

@@ -129,4 +129,7 @@ def test_kit_header_refusals(tmp_path, monkeypatch):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     with pytest.raises(SpiceError, match="no OSDI models"):
         spice.write_spiceinit(tmp_path)
-    print("unknown corners and a missing kit are refused")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
+        kit_header()
+    print("unknown corners, a missing kit and an unset PDK_ROOT are refused")
