@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps amplifier twotone test pytest signoff crossings clean
+.PHONY: all deps amplifier twotone test pytest signoff crossings layout clean
 
 all: amplifier
 
@@ -21,8 +21,18 @@ amplifier: deps
 twotone: deps
 	signoff sim signoff/suil.toml twotone --corner tt
 
+# Draw the core with the kit's PCells
+LAYOUT_CELLS ?= suil_rf suil_mirror
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout:
+	@mkdir -p build/layout
+	@for cell in $(LAYOUT_CELLS); do \
+		echo "drawing $$cell"; \
+		$(KLAYOUT) -rd output=build/layout/$$cell.gds -r layout/$$cell.py || exit 1; \
+	done
+
 # Run what CI runs
-test: deps pytest signoff
+test: deps pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
