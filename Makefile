@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps amplifier twotone test pytest signoff crossings layout clean
+.PHONY: all deps amplifier twotone corners test pytest signoff crossings aux-mismatch layout clean
 
 all: amplifier
 
@@ -20,6 +20,21 @@ amplifier: deps
 
 twotone: deps
 	signoff sim signoff/suil.toml twotone --corner tt
+
+# Run the two-tone search at the extreme corners, two corners at a time
+# Each search runs three transients at once, so no more than six ngspice processes run together.
+EXTREMES := ss_cold ss_hot ff_cold ff_hot
+corners: deps
+	@mkdir -p build/corners
+	@set -e; set -- $(EXTREMES); while [ $$# -gt 0 ]; do \
+		for corner in $$1 $$2; do \
+			echo "twotone at $$corner"; \
+			signoff sim signoff/suil.toml twotone --corner $$corner --out build/corners/$$corner \
+				> build/corners/$$corner.log 2>&1 & \
+		done; \
+		wait; shift 2; \
+	done
+	@grep -h "^twotone" $(EXTREMES:%=build/corners/%.log)
 
 # Draw the core with the kit's PCells
 LAYOUT_CELLS ?= suil_rf suil_mirror
@@ -48,6 +63,11 @@ CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot
 crossings: deps
 	PYTHONPATH=. $(PYTHON) benches/blocks/run.py dac $(CROSSINGS)
 	PYTHONPATH=. $(PYTHON) benches/blocks/run.py mirror $(CROSSINGS)
+	PYTHONPATH=. $(PYTHON) benches/blocks/run.py core $(CROSSINGS)
+
+# Take the aux gate's mismatch in codes from 8 fixed-seed samples at tt
+aux-mismatch: deps
+	PYTHONPATH=. $(PYTHON) benches/blocks/run.py aux tt --samples 8
 
 clean:
 	rm -rf build spec

@@ -31,8 +31,8 @@ Rsrc emf rfin 50
 Xmixer rfout 0 suil_mixer_load
 
 * Settling error in half steps, against tap 31 and then against vss
-Bstep step 0 v = max(v(xlna.idac) - v(xlna.xdac.tap30), 1u)
-Berr_up err_up 0 v = abs(v(xlna.vaux) - v(xlna.idac)) / v(step) * 2
+Bstep step 0 v = max(v(xlna.vtop) - v(xlna.xdac.tap30), 1u)
+Berr_up err_up 0 v = abs(v(xlna.vaux) - v(xlna.vtop)) / v(step) * 2
 Berr_down err_down 0 v = abs(v(xlna.vaux)) / v(step) * 2
 
 * Saturation sense copies
@@ -49,21 +49,16 @@ Esm2_s sm2_s 0 xlna.xrf.x 0 1
 XSm2 sm2_d sm2_g sm2_s 0 sg13_lv_nmos w=2.5u l=0.13u ng=1
 Esfeed_d sfeed_d 0 xlna.vbm 0 1
 Espbias spbias 0 xlna.xmirror.pbias 0 1
-XSfeed sfeed_d spbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-Esdac_d sdac_d 0 xlna.idac 0 1
-XSdac sdac_d spbias vdd vdd sg13_lv_pmos w=3.9u l=2u ng=1
-Esdrop_d sdrop_d 0 xlna.vbc 0 1
-Esdrop_g sdrop_g 0 xlna.xmirror.nbias 0 1
-Esdrop_s sdrop_s 0 xlna.xmirror.drop_mid 0 1
-XSdrop sdrop_d sdrop_g sdrop_s 0 sg13_lv_nmos w=4u l=1u ng=1
+XSfeed sfeed_d spbias vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+Estop_d stop_d 0 xlna.vtop 0 1
+XStop stop_d spbias vdd vdd sg13_lv_pmos w=12u l=1u ng=1
 
 .option method=gear reltol=1e-4
 .save v(rfout) v(emf) v(err_up) v(err_down) v(xlna.vaux) i(Vdd)
 .save @n.xsm1.nsg13_lv_nmos[vds] @n.xsm1.nsg13_lv_nmos[vdss]
 .save @n.xsm2.nsg13_lv_nmos[vds] @n.xsm2.nsg13_lv_nmos[vdss]
 .save @n.xsfeed.nsg13_lv_pmos[vds] @n.xsfeed.nsg13_lv_pmos[vdss]
-.save @n.xsdac.nsg13_lv_pmos[vds] @n.xsdac.nsg13_lv_pmos[vdss]
-.save @n.xsdrop.nsg13_lv_nmos[vds] @n.xsdrop.nsg13_lv_nmos[vdss]
+.save @n.xstop.nsg13_lv_pmos[vds] @n.xstop.nsg13_lv_pmos[vdss]
 .tran 10p 4.34u 0 20n
 
 .control
@@ -86,19 +81,17 @@ meas tran t_down when v(err_down)=1 fall=last from=2.30u to=4.30u
 let supply_ua = -i(Vdd)*1e6
 meas tran supply_off_charge integ supply_ua from=20n to=45n
 
-* Least headroom of M1, M2 and the mirror outputs while the tone is on
+* Least headroom of M1, M2 and the mirror outputs that carry current while the tone is on
 let head_m1 = @n.xsm1.nsg13_lv_nmos[vds] - @n.xsm1.nsg13_lv_nmos[vdss]
 let head_m2 = @n.xsm2.nsg13_lv_nmos[vds] - @n.xsm2.nsg13_lv_nmos[vdss]
 let head_feed = abs(@n.xsfeed.nsg13_lv_pmos[vds]) - abs(@n.xsfeed.nsg13_lv_pmos[vdss])
-let head_dac = abs(@n.xsdac.nsg13_lv_pmos[vds]) - abs(@n.xsdac.nsg13_lv_pmos[vdss])
-let head_drop = @n.xsdrop.nsg13_lv_nmos[vds] - @n.xsdrop.nsg13_lv_nmos[vdss]
+let head_top = abs(@n.xstop.nsg13_lv_pmos[vds]) - abs(@n.xstop.nsg13_lv_pmos[vdss])
 meas tran head1_m1 min head_m1 from=2.10u to=2.13u
 meas tran head1_m2 min head_m2 from=2.10u to=2.13u
 meas tran head2_m1 min head_m1 from=4.30u to=4.33u
 meas tran head2_m2 min head_m2 from=4.30u to=4.33u
 meas tran head_feed_min min head_feed from=2.10u to=2.13u
-meas tran head_dac_min min head_dac from=2.10u to=2.13u
-meas tran head_drop_min min head_drop from=2.10u to=2.13u
+meas tran head_top_min min head_top from=2.10u to=2.13u
 
 * Remove the rectified offset from each output
 let gain_powerup_db = db(sqrt(out1_rms*out1_rms - out1_avg*out1_avg)/emf1_rms)
@@ -112,8 +105,7 @@ let settle_ns = (settle_up + settle_down + abs(settle_up - settle_down))/2*1e9
 let head1 = (head1_m1 + head1_m2 - abs(head1_m1 - head1_m2))/2
 let head2 = (head2_m1 + head2_m2 - abs(head2_m1 - head2_m2))/2
 let head_rf = (head1 + head2 - abs(head1 - head2))/2
-let head_bias = (head_feed_min + head_dac_min - abs(head_feed_min - head_dac_min))/2
-let head_bias = (head_bias + head_drop_min - abs(head_bias - head_drop_min))/2
+let head_bias = (head_feed_min + head_top_min - abs(head_feed_min - head_top_min))/2
 let headroom_mv = (head_rf + head_bias - abs(head_rf - head_bias))/2*1e3
 let supply_off_ua = supply_off_charge/25e-9
 print gain_powerup_db gain_step_db gain_db settle_ns headroom_mv supply_off_ua

@@ -8,7 +8,7 @@ Iref 0 iref 50u
 Ven bias_en 0 {vdd}
 Venb bias_en_b 0 0
 
-XMIR iref vbm vbc idac vbase bias_en bias_en_b vdd 0 suil_mirror
+XMIR iref vbm vbc vtop vbase bias_en bias_en_b vdd 0 suil_mirror
 
 * M1 behind its gate resistor, drain at 0.5 V
 XRgate vbm gate1 0 rppd w=1u l=38.6u b=0
@@ -18,18 +18,17 @@ XM1 drain1 gate1 0 0 sg13_lv_nmos w=57.6u l=0.13u ng=48
 * Cascode gate bypass
 Cvbc vbc 0 20p
 
-* DAC string as one rppd of its total length, 31 segments of 2.285 um
-Vidac idac string_top 0
-XRstring string_top vbase 0 rppd w=2u l=70.835u b=0
+* DAC string as one rppd of its total length, 31 segments of 12 um
+XRstring vtop vbase 0 rppd w=1u l=372u b=0
 
 .control
 set num_threads=1
 op
 let m1_ratio = -i(vdrain1)/50e-6
 let vbc_drop_mv = (v(vdd)-v(vbc))*1e3
-let idac_ua = i(vidac)*1e6
+let dac_span_mv = (v(vtop)-v(vbase))*1e3
 echo "m1_ratio = $&m1_ratio"
 echo "vbc_drop_mv = $&vbc_drop_mv"
-echo "idac_ua = $&idac_ua"
+echo "dac_span_mv = $&dac_span_mv"
 .endc
 .end

@@ -19,7 +19,7 @@ def code_lines(code, vdd):
 
 def run():
     bench = Bench("rf")
-    trimmed = trim(bench)
+    trimmed = trim(bench).code
 
     # Run AC and noise at every code, then idle transients at both ends of the range
     blocks = []

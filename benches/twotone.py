@@ -10,9 +10,8 @@ LEVEL_LOW_DBM = -38.0
 LEVEL_HIGH_DBM = -32.0
 T_SETTLE = 20e-9
 PROCESSES = 3
-COARSE_STEP = 4
-COARSE_ROUNDS = 2
-FINE_ROUNDS = 3
+PROBE_MIN = 4
+TRANSIENT_LIMIT = 12
 
 
 def transient(bench, code, level_dbm):
@@ -35,68 +34,91 @@ write {stem}.raw v(rfout)
     # Reduce both windows and require them to agree
     plot = bench.raw(stem)[0]
     time, rfout = plot["time"].real, plot["v(rfout)"].real
-    windows = [twotone.spectrum_lines(time, rfout, start)
-               for start in twotone.window_starts(t_settle=T_SETTLE)]
+    starts = twotone.window_starts(t_settle=T_SETTLE)
+    windows = [twotone.spectrum_lines(time, rfout, start) for start in starts]
     fundamental_db, im3_db = twotone.window_difference(*windows)
     if not twotone.windows_agree(*windows):
         raise RuntimeError(f"{stem}: windows differ by {fundamental_db:.3f} dB in the tones "
                            f"and {im3_db:.3f} dB in IM3, so the bias has not settled")
     lines = windows[-1]
+    phasors = twotone.spectrum_phasors(time, rfout, starts[-1])
     iip3 = twotone.iip3_from_lines(level_dbm, lines)
     im3_dbm = float(twotone.amplitude_dbm(lines.im3))
     say(f"code {code:2d} at {level_dbm:g} dBm: gain {20 * math.log10(lines.fundamental / emf):.2f} dB, "
         f"IM3 {lines.im3_dbc:.1f} dBc, IIP3 {iip3:.2f} dBm, windows within {im3_db:.3f} dB")
-    return iip3, im3_dbm
+    return {"iip3": iip3, "im3_dbm": im3_dbm, "im3": (phasors["im3_1"], phasors["im3_2"])}
 
 
-def search(bench, centre):
-    # Step outward from the trimmed code by 4 until the best code is bracketed, then by 1.
-    # The trim sees M1 and MA alone, so the optimum with the mixer and cascode lies codes away.
-    found = {}
+def aux_shape(g3, probe):
+    # Scale the aux term with its share of the DC g3, which the trim sweep measured at every code
+    aux = [value - g3[0] for value in g3]
+    if aux[probe] == 0:
+        raise RuntimeError(f"the trim sweep shows no aux g3 at the probe code {probe}")
+    return [value / aux[probe] for value in aux]
 
-    def evaluate(codes):
-        codes = [code for code in dict.fromkeys(codes) if code in CODES and code > 0 and code not in found]
+
+def search(bench, trimmed):
+    # Run the aux off at both levels beside a probe code, predict the null from the two IM3
+    # phasors, then step outward from it until both neighbours of the best code read lower.
+    probe = max(trimmed.code, PROBE_MIN)
+    found, off = {}, {}
+
+    def evaluate(jobs):
+        jobs = [job for job in dict.fromkeys(jobs)
+                if job[0] in CODES and job not in found and job not in off]
         with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-            found.update(zip(codes, pool.map(lambda code: transient(bench, code, LEVEL_LOW_DBM), codes)))
-        return codes
+            results = dict(zip(jobs, pool.map(lambda job: transient(bench, *job), jobs)))
+        for job, result in results.items():
+            (off if job[0] == 0 else found)[job] = result
+
+    evaluate([(0, LEVEL_LOW_DBM), (probe, LEVEL_LOW_DBM), (0, LEVEL_HIGH_DBM)])
+    predicted = twotone.predict_code(off[(0, LEVEL_LOW_DBM)]["im3"],
+                                     found[(probe, LEVEL_LOW_DBM)]["im3"],
+                                     aux_shape(trimmed.g3, probe), probe)
+    say(f"search: probe code {probe}, predicted null at code {predicted}")
+
+    def low():
+        return {job[0]: result for job, result in found.items() if job[1] == LEVEL_LOW_DBM}
 
     def best():
-        return max(found, key=lambda code: found[code][0])
+        return max(low(), key=lambda code: low()[code]["iip3"])
 
-    evaluate([centre - COARSE_STEP, centre, centre + COARSE_STEP])
-    for _ in range(COARSE_ROUNDS):
-        direction = 1 if best() == max(found) else -1 if best() == min(found) else 0
-        if not direction or not evaluate([best() + direction * COARSE_STEP * step for step in (1, 2, 3)]):
+    evaluate([(code, LEVEL_LOW_DBM) for code in (predicted - 1, predicted, predicted + 1)])
+    while len(found) + len(off) < TRANSIENT_LIMIT:
+        codes = low()
+        edge = [best() + step for step in (-1, 1)
+                if best() + step in CODES and best() + step > 0 and best() + step not in codes]
+        if not edge:
             break
-    for _ in range(FINE_ROUNDS):
-        if not evaluate([best() - 1, best() + 1]):
-            break
+        evaluate([(code, LEVEL_LOW_DBM) for code in edge])
 
-    for code in sorted(found):
-        say(f"search: code {code:2d} IIP3 {found[code][0]:.2f} dBm at {LEVEL_LOW_DBM:g} dBm")
-    return best(), found
+    for code in sorted(low()):
+        say(f"search: code {code:2d} IIP3 {low()[code]['iip3']:.2f} dBm at {LEVEL_LOW_DBM:g} dBm")
+    chosen = best()
+    if chosen - 1 in low() and chosen + 1 in low():
+        say(f"search: both neighbours of code {chosen} read lower")
+    else:
+        say(f"search: stopped at {TRANSIENT_LIMIT} transients before both neighbours of code "
+            f"{chosen} were run")
+    evaluate([(chosen, LEVEL_HIGH_DBM)])
+    return chosen, found, off
 
 
 def run():
     bench = Bench("twotone")
-    best, found = search(bench, trim(bench))
+    best, found, off = search(bench, trim(bench))
 
-    # Add the high level for the best code and both levels with the aux off
-    jobs = [(best, LEVEL_HIGH_DBM), (0, LEVEL_LOW_DBM), (0, LEVEL_HIGH_DBM)]
-    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        more = dict(zip(jobs, pool.map(lambda job: transient(bench, *job), jobs)))
-
+    low, high = found[(best, LEVEL_LOW_DBM)], found[(best, LEVEL_HIGH_DBM)]
+    off_low, off_high = off[(0, LEVEL_LOW_DBM)], off[(0, LEVEL_HIGH_DBM)]
     step = LEVEL_HIGH_DBM - LEVEL_LOW_DBM
-    iip3 = found[best][0]
-    iip3_off = more[(0, LEVEL_LOW_DBM)][0]
     figure("code", best)
-    figure("iip3_dbm", iip3)
-    figure("iip3_off_dbm", iip3_off)
-    figure("iip3_gain_db", iip3 - iip3_off)
-    figure("slope", (more[(best, LEVEL_HIGH_DBM)][1] - found[best][1]) / step)
-    figure("slope_off", (more[(0, LEVEL_HIGH_DBM)][1] - more[(0, LEVEL_LOW_DBM)][1]) / step)
-    figure("iip3_high_dbm", more[(best, LEVEL_HIGH_DBM)][0])
-    figure("transients", len(found) + len(jobs))
+    figure("iip3_dbm", low["iip3"])
+    figure("iip3_off_dbm", off_low["iip3"])
+    figure("iip3_gain_db", low["iip3"] - off_low["iip3"])
+    figure("slope", (high["im3_dbm"] - low["im3_dbm"]) / step)
+    figure("slope_off", (off_high["im3_dbm"] - off_low["im3_dbm"]) / step)
+    figure("iip3_high_dbm", high["iip3"])
+    figure("transients", len(found) + len(off))
     bench.finish()
 
 

@@ -2,50 +2,50 @@
 
 * Transmission-gate 2:1 mux, sel high passes in1
 .subckt suil_dac_mux in0 in1 out sel selb vdd vss
-* At ss and -40 C both devices sit near threshold for taps around 0.55 V, so they carry equal width.
-* At 3 um each one gate is about 39 kohm there, and five in series settle a 1 pF load within 0.9 us.
+* At ss and -40 C both devices sit near threshold for the highest taps, near 0.5 V, so they carry
+* equal width. At 3 um five in series settle vaux within 1.4 us there.
 XN0 in0 selb out vss sg13_lv_nmos w=3u l=0.13u ng=1
 XP0 in0 sel out vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XN1 in1 sel out vss sg13_lv_nmos w=3u l=0.13u ng=1
 XP1 in1 selb out vdd sg13_lv_pmos w=3u l=0.13u ng=1
 .ends suil_dac_mux
 
-.subckt suil_dac idac vbase sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 vaux vdd vss
+.subckt suil_dac vtop vbase sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 vaux vdd vss
 
-* Resistor string
-* Each segment is 330 ohm at res_typ and 27 C, a 3.3 mV step at 10 uA, and about 360 ohm at res_wcs.
-* At w=2u the end contacts, which drift the other way with temperature, are only a tenth of it.
-XR1 vbase tap1 vss rppd w=2u l=2.285u b=0
-XR2 tap1 tap2 vss rppd w=2u l=2.285u b=0
-XR3 tap2 tap3 vss rppd w=2u l=2.285u b=0
-XR4 tap3 tap4 vss rppd w=2u l=2.285u b=0
-XR5 tap4 tap5 vss rppd w=2u l=2.285u b=0
-XR6 tap5 tap6 vss rppd w=2u l=2.285u b=0
-XR7 tap6 tap7 vss rppd w=2u l=2.285u b=0
-XR8 tap7 tap8 vss rppd w=2u l=2.285u b=0
-XR9 tap8 tap9 vss rppd w=2u l=2.285u b=0
-XR10 tap9 tap10 vss rppd w=2u l=2.285u b=0
-XR11 tap10 tap11 vss rppd w=2u l=2.285u b=0
-XR12 tap11 tap12 vss rppd w=2u l=2.285u b=0
-XR13 tap12 tap13 vss rppd w=2u l=2.285u b=0
-XR14 tap13 tap14 vss rppd w=2u l=2.285u b=0
-XR15 tap14 tap15 vss rppd w=2u l=2.285u b=0
-XR16 tap15 tap16 vss rppd w=2u l=2.285u b=0
-XR17 tap16 tap17 vss rppd w=2u l=2.285u b=0
-XR18 tap17 tap18 vss rppd w=2u l=2.285u b=0
-XR19 tap18 tap19 vss rppd w=2u l=2.285u b=0
-XR20 tap19 tap20 vss rppd w=2u l=2.285u b=0
-XR21 tap20 tap21 vss rppd w=2u l=2.285u b=0
-XR22 tap21 tap22 vss rppd w=2u l=2.285u b=0
-XR23 tap22 tap23 vss rppd w=2u l=2.285u b=0
-XR24 tap23 tap24 vss rppd w=2u l=2.285u b=0
-XR25 tap24 tap25 vss rppd w=2u l=2.285u b=0
-XR26 tap25 tap26 vss rppd w=2u l=2.285u b=0
-XR27 tap26 tap27 vss rppd w=2u l=2.285u b=0
-XR28 tap27 tap28 vss rppd w=2u l=2.285u b=0
-XR29 tap28 tap29 vss rppd w=2u l=2.285u b=0
-XR30 tap29 tap30 vss rppd w=2u l=2.285u b=0
-XR31 tap30 idac vss rppd w=2u l=2.285u b=0
+* Resistor string between the two aux replicas
+* Each segment is 3.15 kohm at res_typ, so the string draws under 2 uA of the replicas' current and
+* the taps divide their VGS difference evenly.
+XR1 vbase tap1 vss rppd w=1u l=12u b=0
+XR2 tap1 tap2 vss rppd w=1u l=12u b=0
+XR3 tap2 tap3 vss rppd w=1u l=12u b=0
+XR4 tap3 tap4 vss rppd w=1u l=12u b=0
+XR5 tap4 tap5 vss rppd w=1u l=12u b=0
+XR6 tap5 tap6 vss rppd w=1u l=12u b=0
+XR7 tap6 tap7 vss rppd w=1u l=12u b=0
+XR8 tap7 tap8 vss rppd w=1u l=12u b=0
+XR9 tap8 tap9 vss rppd w=1u l=12u b=0
+XR10 tap9 tap10 vss rppd w=1u l=12u b=0
+XR11 tap10 tap11 vss rppd w=1u l=12u b=0
+XR12 tap11 tap12 vss rppd w=1u l=12u b=0
+XR13 tap12 tap13 vss rppd w=1u l=12u b=0
+XR14 tap13 tap14 vss rppd w=1u l=12u b=0
+XR15 tap14 tap15 vss rppd w=1u l=12u b=0
+XR16 tap15 tap16 vss rppd w=1u l=12u b=0
+XR17 tap16 tap17 vss rppd w=1u l=12u b=0
+XR18 tap17 tap18 vss rppd w=1u l=12u b=0
+XR19 tap18 tap19 vss rppd w=1u l=12u b=0
+XR20 tap19 tap20 vss rppd w=1u l=12u b=0
+XR21 tap20 tap21 vss rppd w=1u l=12u b=0
+XR22 tap21 tap22 vss rppd w=1u l=12u b=0
+XR23 tap22 tap23 vss rppd w=1u l=12u b=0
+XR24 tap23 tap24 vss rppd w=1u l=12u b=0
+XR25 tap24 tap25 vss rppd w=1u l=12u b=0
+XR26 tap25 tap26 vss rppd w=1u l=12u b=0
+XR27 tap26 tap27 vss rppd w=1u l=12u b=0
+XR28 tap27 tap28 vss rppd w=1u l=12u b=0
+XR29 tap28 tap29 vss rppd w=1u l=12u b=0
+XR30 tap29 tap30 vss rppd w=1u l=12u b=0
+XR31 tap30 vtop vss rppd w=1u l=12u b=0
 
 * Leaf level, code 0 selects vss
 XL0M0 vss tap1 n0_0 sel0 selb0 vdd vss suil_dac_mux
@@ -63,7 +63,7 @@ XL0M11 tap22 tap23 n0_11 sel0 selb0 vdd vss suil_dac_mux
 XL0M12 tap24 tap25 n0_12 sel0 selb0 vdd vss suil_dac_mux
 XL0M13 tap26 tap27 n0_13 sel0 selb0 vdd vss suil_dac_mux
 XL0M14 tap28 tap29 n0_14 sel0 selb0 vdd vss suil_dac_mux
-XL0M15 tap30 idac n0_15 sel0 selb0 vdd vss suil_dac_mux
+XL0M15 tap30 vtop n0_15 sel0 selb0 vdd vss suil_dac_mux
 
 * Level 1
 XL1M0 n0_0 n0_1 n1_0 sel1 selb1 vdd vss suil_dac_mux

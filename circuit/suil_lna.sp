@@ -24,7 +24,7 @@ XRaux vaux ga vss rppd w=1u l=93u b=0
 XCvaux vaux vss cap_cmim w=14.1u l=14.1u
 
 * Cascode gate bypass
-* 20 pF holds M2's gate still at the 80 MHz tone spacing too, where the mirror's 1 kohm
+* 20 pF holds M2's gate still at the 80 MHz tone spacing too, where the mirror's 614 ohm
 * drop resistor alone would let it move and tilt the lower IM3 product.
 XCbc vbc vss cap_cmim w=115.5u l=115.5u
 
@@ -34,24 +34,16 @@ XCbc vbc vss cap_cmim w=115.5u l=115.5u
 * by up to 40 degrees between the lower and upper products, so no code cancels both.
 XLd vdd d suil_coil l=3n
 XRq d vdd vss rppd w=4u l=4.2u b=0
-XCt d vss cap_cmim w=23.1u l=23.1u
+XCt d vss cap_cmim w=23.3u l=23.3u
 XCout d rfout cap_cmim w=44.7u l=44.7u
 
 * Blocks
 Xrf d gm ga vbc s vss suil_rf
-Xmirror iref vbm vbc idac vbase bias_en bias_en_b vdd vss suil_mirror
-Xdac idac vbase sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 vaux vdd vss suil_dac
+Xmirror iref vbm vbc vtop vbase bias_en bias_en_b vdd vss suil_mirror
+Xdac vtop vbase sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 vaux vdd vss suil_dac
 Xctrl en code0 code1 code2 code3 code4 sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 bias_en bias_en_b vdd vss suil_ctrl
 
 * Estimated wire loads of the undrawn leaves
-XWgm gm vss cparasitic c=20f
-XWs s vss cparasitic c=15f
-XWga ga vss cparasitic c=10f
-XWd d vss cparasitic c=30f
-XWvbc vbc vss cparasitic c=10f
-XWvbm vbm vss cparasitic c=10f
-XWidac idac vss cparasitic c=10f
-XWvbase vbase vss cparasitic c=10f
 XWvaux vaux vss cparasitic c=10f
 XWsel0 sel0 vss cparasitic c=20f
 XWsel1 sel1 vss cparasitic c=15f

@@ -6,12 +6,15 @@
 * 48 fingers of 1.2 um carry 5 mA, 24 times the two-finger replica in suil_mirror.
 XM1 x gm s vss sg13_lv_nmos w=57.6u l=0.13u ng=48
 
-* Aux device in deep weak inversion, a quarter of its replica in suil_mirror, so the
-* code range spans about 3 to 50 uA and its g3 rises over every code.
+* Aux device in weak inversion, a quarter of the width of the DAC's base replica, so that
+* each tap of the string sets it at a fixed multiple of the replica's current density.
 XMA x ga s vss sg13_lv_nmos w=100u l=0.13u ng=20
 
-* Cascode in moderate inversion, which holds x high and still, so M1's drain adds little
-* distortion and keeps 100 mV over VDsat at ss, -40 C and 1.08 V
-XM2 d vbc x vss sg13_lv_nmos w=640u l=0.13u ng=256
+* Cascode in moderate inversion, 208 fingers of 2.5 um
+* Its drain-to-source wiring in the drawn core adds about 60 fF from d to x, and that coupling
+* turns the third-order residue with the aux off towards quadrature, where the aux device cannot
+* cancel it. At 640 um the extracted core gave 3.6 dB of IIP3 over aux off at tt, and at 520 um
+* it gives 10 dB, at the cost of about 14 mV of M1's headroom at ss, -40 C and 1.08 V.
+XM2 d vbc x vss sg13_lv_nmos w=520u l=0.13u ng=208
 
 .ends suil_rf

@@ -17,11 +17,10 @@ DEVICES = {
     "Nref_top": ("nmos", 4.0, 1.0, 20, "iref", "iref", "ref_mid"),
     "Nsink_bottom": ("nmos", 2.0, 2.0, 2, "sink_mid", "nbias", "vss"),
     "Nsink_top": ("nmos", 4.0, 1.0, 8, "pbias", "nbias", "sink_mid"),
-    "Ndrop_bottom": ("nmos", 2.0, 2.0, 1, "drop_mid", "nbias", "vss"),
-    "Ndrop_top": ("nmos", 4.0, 1.0, 4, "vbc", "nbias", "drop_mid"),
-    "Pdiode": ("pmos", 4.0, 2.0, 20, "pbias", "pbias", "vdd"),
-    "Pfeed": ("pmos", 4.0, 2.0, 229, "vbm", "pbias", "vdd"),
-    "Pdac": ("pmos", 3.9, 2.0, 10, "idac", "pbias", "vdd"),
+    "Pdiode": ("pmos", 12.0, 1.0, 20, "pbias", "pbias", "vdd"),
+    "Pfeed": ("pmos", 12.0, 1.0, 229, "vbm", "pbias", "vdd"),
+    "Pbase": ("pmos", 12.0, 1.0, 4, "vbase", "pbias", "vdd"),
+    "Ptop": ("pmos", 12.0, 1.0, 46, "vtop", "pbias", "vdd"),
     "Npass": ("nmos", 1.0, 0.13, 1, "nbias", "bias_en", "iref"),
     "Ppass": ("pmos", 1.0, 0.13, 1, "nbias", "bias_en_b", "iref"),
     "Nclamp": ("nmos", 1.0, 0.13, 1, "nbias", "bias_en_b", "vss"),
@@ -30,12 +29,17 @@ DEVICES = {
     "Mreplica2": ("nmos", 1.2, 0.13, 1, "vbm", "vbm", "vss"),
     "Nvbm_clamp": ("nmos", 1.0, 0.13, 1, "vbm", "bias_en_b", "vss"),
     "Mbase": ("nmos", 5.0, 0.13, 80, "vbase", "vbase", "vss"),
-    "Rdrop": ("rppd", 2.0, 7.6, 1, "vbc", None, "vdd"),
+    "Mtop": ("nmos", 5.0, 0.13, 8, "vtop", "vtop", "vss"),
+    "Rdrop": ("rppd", 4.0, 9.2, 1, "vbc", None, "vdd"),
+    "Nvclamp_top": ("nmos", 5.0, 0.5, 2, "vbc", "vbc", "vclamp_upper"),
+    "Nvclamp_mid": ("nmos", 5.0, 0.5, 2, "vclamp_upper", "vclamp_upper", "vclamp_lower"),
+    "Nvclamp_bottom": ("nmos", 5.0, 0.5, 2, "vclamp_lower", "vclamp_lower", "vclamp_switch"),
+    "Nvclamp_switch": ("nmos", 2.0, 0.13, 1, "vclamp_switch", "bias_en", "vss"),
 }
-PMOS_ROWS = 9
-PORTS = ["iref", "vbm", "vbc", "idac", "vbase", "bias_en", "bias_en_b", "vdd", "vss"]
-BUS = ["vss", "vdd", "iref", "nbias", "pbias", "ref_mid", "sink_mid", "drop_mid",
-       "vbc", "vbm", "idac", "vbase", "bias_en", "bias_en_b"]
+PMOS_ROWS = 7
+PORTS = ["iref", "vbm", "vbc", "vtop", "vbase", "bias_en", "bias_en_b", "vdd", "vss"]
+BUS = ["vss", "vtop", "vbase", "vdd", "iref", "nbias", "pbias", "ref_mid", "sink_mid", "vbc",
+       "vclamp_upper", "vclamp_lower", "vclamp_switch", "vbm", "bias_en", "bias_en_b"]
 
 # Drawing rules, in um
 TRACK_PITCH = 0.5
@@ -94,6 +98,12 @@ for name, (kind, width, length, fingers, *nets) in DEVICES.items():
         fail(f"{name}: a finger of {width} um under 0.3 um must be a multiple of 10 nm")
     if abs(snap(length) - length) > 1e-9 or abs(snap(width) - width) > 1e-9:
         fail(f"{name}: {width}/{length} um is off the 5 nm grid")
+    for net in nets:
+        if net is not None and net not in BUS:
+            fail(f"{name}: net '{net}' has no column in BUS")
+for net in PORTS:
+    if net not in BUS:
+        fail(f"port '{net}' has no column in BUS")
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -200,10 +210,32 @@ def resistor_unit(name):
             "name": name}
 
 
+def unit_cell(unit):
+    if unit["kind"] == "rppd":
+        return pcell("rppd", w=f"{unit['w']:g}u", l=f"{unit['l']:g}u", b="0")
+    return pcell(unit["kind"], w=f"{snap(unit['w'] * unit['ng']):g}u", l=f"{unit['l']:g}u",
+                 ng=str(unit["ng"]))
+
+
+def unit_width(unit):
+    cell = unit_cell(unit)
+    if unit["kind"] == "rppd":
+        return cell.bbox().transformed(db.Trans(db.Trans.R90)).width() * 0.001
+    activ = boxes(cell, "activ")[0]
+    return activ[2] - activ[0]
+
+
+def row_width(units, pitch=None, breaks=()):
+    """Width of a row as draw_row lays it out, from its first diffusion to its last."""
+    if pitch:
+        return len(units) * pitch + len(breaks) * TAP_SPACE - UNIT_GAP
+    return sum(unit_width(unit) for unit in units) + UNIT_GAP * (len(units) - 1)
+
+
 def place_unit(unit, x, y):
     """Place one PCell with its diffusion or resistor body starting at (x, y)."""
+    cell = unit_cell(unit)
     if unit["kind"] == "rppd":
-        cell = pcell("rppd", w=f"{unit['w']:g}u", l=f"{unit['l']:g}u", b="0")
         turn = db.Trans(db.Trans.R90)
         frame = cell.bbox().transformed(turn)
         placement = db.Trans(dbu(x) - frame.left, dbu(y)) * turn
@@ -215,8 +247,6 @@ def place_unit(unit, x, y):
                               moved.right * 0.001, moved.top * 0.001])
         terminals.sort(key=lambda item: item[0])
         return {"strips": terminals, "polys": [], "width": frame.width() * 0.001}
-    cell = pcell(unit["kind"], w=f"{snap(unit['w'] * unit['ng']):g}u", l=f"{unit['l']:g}u",
-                 ng=str(unit["ng"]))
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(dbu(x), dbu(y))))
     strips = [[item[0] + x, item[1] + y, item[2] + x, item[3] + y] for item in boxes(cell, "metal1")]
     polys = [[item[0] + x, item[1] + y, item[2] + x, item[3] + y] for item in boxes(cell, "poly")]
@@ -227,12 +257,13 @@ def place_unit(unit, x, y):
     return {"strips": strips, "polys": polys, "width": activ[2] - activ[0]}
 
 
-def draw_row(units, x, y, pitch=None, breaks=()):
+def draw_row(units, x, y, pitch=None, breaks=(), last=()):
     """Draw one row of units on (x, y) and return its tracks, its right edge and its well taps.
 
     Source and drain tracks run over the diffusion where they fit, otherwise below it. Gate
     tracks run above the tallest unit. The tracks themselves are drawn once the bus is placed.
-    A well tap column fits in front of every unit whose index is in breaks.
+    A well tap column fits in front of every unit whose index is in breaks. The tracks of the
+    nets in last go farthest from the diffusion line, in that order.
     """
     sd_nets = []
     gate_nets = []
@@ -242,11 +273,16 @@ def draw_row(units, x, y, pitch=None, breaks=()):
                 sd_nets.append(net)
         if unit["gate"] and unit["gate"] not in gate_nets:
             gate_nets.append(unit["gate"])
+    for nets in (sd_nets, gate_nets):
+        nets.sort(key=lambda net: list(last).index(net) + 1 if net in last else 0)
     lowest = min(unit["w"] - (0.04 if unit["kind"] == "rppd" else 0) for unit in units)
     tallest = max(unit["w"] for unit in units)
     inside = len(sd_nets) * TRACK_PITCH <= lowest
     if inside:
-        sd_y = {net: y + 0.25 + TRACK_PITCH * index for index, net in enumerate(sd_nets)}
+        # Spread the tracks over the whole diffusion to keep their coupling down
+        spread = (lowest - 0.5) / max(1, len(sd_nets) - 1)
+        spread = max(TRACK_PITCH, math.floor(spread / 0.005 + 1e-6) * 0.005)
+        sd_y = {net: y + 0.25 + spread * index for index, net in enumerate(sd_nets)}
     else:
         sd_y = {net: y - 0.52 - TRACK_PITCH * index for index, net in enumerate(sd_nets)}
     gate_y = {net: y + tallest + 0.31 + TRACK_PITCH * index for index, net in enumerate(gate_nets)}
@@ -335,19 +371,51 @@ tapped = []
 cursor_y = TAP_WIDTH + BLOCK_GAP
 left_x = TAP_WIDTH + BLOCK_GAP + 3.0
 
-# Place the replicas, switches, clamps and Rdrop on the south edge, which faces suil_rf
+# Lay out the PMOS array first, because the blocks below align to its east edge
+pmos_names = ["Pdiode", "Pfeed", "Pbase", "Ptop"]
+pmos_grid = centroid_pattern({name: DEVICES[name][3] for name in pmos_names}, PMOS_ROWS)
+pmos_pitch = unit_pitch(pmos_names)
+pmos_units = []
+for grid_row in pmos_grid:
+    units = [mos_unit(slot) if slot else mos_unit(None, dummy_of="Pfeed", rail="vdd")
+             for slot in grid_row]
+    end = mos_unit(None, dummy_of="Pfeed", rail="vdd")
+    pmos_units.append([end] + units + [end])
+
+# Break the array for inner well taps, in mirrored pairs so the centroid stays put
+# The kit's latch-up rule wants an n-well tie within 20 um of every PMOS diffusion.
+units_per_row = len(pmos_units[0])
+inner_taps = 0
+while units_per_row * pmos_pitch / (inner_taps + 1) > TAP_REACH:
+    inner_taps += 2
+breaks = set()
+for number in range(1, inner_taps // 2 + 1):
+    index = round(number * units_per_row / (inner_taps + 1))
+    breaks |= {index, units_per_row - index}
+array_right = left_x + row_width(pmos_units[0], pmos_pitch, breaks)
+
+# Place the replicas, switches, clamps and the vbc drop on the south edge, which faces suil_rf
+# Mbase and Mtop set the ends of the string that the aux device is matched to, so they share
+# one orientation and each sits between dummies. The row ends under the east edge of the array,
+# next to the bus, and vtop and vbase take the outer tracks, away from vbm, nbias and the enables.
+aux_dummy = mos_unit(None, dummy_of="Mbase", rail="vss")
 south = [mos_unit("Mreplica1"), mos_unit("Mreplica2"), mos_unit("Nvbm_clamp"),
-         mos_unit("Npass"), mos_unit("Nclamp"), mos_unit("Mbase", DEVICES["Mbase"][3]),
+         mos_unit("Npass"), mos_unit("Nclamp"),
+         aux_dummy, mos_unit("Mbase", DEVICES["Mbase"][3]), aux_dummy,
+         mos_unit("Mtop", DEVICES["Mtop"][3]), aux_dummy,
          resistor_unit("Rdrop")]
+south += [mos_unit(name, DEVICES[name][3])
+          for name in ("Nvclamp_top", "Nvclamp_mid", "Nvclamp_bottom", "Nvclamp_switch")]
 below, above = row_height(south)
-rows.append(draw_row(south, left_x, cursor_y + below))
+south_x = snap(max(left_x, array_right - row_width(south)))
+rows.append(draw_row(south, south_x, cursor_y + below, last=("vtop", "vbase")))
 cursor_y += below + above + BLOCK_GAP
 tapped.append(cursor_y)
 cursor_y += TAP_WIDTH + BLOCK_GAP
 
-# Place the NMOS legs with their bottom devices between two rows of top devices
-tops = ["Nref_top", "Nsink_top", "Ndrop_top"]
-bottoms = ["Nref_bottom", "Nsink_bottom", "Ndrop_bottom"]
+# Place the NMOS legs at the east end, with their bottom devices between two rows of top devices
+tops = ["Nref_top", "Nsink_top"]
+bottoms = ["Nref_bottom", "Nsink_bottom"]
 top_grid = centroid_pattern({name: DEVICES[name][3] for name in tops}, 2)
 bottom_grid = centroid_pattern({name: DEVICES[name][3] for name in bottoms}, 1)
 top_pitch = unit_pitch(tops)
@@ -355,6 +423,7 @@ bottom_pitch = unit_pitch(bottoms)
 top_span = (len(top_grid[0]) + 2) * top_pitch
 bottom_span = (len(bottom_grid[0]) + 2) * bottom_pitch
 span = max(top_span, bottom_span)
+legs_x = max(left_x, array_right + UNIT_GAP - span)
 for grid, names, pitch, width in ((top_grid[:1], tops, top_pitch, top_span),
                                   (bottom_grid, bottoms, bottom_pitch, bottom_span),
                                   (top_grid[1:], tops, top_pitch, top_span)):
@@ -363,40 +432,29 @@ for grid, names, pitch, width in ((top_grid[:1], tops, top_pitch, top_span),
     end = mos_unit(None, dummy_of=names[0], rail="vss")
     units = [end] + units + [end]
     below, above = row_height(units)
-    rows.append(draw_row(units, snap(left_x + (span - width) / 2), snap(cursor_y + below), pitch))
+    rows.append(draw_row(units, snap(legs_x + (span - width) / 2), snap(cursor_y + below), pitch))
     cursor_y += below + above + ROW_GAP
 cursor_y += BLOCK_GAP - ROW_GAP
 tapped.append(cursor_y)
 cursor_y += TAP_WIDTH + BLOCK_GAP + 1.0
 
-# Place the PMOS switches and the mirror array in one n-well
+# Place the PMOS switches and the mirror array in one n-well, the switches at its east end
+# vbm and pbias take the top tracks of each array row, next to its gate track, which leaves
+# vtop and vbase between vdd and vbm.
 well_bottom = cursor_y - 1.0
 pmos_rows = []
 switches = [mos_unit("Ppass"), mos_unit("Pclamp")]
+last_segment = (units_per_row - max(breaks, default=0)) * pmos_pitch - UNIT_GAP
+if row_width(switches) > last_segment:
+    fail(f"the PMOS switches need {row_width(switches):.2f} um, more than the "
+         f"{last_segment:.2f} um between the last well tap and the east end of the array")
 below, above = row_height(switches)
-pmos_rows.append(draw_row(switches, left_x, cursor_y + below))
+pmos_rows.append(draw_row(switches, snap(array_right - row_width(switches)), cursor_y + below))
 cursor_y += below + above + ROW_GAP
-pmos_names = ["Pdiode", "Pfeed", "Pdac"]
-pmos_grid = centroid_pattern({name: DEVICES[name][3] for name in pmos_names}, PMOS_ROWS)
-pmos_pitch = unit_pitch(pmos_names)
-
-# Break the array for inner well taps, in mirrored pairs so the centroid stays put
-# The kit's latch-up rule wants an n-well tie within 20 um of every PMOS diffusion.
-units_per_row = len(pmos_grid[0]) + 2
-inner_taps = 0
-while units_per_row * pmos_pitch / (inner_taps + 1) > TAP_REACH:
-    inner_taps += 2
-breaks = set()
-for number in range(1, inner_taps // 2 + 1):
-    index = round(number * units_per_row / (inner_taps + 1))
-    breaks |= {index, units_per_row - index}
-for grid_row in pmos_grid:
-    units = [mos_unit(slot) if slot else mos_unit(None, dummy_of="Pfeed", rail="vdd")
-             for slot in grid_row]
-    end = mos_unit(None, dummy_of="Pfeed", rail="vdd")
-    units = [end] + units + [end]
+for units in pmos_units:
     below, above = row_height(units)
-    pmos_rows.append(draw_row(units, left_x, snap(cursor_y + below), pmos_pitch, breaks))
+    pmos_rows.append(draw_row(units, left_x, snap(cursor_y + below), pmos_pitch, breaks,
+                              last=("vbm", "pbias")))
     cursor_y += below + above + ROW_GAP
 well_top = cursor_y - ROW_GAP + 1.0
 rows += pmos_rows
@@ -431,8 +489,21 @@ for row in rows:
         half = TRACK_WIDTH / 2
         box("metal2", track["left"], track["y"] - half, x + 0.25, track["y"] + half)
         box("via2", x - VIA / 2, track["y"] - VIA / 2, x + VIA / 2, track["y"] + VIA / 2)
+
+# Run each column only as far as its tracks, and the ports down to their labels
+levels = {net: [] for net in BUS}
+for row in rows:
+    for track in row["tracks"]:
+        levels[track["net"]].append(track["y"])
 for net, x in bus_x.items():
-    box("metal3", x - BUS_WIDTH / 2, 0.5, x + BUS_WIDTH / 2, ring_top - 0.5)
+    if net == "vss":
+        bottom, top_end = 0.5, ring_top - 0.5
+    elif levels[net]:
+        bottom = 0.5 if net in PORTS else min(levels[net]) - 0.2
+        top_end = max(levels[net]) + 0.2
+    else:
+        fail(f"bus column '{net}' reaches no track")
+    box("metal3", x - BUS_WIDTH / 2, bottom, x + BUS_WIDTH / 2, top_end)
 
 # Draw the substrate ring and strips at vss
 print("suil_mirror: drawing the substrate ring")

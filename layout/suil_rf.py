@@ -10,7 +10,7 @@ import klayout.db as db
 DEVICES = {
     "M1": dict(width=57.6, length=0.13, fingers=48),
     "MA": dict(width=100.0, length=0.13, fingers=20),
-    "M2": dict(width=640.0, length=0.13, fingers=256),
+    "M2": dict(width=520.0, length=0.13, fingers=208),
 }
 
 # Drawing rules and strap sizes (um)

@@ -2,6 +2,7 @@
 
 import os
 import resource
+from typing import NamedTuple
 import sys
 import time
 from pathlib import Path
@@ -20,6 +21,11 @@ SWEEP_STEP_MV = 1
 
 class BenchError(Exception):
     pass
+
+
+class Trim(NamedTuple):
+    code: int
+    g3: list
 
 
 def say(text):
@@ -120,7 +126,7 @@ def main(function):
 def tap_voltages(bench):
     # Read the bias nodes and every string tap at the operating point.
     # The taps carry no DC load, so any enabled code gives them all.
-    nodes = ["xlna.vbm", "xlna.vbc", "xlna.d", "xlna.idac"]
+    nodes = ["xlna.vbm", "xlna.vbc", "xlna.d", "xlna.vtop"]
     nodes += [f"xlna.xdac.tap{index}" for index in range(1, TAPS)]
     saved = " ".join(f"v({node})" for node in nodes)
     bench.run("trim_op", "trim operating point", fixture(code=1) + f"""
@@ -132,7 +138,7 @@ write trim_op.raw {saved}
     plot = bench.raw("trim_op")[0]
     values = {node: float(plot[f"v({node})"][0]) for node in nodes}
     taps = [0.0] + [values[f"xlna.xdac.tap{index}"] for index in range(1, TAPS)]
-    taps.append(values["xlna.idac"])
+    taps.append(values["xlna.vtop"])
     return values, taps
 
 
@@ -178,4 +184,4 @@ def trim(bench):
         say(f"trim: {note}")
     for index in codes:
         say(f"trim: code {index:2d} vaux {taps[index]:.4f} V g3 {g3[index]:+.4g} A/V^3")
-    return code
+    return Trim(code=code, g3=g3)

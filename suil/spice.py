@@ -94,18 +94,22 @@ def write_spiceinit(folder):
     return path
 
 
-def kit_header(process="tt", res="typ", cap="typ", temp=27, vdd=1.2):
+def kit_header(process="tt", res="typ", cap="typ", temp=27, vdd=1.2, seed=None):
     if process not in PROCESS_CORNERS:
         raise ValueError(f"unknown process corner {process!r}")
     for name, value in (("res", res), ("cap", cap)):
         if value not in PASSIVE_CORNERS:
             raise ValueError(f"unknown {name} corner {value!r}")
 
+    if seed is not None and (not isinstance(seed, int) or seed < 1):
+        raise ValueError(f"mismatch seed must be a positive integer, not {seed!r}")
+
     # Resolve the model path now so that the deck does not depend on the shell
     models = kit_dir() / "models"
-    libraries = [("cornerMOSlv.lib", f"mos_{process}"),
-                 ("cornerRES.lib", f"res_{res}"),
-                 ("cornerCAP.lib", f"cap_{cap}")]
+    suffix = "_mismatch" if seed is not None else ""
+    libraries = [("cornerMOSlv.lib", f"mos_{process}{suffix}"),
+                 ("cornerRES.lib", f"res_{res}{suffix}"),
+                 ("cornerCAP.lib", f"cap_{cap}{suffix}")]
     lines = []
     for file_name, section in libraries:
         path = models / file_name
@@ -113,6 +117,8 @@ def kit_header(process="tt", res="typ", cap="typ", temp=27, vdd=1.2):
             raise SpiceError(f"model library {path} not found "
                              f"(check PDK_ROOT)")
         lines.append(f".lib {path} {section}")
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     lines.append(f".temp {temp:g}")
     lines.append(f".param vdd={vdd:g}")
     return "\n".join(lines) + "\n"

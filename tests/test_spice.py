@@ -118,6 +118,18 @@ def test_kit_header():
     assert "mos_ff" in kit_header("ff", "bcs", "bcs")
 
 
+def test_kit_header_mismatch():
+    header = kit_header(seed=3).splitlines()
+    assert header[0].endswith("/cornerMOSlv.lib mos_tt_mismatch")
+    assert header[1].endswith("/cornerRES.lib res_typ_mismatch")
+    assert header[2].endswith("/cornerCAP.lib cap_typ_mismatch")
+    assert header[3] == ".option seed=3"
+    for seed in (0, -2, 1.5):
+        with pytest.raises(ValueError, match="seed"):
+            kit_header(seed=seed)
+    print("a mismatch header names the mismatch sections and its seed")
+
+
 def test_kit_header_refusals(tmp_path, monkeypatch):
     with pytest.raises(ValueError, match="process corner"):
         kit_header("sf")

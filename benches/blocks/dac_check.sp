@@ -5,13 +5,15 @@ SUIL DAC block check
 * at ss and -40 C appears to settle in half the time.
 .option method=gear reltol=1e-4
 
-* Add supply, string current, replica diode and load
+* Add supply, the two aux replicas at the string's ends, and load
 Vdd vdd 0 {vdd}
-Iref 0 idac 10u
-XMrep vbase vbase 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
+Ibase 0 vbase 4u
+XMbase vbase vbase 0 0 sg13_lv_nmos w=400u l=0.13u ng=80
+Itop 0 vtop 46u
+XMtop vtop vtop 0 0 sg13_lv_nmos w=40u l=0.13u ng=8
 Cload vaux 0 1p
 
-XDAC idac vbase sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 vaux vdd 0 suil_dac
+XDAC vtop vbase sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 vaux vdd 0 suil_dac
 
 * Count codes 0 to 31 at 2 us each, then step 31 to 0 at 64 us and 0 to 31 at 68 us
 Vsel0 sel0 0 PWL(
@@ -66,9 +68,9 @@ Vselb4 selb4 0 PWL(
 + 0 {vdd} 32u {vdd} 32.0001u 0 64u 0 64.0001u {vdd} 68u {vdd} 68.0001u 0)
 
 * Scale settling error to half steps
-* vaux has no DC load, so it ends exactly at vss for code 0 and at idac for code 31.
-Berrdown errdown 0 V=abs(v(vaux))*62/(v(idac)-v(vbase))
-Berrup errup 0 V=abs(v(vaux)-v(idac))*62/(v(idac)-v(vbase))
+* vaux has no DC load, so it ends exactly at vss for code 0 and at vtop for code 31.
+Berrdown errdown 0 V=abs(v(vaux))*62/(v(vtop)-v(vbase))
+Berrup errup 0 V=abs(v(vaux)-v(vtop))*62/(v(vtop)-v(vbase))
 
 * Run counting and full-scale steps
 .tran 10n 72u

@@ -1,13 +1,24 @@
 # Block checks at named corners and crossings
 
 import argparse
+import re
+import statistics
 import sys
 from pathlib import Path
 
+import numpy as np
+
+from suil.blocks import BlockError, aux_code_shifts, null_voltage
+from suil.raw import read_raw
 from suil.spice import SpiceError, kit_header, run_ngspice, write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[2]
-CHECKS = {"dac": "dac_check.sp", "mirror": "mirror_check.sp"}
+BENCHES = ROOT / "benches"
+CHECKS = {"dac": "blocks/dac_check.sp", "mirror": "blocks/mirror_check.sp",
+          "core": "blocks/core_check.sp", "aux": "blocks/aux_check.sp"}
+NULL_SWEEP = (-20e-3, 20e-3, 41)
+NULL_GATES = (0.0, 0.48, 97)
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 
 # Corners of the specification, then the crossings that its ranges allow
 CORNERS = {
@@ -22,9 +33,9 @@ CORNERS = {
 }
 
 
-def run(check, corner, folder):
+def run(check, corner, folder, seed=None):
     process, res, cap, temp, vdd = CORNERS[corner]
-    deck_lines = (ROOT / "benches" / "blocks" / CHECKS[check]).read_text().splitlines()
+    deck_lines = (BENCHES / CHECKS[check]).read_text().splitlines()
     circuit = ROOT / "circuit"
 
     # Put the corner after the title and point the include at the repository
@@ -32,27 +43,59 @@ def run(check, corner, folder):
                      for line in deck_lines[1:])
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    deck = folder / f"{check}_{corner}.sp"
-    deck.write_text(f"{deck_lines[0]}\n{kit_header(process, res, cap, temp, vdd)}{body}\n")
-    log = run_ngspice(deck, folder, folder / f"{check}_{corner}.log")
-    return [line.strip() for line in log.splitlines()
-            if "=" in line and line.split("=")[0].strip().isidentifier()
-            and not line.lstrip().startswith(("Doing", "Using", "No.", "Stack"))]
+    stem = f"{check}_{corner}" + (f"_seed{seed}" if seed else "")
+    deck = folder / f"{stem}.sp"
+    deck.write_text(f"{deck_lines[0]}\n{kit_header(process, res, cap, temp, vdd, seed)}{body}\n")
+    log = run_ngspice(deck, folder, folder / f"{stem}.log")
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match and not line.lstrip().startswith(("Doing", "Using", "No.", "Stack")):
+            figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        raise SpiceError(f"{deck.name}: no figures printed, see {folder / (stem + '.log')}")
+    if check == "core":
+        figures.update(core_null(folder / "core_check_null.raw"))
+    return figures
+
+
+def core_null(path):
+    plot = read_raw(path)[0]
+    current = -plot["i(vdrain)"].real
+    sweep = np.linspace(*NULL_SWEEP)
+    gates = np.linspace(*NULL_GATES)
+    voltage, g3 = null_voltage(current, sweep, gates)
+    return {"g3_low_aux": float(g3[0]), "null_vga_mv": voltage * 1e3}
 
 
 def main():
     parser = argparse.ArgumentParser(description="Run a block check at corners.")
     parser.add_argument("check", choices=sorted(CHECKS))
     parser.add_argument("corners", nargs="+", choices=sorted(CORNERS))
+    parser.add_argument("--samples", type=int, default=0,
+                        help="fixed-seed mismatch samples at each corner (seeds 1 to N)")
     parser.add_argument("--folder", default="build/blocks", help="run folder")
     arguments = parser.parse_args()
+    if arguments.samples < 0:
+        parser.error("--samples must not be negative")
     failed = False
     for corner in arguments.corners:
         print(f"# {arguments.check} at {corner}", flush=True)
         try:
-            for line in run(arguments.check, corner, Path(arguments.folder)):
-                print(line)
-        except SpiceError as error:
+            nominal = run(arguments.check, corner, Path(arguments.folder))
+            for name, value in nominal.items():
+                print(f"{name} = {value:.6g}")
+            samples = []
+            for seed in range(1, arguments.samples + 1):
+                samples.append(run(arguments.check, corner, Path(arguments.folder), seed))
+                shown = ", ".join(f"{name} {value:.5g}" for name, value in samples[-1].items())
+                print(f"# sample {seed}: {shown}", flush=True)
+            if samples and arguments.check == "aux":
+                shifts = aux_code_shifts(nominal, samples)
+                print(f"aux_shift_codes_min = {min(shifts):.4g}")
+                print(f"aux_shift_codes_max = {max(shifts):.4g}")
+                print(f"aux_sigma_codes = {statistics.stdev(shifts):.4g}")
+        except (SpiceError, BlockError) as error:
             print(f"error: {error}", file=sys.stderr)
             failed = True
     sys.exit(1 if failed else 0)
