@@ -3,10 +3,18 @@ SUIL design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who were given
 only the requirements and the plan. Each finding below was worked as a concrete failing case and
-the plan was fixed before the first circuit. The last column says what covers the case and what the
-schematic first cut measured. Figures marked *rf*, *twotone*, *function* and *stability* come from
-``signoff sim signoff/suil.toml BENCH --corner tt`` on the schematic. Figures marked *block check*
-come from ``benches/blocks/*_check.sp``, run at each corner outside the sign-off tool.
+the plan was fixed before the first circuit (findings 1 to 9). The revised plan was reviewed again
+in the same way after the first cut (findings 10 to 15), and the first cut's twotone runs at the
+extreme corners added finding 16. The bias changes that the corner work made were reviewed once
+more by a reviewer who was given only the requirements and a description of the changes, by
+reading and hand calculation (findings 17 to 20).
+
+The last column says what covers each case and what was measured. Figures marked *rf*,
+*twotone*, *function* and *stability* come from ``signoff sim signoff/suil.toml BENCH`` at the
+named corner. The words *extracted* and *schematic* say which netlist of the drawn leaves
+(suil_rf and suil_mirror) was simulated. Figures marked *block check* come from
+``benches/blocks/``, run by ``make crossings`` or ``make aux-mismatch`` outside the sign-off tool,
+on the schematic. *make corners* is the twotone search at the four extreme corners.
 
 .. list-table::
    :header-rows: 1
@@ -23,10 +31,10 @@ come from ``benches/blocks/*_check.sp``, run at each corner outside the sign-off
      - serious
      - Step of at most 4 mV at -40 C on a base from a diode-connected replica of MA, and the
        best code at least 3 codes from each end.
-     - DAC block check: 3.30 mV at tt, 3.59 mV at ss and -40 C, 3.62 mV at worst, monotonic at
-       every corner. The rf trim, a DC crossing of M1 and MA alone, chose code 5 at tt, 3 to 6 over
-       8 mismatch samples and 0 to 11 over the corners, so the end margin is not met yet (listed
-       in signoff/pending until the model picks the code). twotone found code 20 best at tt.
+     - DAC block check at the crossings: 3.91 mV at ss and -40 C (0.150 nUt) and 5.67 mV at
+       ff, 85 C and 1.08 V, monotonic. The string now hangs between two aux replicas, so the step
+       follows nUt (doc/notes/dac-range-temperature.md). The best codes of make corners are in the
+       README. The aux gate's mismatch is 0.55 codes (1 sigma, 8 seeds, make aux-mismatch).
    * - 2
      - Ls scales the third-order residue but does not set its phase, so an imaginary residue of
        about 0.1 of M1's g3 caps the improvement near 10 dB.
@@ -59,33 +67,34 @@ come from ``benches/blocks/*_check.sp``, run at each corner outside the sign-off
      - serious
      - vbc is vdd less a small mirrored drop through rppd, no PMOS in its path, M2 at an overdrive
        of at most 0.15 V.
-     - Mirror block check: with M2 at 160 um M1 kept only 61 mV over VDsat at ss and -40 C. M2 is
-       now 640 um and the drop 10 mV. function prints headroom_mv at every corner with the tone
-       on: M1 keeps 78 mV at ss and -40 C, still short of the 100 mV budget (listed in
-       signoff/pending).
+     - vbc is vdd less the drop of a 614 ohm rppd fed by a diode stack that conducts only near
+       1.32 V. function, extracted: M1's headroom at ss_cold with the tone on is short of the 100 mV
+       budget and listed in signoff/pending after three recorded attempts
+       (doc/notes/headroom-at-the-extremes.md). M2 keeps 105 mV at ff, 85 C and 1.08 V.
    * - 6
      - Eight two-tone transients of 95 to 190 s each put 12 to 25 minutes on CI's critical path.
      - moderate
      - Six transients in CI, at most three ngspice processes at once, wider searches as a make
        target.
-     - Until the model picks the code, twotone searches from the trim in rounds of at most three
-       transients (up to 18 in all, by count), because the trim's DC crossing lies about 12 codes
-       from the two-tone optimum. Its CPU seconds and transient count are printed and recorded in
-       the README. The 2 ps step from the convergence run cut each transient by about 40%.
+     - twotone runs the aux off at both levels beside one probe code, predicts the null from the
+       two IM3 phasors and the trim sweep's aux g3, then steps outward until both neighbours of the
+       best code read lower, with 12 transients as its limit. It took 8 transients at tt on the
+       schematic. On the extracted core each transient takes about 280 s, so CI's wall time is set
+       by this search (README).
    * - 7
      - At ss, -40 C and 1.08 V a 5/0.13 um transmission gate near 0.55 V conducts about 35 uS, so
        the tree cannot settle within 1 us behind a large bypass.
      - moderate
      - Gates sized at ss_cold, settling budget of 2 us for enable and for the largest code step.
-     - DAC block check: 697 ns at ss and -40 C for the 0 to 31 step (3 um gates, 1 pF load).
-       function prints settle_ns at every corner: 356 ns at tt and 1182 ns at ss and -40 C, after
-       Cc was cut from 2 pF to 1 pF because Cc through Raux was most of the tree's load.
+     - DAC block check: 198 ns at ss and -40 C for the full-scale step. function, extracted:
+       413 ns at tt for vaux after enable or the 31 to 0 step, and every corner in the README.
    * - 8
      - A 2% main-mirror sigma needs a replica of 0.5 to 1.9 mA, over the bias budget.
      - moderate
      - A replica of at least 100 uA from repeated instances, a budgeted sigma of about 5%.
-     - Mirror block check, 8 seeds at tt: M1 sigma 4.8%. rf under mismatch prints M1's current
-       in each sample (gain_mismatch and power_mismatch rows).
+     - Mirror block check, 8 seeds at tt: M1 sigma 4.8% (first cut). rf under mismatch prints
+       M1's current, read from the source coil, in each sample (gain_mismatch and power_mismatch
+       rows).
    * - 9
      - .noise holds the 50 ohm source at the corner's temperature, so NF reads 0.5 dB low at 85 C.
      - moderate
@@ -96,7 +105,84 @@ come from ``benches/blocks/*_check.sp``, run at each corner outside the sign-off
      - The rows that bind on the extracted core can all pass on schematics, because the limits are
        held in a configuration of kind models and no row is tied to an extracted netlist.
      - serious
-     - When the core is drawn, a configuration of kind analog puts the extracted suil_rf and
-       suil_mirror into suil_lna and holds the rf, twotone and agreement rows there, failing if
-       either extracted netlist is missing.
-     - Not built yet: listed in signoff/pending (layout of suil_rf and suil_mirror, extracted rows).
+     - suil_rf and suil_mirror are drawn, each with a configuration of kind analog (DRC, LVS,
+       extraction and a row of its own), and both have layout keys in signoff/suil.toml, so every
+       locked row simulates their extracted netlists and a missing layout fails the run.
+     - signoff run on signoff/suil.toml, signoff/suil_rf.toml and signoff/suil_mirror.toml in
+       CI.
+   * - 11
+     - rf took its figures at the DC-trim code (5 at tt) while the two-tone best was code 20, so
+       S11 at the code in use went unmeasured.
+     - moderate
+     - rf runs AC and .noise at all 32 codes and reports the worst gain, NF and S11 over them, with
+       the trimmed code's figures beside them.
+     - rf, extracted, tt: worst S11 -13.8 dB, worst gain 18.74 dB and worst NF 2.55 dB over the
+       32 codes.
+   * - 12
+     - A fixed DAC step with MA's exp(V/nUt) puts the best code near 29 at 85 C and near 10 at
+       -40 C, so the range runs out.
+     - serious
+     - The string hangs between two diode-connected aux replicas at densities about 80 apart, so
+       each step is near 0.15 nUt at every temperature.
+     - make corners (extracted), recorded in the README. DAC block check: step 3.91 to 5.67 mV
+       over the crossings.
+   * - 13
+     - The model has no nonlinear gate charge, though MA's gate current carried to the drain is
+       two to four times its drain term.
+     - serious
+     - The model will enter the gate charges of M1 and MA as jw-weighted sources.
+     - Not built yet (the model is listed in signoff/pending). The code scans of
+       doc/notes/cold-corner-cancellation.md show the term: with MA's gate current kept off gm the
+       aux device's IM3 turns real.
+   * - 14
+     - A two-tone that trusts the model's code to one step can miss the best code by two or
+       three codes.
+     - serious
+     - twotone steps outward from its predicted code until both neighbours of the best code read
+       lower, with a transient count as its limit.
+     - twotone prints its search and whether both neighbours were run. The model's code is to
+       replace the prediction.
+   * - 15
+     - M1 and M2 cannot share one diffusion, and a strap over M1's gate fingers couples x to gm
+       with a Miller factor near 1.5.
+     - moderate
+     - M2 is its own array beside and above M1, and x is one Metal1 strap beyond the ends of M1's
+       gate fingers.
+     - Extraction of suil_rf: 1.8 fF from x to gm. M2's drain-to-source wiring added 73 fF from
+       d to x at 640 um, which cut the IIP3 improvement at tt to 3.6 dB (code scan, extracted), so
+       M2 went to 520 um, which gives 10 dB (code scan, extracted).
+   * - 16
+     - At the cold corners the aux device barely helps: 1.45 dB at ss_cold and 2.95 dB at ff_cold
+       in the first cut.
+     - serious
+     - None found yet. MA's gate-charge term is out of phase with the residue when cold, and three
+       recorded attempts did not close it (doc/notes/cold-corner-cancellation.md).
+     - make corners, recorded in the README. Listed in signoff/pending as cold-cancellation.
+   * - 17
+     - M2's least VDS is at ff, 85 C and 1.08 V, outside the five corners, where the diode-stack
+       drop is smallest while M2's VGS is lowest.
+     - moderate
+     - None needed after the run below.
+     - function at ff_hot with vdd at 1.08 V, extracted: M2 keeps 105 mV with the tone on,
+       because the gain and the drain swing are lower at the low supply.
+   * - 18
+     - The main replica sits at its own VGS while M1's drain sits at x, so M1's current could be
+       15 to 22% low at ss and 85 C.
+     - moderate
+     - None: the feed is sized 11% over the ratio for this error.
+     - rf, extracted: M1 carries 5.17 mA at tt, and the mirror_ratio row of suil_mirror holds
+       M1's ratio to the reference within 88 to 112 at every corner (95 to 105).
+   * - 19
+     - With a slope factor above 1.3 and Mtop in moderate inversion, the step at -40 C could
+       exceed 4 mV.
+     - minor
+     - Ptop was cut from 60 to 46 fingers, which lowered the span.
+     - mirror_ratio at ss_cold, schematic: 121.3 mV over 31 steps, 3.91 mV.
+   * - 20
+     - The 3588 um2 of PMOS gate on pbias could take about 1 us to slew from the 20 uA sink at
+       enable, leaving little of the 2 us settling budget.
+     - minor
+     - None needed after the runs below.
+     - function, extracted: vaux settles within 413 ns at tt, and within the figures of the
+       README at the other corners. The mirror block check's settling is in
+       doc/notes/crossings.md.

@@ -15,3 +15,5 @@ The replica is 400 um (80 fingers of 5 um) at the 10 uA string current, and MA i
 (20 fingers of 5 um). MA now runs from about 3 uA to 50 uA, deep in weak inversion, and the
 summed g3 rises over every code (trim sweep at tt, -0.035 A/V^3 at code 0 to +0.085 A/V^3
 at code 29).
+
+The DAC was later reworked so that its step follows nUt (doc/notes/dac-range-temperature.md).

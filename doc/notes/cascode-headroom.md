@@ -14,3 +14,5 @@ M2 was first doubled to 320 um (128 fingers), which the mirror's block check put
 testbench, with the 2.44 GHz tone on, still read 60 mV at ss, -40 C, so M2 was doubled again to
 640 um (256 fingers) in moderate inversion. That also keeps x still, which took the cascode's
 share out of the third-order term (doc/notes/mixer-load-is-expansive.md).
+
+The drop and the cascode were reworked again at the corners (doc/notes/headroom-at-the-extremes.md).
