@@ -6,16 +6,19 @@ SUIL whole-circuit function at power-up and after a code step
 .param ton1=2.10u ton2=4.30u tstep=2.30u twin=30n amp=31.7m
 
 * Amplifier, reference and supply
+* The supplies ramp up over 20 ns from zero, and the run starts from that state (uic). Started
+* from the operating point with en low, the first time steps stalled with 'timestep too small'
+* at one corner or another on the extracted netlists.
 Xlna rfin rfout iref en code0 code1 code2 code3 code4 vdd 0 suil_lna
-Vdd vdd 0 {vdd}
+Vdd vdd 0 pwl(0 0 20n {vdd})
 Iref 0 iref 50u
 
 * Pins through kit buffers with real edges
-* Enable rises at 50 ns with the code at 31, then every bit falls at tstep. The buffers have
+* Enable rises at 200 ns with the code at 31, then every bit falls at tstep. The buffers have
 * their own supply so that the amplifier's supply current with en low is read alone.
-Vpins vpins 0 {vdd}
-Ven_in en_in 0 pwl(0 0 50n 0 50.1n {vdd})
-Vcode_in code_in 0 pwl(0 {vdd} {tstep} {vdd} {tstep+100p} 0)
+Vpins vpins 0 pwl(0 0 20n {vdd})
+Ven_in en_in 0 pwl(0 0 200n 0 200.1n {vdd})
+Vcode_in code_in 0 pwl(0 0 20n {vdd} {tstep} {vdd} {tstep+100p} 0)
 Xbuf_en en en_in vpins 0 sg13g2_buf_1
 Xbuf0 code0 code_in vpins 0 sg13g2_buf_1
 Xbuf1 code1 code_in vpins 0 sg13g2_buf_1
@@ -29,11 +32,6 @@ Vgate gate 0 pwl(0 0 {ton1} 0 {ton1+1n} 1 {ton1+twin} 1 {ton1+twin+1n} 0 {ton2} 
 Bemf emf 0 v = {amp}*v(gate)*sin(2*pi*2.44e9*time)
 Rsrc emf rfin 50
 Xmixer rfout 0 suil_mixer_load
-
-* Settling error in half steps, against tap 31 and then against vss
-Bstep step 0 v = max(v(xlna.vtop) - v(xlna.xdac.tap30), 1u)
-Berr_up err_up 0 v = abs(v(xlna.vaux) - v(xlna.vtop)) / v(step) * 2
-Berr_down err_down 0 v = abs(v(xlna.vaux)) / v(step) * 2
 
 * Saturation sense copies
 * Each is one finger of the device it watches, driven by its terminal voltages, so its vdss is
@@ -54,12 +52,12 @@ Estop_d stop_d 0 xlna.vtop 0 1
 XStop stop_d spbias vdd vdd sg13_lv_pmos w=12u l=1u ng=1
 
 .option method=gear reltol=1e-4
-.save v(rfout) v(emf) v(err_up) v(err_down) v(xlna.vaux) i(Vdd)
+.save v(rfout) v(emf) v(xlna.vaux) v(xlna.vtop) v(xlna.xdac.tap30) i(Vdd)
 .save @n.xsm1.nsg13_lv_nmos[vds] @n.xsm1.nsg13_lv_nmos[vdss]
 .save @n.xsm2.nsg13_lv_nmos[vds] @n.xsm2.nsg13_lv_nmos[vdss]
 .save @n.xsfeed.nsg13_lv_pmos[vds] @n.xsfeed.nsg13_lv_pmos[vdss]
 .save @n.xstop.nsg13_lv_pmos[vds] @n.xstop.nsg13_lv_pmos[vdss]
-.tran 10p 4.34u 0 20n
+.tran 10p 4.34u 0 20n uic
 
 .control
 run
@@ -73,13 +71,20 @@ meas tran out2_avg avg v(rfout) from=4.30992u to=4.33u
 meas tran emf2_rms rms v(emf) from=4.30992u to=4.33u
 
 * Settling after enable and after the largest code step
-meas tran t_up when v(err_up)=1 fall=last from=50n to=2.10u
-meas tran t_down when v(err_down)=1 fall=last from=2.30u to=4.30u
+* Settling error in half steps, against tap 31 and then against vss
+* It is formed here rather than in the netlist, because before enable the step is near zero.
+let step = abs(v(xlna.vtop) - v(xlna.xdac.tap30)) + 1u
+let err_up = abs(v(xlna.vaux) - v(xlna.vtop)) / step * 2
+let err_down = abs(v(xlna.vaux)) / step * 2
+meas tran t_up when err_up=1 fall=last from=200n to=2.10u
+meas tran t_down when err_down=1 fall=last from=2.30u to=4.30u
 
 * Supply current with en low, before enable
-* The circuit is static there, so the steps are long, and avg needs more points than it gets.
+* The bypass capacitors are still charging 150 ns after the ramp (0.34 uA at tt, 0.05 uA after
+* 1 us), so this reads an upper bound on the leakage. The steps are long there, and avg needs
+* more points than it gets, so the current is integrated.
 let supply_ua = -i(Vdd)*1e6
-meas tran supply_off_charge integ supply_ua from=20n to=45n
+meas tran supply_off_charge integ supply_ua from=150n to=195n
 
 * Least headroom of M1, M2 and the mirror outputs that carry current while the tone is on
 let head_m1 = @n.xsm1.nsg13_lv_nmos[vds] - @n.xsm1.nsg13_lv_nmos[vdss]
@@ -99,7 +104,7 @@ let gain_step_db = db(sqrt(out2_rms*out2_rms - out2_avg*out2_avg)/emf2_rms)
 let gain_db = (gain_powerup_db + gain_step_db - abs(gain_powerup_db - gain_step_db))/2
 
 * Take the slower settling and the least headroom
-let settle_up = t_up - 50e-9
+let settle_up = t_up - 200e-9
 let settle_down = t_down - 2.30e-6
 let settle_ns = (settle_up + settle_down + abs(settle_up - settle_down))/2*1e9
 let head1 = (head1_m1 + head1_m2 - abs(head1_m1 - head1_m2))/2
@@ -107,7 +112,7 @@ let head2 = (head2_m1 + head2_m2 - abs(head2_m1 - head2_m2))/2
 let head_rf = (head1 + head2 - abs(head1 - head2))/2
 let head_bias = (head_feed_min + head_top_min - abs(head_feed_min - head_top_min))/2
 let headroom_mv = (head_rf + head_bias - abs(head_rf - head_bias))/2*1e3
-let supply_off_ua = supply_off_charge/25e-9
+let supply_off_ua = supply_off_charge/45e-9
 print gain_powerup_db gain_step_db gain_db settle_ns headroom_mv supply_off_ua
 .endc
 .end
