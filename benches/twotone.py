@@ -95,8 +95,11 @@ def search(bench, trimmed):
     for code in sorted(low()):
         say(f"search: code {code:2d} IIP3 {low()[code]['iip3']:.2f} dBm at {LEVEL_LOW_DBM:g} dBm")
     chosen = best()
-    if chosen - 1 in low() and chosen + 1 in low():
+    neighbours = [code for code in (chosen - 1, chosen + 1) if code > 0 and code in CODES]
+    if all(code in low() for code in neighbours) and len(neighbours) == 2:
         say(f"search: both neighbours of code {chosen} read lower")
+    elif all(code in low() for code in neighbours):
+        say(f"search: code {chosen} lies at the end of the aux range, and its one neighbour reads lower")
     else:
         say(f"search: stopped at {TRANSIENT_LIMIT} transients before both neighbours of code "
             f"{chosen} were run")

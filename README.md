@@ -10,7 +10,7 @@ radio can trim the cancellation point after power-up. The input is a 50 ohm port
 
 ```
  vdd ────────────────────────────┬───────────────────────────┐
-                                 Ld (coil, Q 10) ∥ Rq         │
+                                 Ld (coil, Q 10) ∥ Rq ∥ Ct    │
  rfin ─Cin─Lg─┬──── gm ──┐       │                            │
               │          │    d ─┴─ Cout ── rfout ──► mixer   │
              Cex   Rbm   M1 ── x ── M2 (gate vbc, Cbc to vss)  │
@@ -18,57 +18,86 @@ radio can trim the cancellation point after power-up. The input is a 50 ohm port
               │    vbm   │   Cc                               │
               │          │   gm ─┤├─ ga ── MA (drain x, source s)
               s ─────────┴── Ls (coil) ── vss    ga ── Raux ── vaux
- iref (50 uA) ─► suil_mirror ─► vbm, vbc, idac, vbase ─► suil_dac ─► vaux
+ iref (50 uA) ─► suil_mirror ─► vbm, vbc, vbase, vtop ─► suil_dac ─► vaux
  en, code[4:0] ─► suil_ctrl ─► sel[4:0], selb[4:0], bias_en, bias_en_b
 ```
 
+The RF core (M1, MA and M2) and the bias mirrors are drawn with the kit's PCells and signed
+off as drawn blocks. Every row of the specification simulates their extracted netlists inside
+suil_lna. The DAC, the control gates and the coils stay schematic, with estimated wire loads on
+the DAC's and the control's nets.
+
+The DAC's 31-segment rppd string hangs between two diode-connected replicas of MA at current
+densities about 80 apart, so each step is near 0.15 nUt at every temperature and a code sets
+nearly the same aux current from -40 to 85 C. The cascode gate is vdd less the drop across a
+rppd fed by a stack of three diodes, which conducts only near the top of the supply range, so
+node x sits high at 1.08 V and lower at 1.32 V.
+
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the command that made
-it. The rf, stability and function figures come from `signoff run signoff/suil.toml` at each corner.
-The two-tone figures come from the twotone testbench at tt in the same run.
+Each figure names its run and says which netlist it comes from. *Extracted* is the drawn RF
+core and mirror, extracted, inside the schematic top level, from `.ci/run` in a fresh clone
+(`signoff run signoff/suil.toml`), which is what CI signs. *Schematic* is the same top level with
+the drawn leaves as schematics, from `signoff sim signoff/suil.toml BENCH --schematic`. Their
+wire loads left suil_lna once the leaves were drawn, so the schematic misses the layout's
+capacitance, and its match and its cancellation code differ from the extracted core's. No
+figure comes from a model yet.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Gain, source EMF to rfout, 2.44 GHz (rf) | 18.70 dB | 18.71 dB | 17.67 dB | 19.20 dB | 18.34 dB | at least 16 dB |
-| NF, source referred to 290 K (rf) | 2.53 dB | 2.06 dB | 2.94 dB | 2.07 dB | 2.93 dB | at most 5 dB |
-| Worst S11, 2.40 to 2.48 GHz (rf) | -14.0 dB | -16.6 dB | -14.7 dB | -11.6 dB | -11.0 dB | at most -8 dB |
-| Supply power (rf) | 6.53 mW | | | | | at most 10 mW at tt |
-| M1 current (rf) | 5.18 mA | 4.59 mA | 4.79 mA | 5.54 mA | 5.74 mA | |
-| Trimmed code, DC crossing of M1 and MA (rf) | 5 | 1 | 11 | 0 | 6 | |
-| Least Rollett K, 0.1 to 20 GHz, every code (stability) | 5.52 | 7.58 | 6.31 | 5.55 | 4.67 | above 1 |
-| Greatest abs(det S) (stability) | 0.980 | 0.983 | 0.983 | 0.978 | 0.977 | below 1 |
-| Gain after enable and a code step, logic acting (function) | 18.49 dB | 18.43 dB | 17.32 dB | 19.11 dB | 18.18 dB | at least 16 dB |
-| vaux settling after enable or the 31 to 0 step (function) | 356 ns | 1182 ns | 509 ns | 273 ns | 253 ns | budget 2 us |
-| Least VDS over VDsat, tone on (function) | 165 mV | 78 mV | 67 mV | 148 mV | 91 mV | budget 100 mV |
+| Gain, EMF to rfout, 2.44 GHz, worst code (rf), extracted | 18.74 dB | 18.87 dB | 17.72 dB | 19.22 dB | 18.28 dB | at least 16 dB |
+| same, schematic | 18.46 dB | 18.77 dB | 17.64 dB | 18.70 dB | 17.75 dB | |
+| NF, source referred to 290 K, worst code (rf), extracted | 2.55 dB | 2.08 dB | 2.98 dB | 2.09 dB | 2.96 dB | at most 5 dB |
+| same, schematic | 2.59 dB | 2.11 dB | 3.02 dB | 2.11 dB | 3.01 dB | |
+| Worst S11, 2.40 to 2.48 GHz, worst code (rf), extracted | -13.8 dB | -14.9 dB | -14.2 dB | -12.4 dB | -11.7 dB | at most -8 dB |
+| same, schematic | -7.0 dB | -7.6 dB | -6.9 dB | -6.8 dB | -6.1 dB | |
+| Supply power, code 31 (rf), extracted | 6.78 mW | 5.36 mW | 5.64 mW | 8.02 mW | 8.31 mW | at most 10 mW at tt |
+| M1 current, aux off (rf), extracted | 5.17 mA | 4.57 mA | 4.79 mA | 5.53 mA | 5.71 mA | |
+| Least Rollett K, 0.1 to 20 GHz, every code (stability), extracted | 4.75 | 6.32 | 5.28 | 4.89 | 4.12 | above 1 |
+| Greatest abs(det S) (stability), extracted | 0.985 | 0.987 | 0.987 | 0.983 | 0.982 | below 1 |
+| Gain after enable and a code step, logic acting (function), extracted | 18.48 dB | 18.52 dB | 17.32 dB | 19.11 dB | 18.10 dB | at least 16 dB |
+| vaux settling after enable or the 31 to 0 step (function), extracted | 413 ns | 1260 ns | 559 ns | 342 ns | 254 ns | budget 2 us |
+| Least VDS over VDsat, tone on (function), extracted | 173 mV | 71 mV | 90 mV | 171 mV | 128 mV | budget 100 mV |
+| same, schematic | 167 mV | 68 mV | 85 mV | 174 mV | 129 mV | |
+| Supply current with en low, upper bound (function), extracted | 0.34 uA | 0.24 uA | 0.42 uA | 0.28 uA | 1.19 uA | budget 10 uA |
 
 The function figures use a 2.44 GHz tone of -26 dBm, the peak of the two tones at the upper
-level. Under mismatch (8 fixed-seed samples at tt, each trimmed again) the gain runs from 18.44 to
-18.97 dB, the supply power from 6.21 to 6.80 mW, and the trimmed code from 3 to 6.
+level. M1 is the device short of headroom at ss_cold and ss_hot, and the replica feed is at
+98 mV at ss_hot. The supply current with en low is read 150 to 195 ns after the supply ramp,
+while the bypass capacitors are still charging, so it bounds the leakage from above. Under mismatch (8 fixed-seed
+samples at tt, extracted) the gain runs from 18.46 to 18.99 dB and the supply power from 6.35 to
+7.18 mW.
 
-| Two-tone at tt, 2.40 and 2.48 GHz (twotone) | Value |
-|---|---|
-| Best code, found by search from the trimmed code | 20 |
-| IIP3 at the best code, -38 dBm per tone | +2.44 dBm |
-| IIP3 with the aux off (code 0), -38 dBm per tone | -4.47 dBm |
-| Improvement over the aux off | 6.91 dB (at least 6 dB) |
-| IIP3 at the best code, -32 dBm per tone | +3.64 dBm |
-| IM3 slope at the best code and with the aux off | 2.60 and 2.94 |
+| Two-tone, 2.40 and 2.48 GHz, -38 dBm per tone, extracted | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Best code | 17 | 8 | 20 | 5 | 21 |
+| IIP3 at the best code | +6.83 dBm | -3.90 dBm | +2.79 dBm | -0.22 dBm | +1.07 dBm |
+| IIP3 with the aux off (code 0) | -3.79 dBm | -4.67 dBm | -4.76 dBm | -1.45 dBm | -4.18 dBm |
+| Improvement over the aux off | 10.62 dB | 0.77 dB | 7.55 dB | 1.24 dB | 5.25 dB |
+| IIP3 at the best code, -32 dBm per tone | +6.12 dBm | -3.49 dBm | +2.61 dBm | +0.38 dBm | +1.46 dBm |
+| IM3 slope at the best code and with the aux off | 3.24, 3.00 | 2.86, 2.90 | 3.06, 2.97 | 2.80, 2.92 | 2.87, 3.14 |
+| Transients run | 8 | 9 | 7 | 6 | 10 |
 
-The IM3 slope at the best code lies outside 3 within 0.3. At the cancellation point little of the
-third-order term is left, so higher orders show in the slope, and this was not separated further.
-The lower of the two IIP3 figures is the one reported. The headroom at ss_cold, ss_hot and ff_hot misses its 100 mV budget, although
-every row of the specification is met there. Both stand in `signoff/pending`.
+The tt column is the twotone testbench in the CI run. The other corners come from the same
+testbench run at each corner outside CI, as `make corners` runs it. IIP3 at ss_cold's best code
+lies only 0.1 dB above the -4 dBm that the specification sets at the worst corner (a row that
+the model will judge). The specification binds
+the improvement at tt only (at least 6 dB). The cold corners fall short of the design's own
+budget of 6 dB at every corner, for the reason written up in
+`doc/notes/cold-corner-cancellation.md`, and ff_hot falls 0.75 dB short. On the schematic the
+same testbench gives 5.6 dB at tt (code 14, +1.38 dBm against -4.23 dBm), because the layout's
+capacitance is part of the design.
 
-The design choices and every failure met on the way are written up in `doc/notes/`. In short,
-the kit's lv NMOS has its g3 zero crossing at gm/ID of 7.8, so M1 runs at gm/ID of 5.3. The mixer's
-on switch turned out to be expansive, the same sign as the aux device, so the input Q was raised
-to near 3 to let M1 outweigh it, the cascode was widened, and the output tank was loaded to a Q
-near 3 so that both IM3 products null at one code. The higher input Q cost about 0.5 dB of noise
-figure at tt, mostly in the longer Lg.
+The block checks at the crossings of the ranges, and the aux gate's mismatch in codes, are in
+`doc/notes/crossings.md`. The design choices and every failure met on the way are written up in
+`doc/notes/`. In short, the kit's lv NMOS has its g3 zero crossing at gm/ID of 7.8, so M1 runs
+at gm/ID near 5.5. The mixer's on switch is expansive, the same sign as the aux device, so the
+input Q was raised to near 3 to let M1 outweigh it and the output tank was loaded to a Q near 3
+so that both IM3 products null at one code. The drawn cascode's drain-to-source coupling turned
+the residue into quadrature, so M2 was narrowed to 520 um.
 
-Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with
-their reasons. That list is printed by every `signoff run`.
+Rows that are not met yet, budgets of the design that are missed, and parts that are not built
+yet are listed in `signoff/pending` with their reasons. CI prints that list at its end.
 
 ## Set-up and use
 
@@ -81,15 +110,24 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | Installs the Python packages, then runs the amplifier's rf, stability and function testbenches at tt and prints their figures |
-| `make test` | Installs the Python packages, runs the pytest tests, then `signoff run` on every configuration in `signoff/` (this is what CI runs) |
+| `make test` | Installs the Python packages, runs the pytest tests, draws the core, then runs `signoff run` on every configuration in `signoff/` (this is what CI runs) |
 
-`make twotone` runs the two-tone testbench at tt alone. `CORNER=ss_cold make` runs the
-amplifier at another corner of `signoff/suil.limits.toml`. `make crossings` runs the DAC and
-mirror block checks (`benches/blocks/`) at the crossings of the supply, temperature and process
-ranges, outside CI.
+The other targets run outside CI:
 
-The kit must be under `$PDK_ROOT/ihp-sg13g2`, and ngspice, Python 3 and make must be on the path.
-The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest (`requirements.txt`).
+| Target | What it does |
+|---|---|
+| `make layout` | Draws suil_rf and suil_mirror into `build/layout/` (`LAYOUT_CELLS=suil_rf` for one cell) |
+| `make twotone` | The two-tone testbench at tt alone |
+| `make corners` | The two-tone testbench at ss_cold, ss_hot, ff_cold and ff_hot, two corners at a time |
+| `make crossings` | The DAC, mirror and RF core block checks at the crossings of the ranges |
+| `make aux-mismatch` | MA's current at code 16 over 8 fixed-seed samples, as a shift in codes |
+
+`CORNER=ss_cold make` runs the amplifier at another corner of `signoff/suil.limits.toml`. The
+testbenches that run on the drawn core need `make layout` first.
+
+The kit must be under `$PDK_ROOT/ihp-sg13g2`, and ngspice, KLayout, Python 3, patch and make must
+be on the path. The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest
+(`requirements.txt`).
 
 ## Ports of suil_lna
 
@@ -107,26 +145,42 @@ The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest (`require
 | Folder | Contents |
 |---|---|
 | `circuit/` | One subcircuit a file: suil_rf, suil_mirror, suil_dac, suil_ctrl, suil_coil and the top level suil_lna |
-| `benches/` | Testbenches named as the rows of the specification name them, the mixer load, and the block checks in `benches/blocks/` |
-| `suil/` | Measurement code: raw-file reader, two-tone reduction, noise figure, Rollett stability, trim |
-| `signoff/` | The sign-off configuration, the locked limits copied unchanged, and the pending list |
+| `layout/` | The klayout.db scripts that draw suil_rf and suil_mirror with the kit's PCells |
+| `benches/` | Testbenches named as the rows of the specification name them, the mixer load, the drawn blocks' own rows and the block checks in `benches/blocks/` |
+| `suil/` | Measurement code: raw-file reader, two-tone reduction and code prediction, noise figure, Rollett stability, trim, block-check reductions |
+| `signoff/` | The sign-off configurations (the amplifier, and suil_rf and suil_mirror as drawn blocks), the locked limits copied unchanged, and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | The design review table and the design notes, one for each failure met |
+| `doc/` | The design review table, the design notes, and pictures of the two layouts made by their scripts (`doc/layout/`) |
+
+## Drawn blocks
+
+| Cell | Size | DRC, LVS | Own row | Extracted wiring |
+|---|---|---|---|---|
+| suil_rf | 83.3 by 17.1 um | clean | core gm at least 22.2 mS with the aux off | 99 fF on x, of it 59 fF from d, and 30 fF on s |
+| suil_mirror | 119.9 by 144.4 um | clean | M1 current over iref, 88 to 112 | 552 fF on vbm, 193 fF on vtop, 156 fF on vbase |
+
+Both come from `signoff run signoff/suil_rf.toml` and `signoff run signoff/suil_mirror.toml`
+in the CI run. The layout fault in `tests/faults/` leaves one M1 drain column off the x strap,
+and LVS catches it. The circuit fault writes the source coil as 1.5 nH, and the gain row catches
+it.
 
 ## Testbenches and CPU time
 
-Measured in `signoff run signoff/suil.toml` on 8 cores, schematic netlists. Every ngspice
-run uses one thread.
+Measured in `.ci/run` in a fresh clone with an empty HOME on 8 cores, with the drawn leaves
+extracted. Every ngspice run uses one thread.
 
-| Testbench | Runs | CPU each | CPU in all |
+| Work | Runs | CPU each | In all |
 |---|---|---|---|
-| rf (trim sweep, AC, .noise, idle transient) | 13 | 3 to 5 s | 51 s |
-| stability (S-parameters at all 32 codes) | 5 | 4 to 11 s | 34 s |
-| function (4.34 us transient, whole circuit) | 5 | about 42 s | about 210 s |
-| twotone (search and aux-off reference, 14 transients of 45 ns) | 1 | 1306 s | 1306 s |
-| planted fault (rf at tt) | 1 | about 5 s | about 5 s |
-| pytest | 1 | | about 2 s |
+| rf (trim sweep, AC and .noise at all 32 codes, two idle transients) | 13 | 33 to 158 s | 1024 s of CPU |
+| stability (S-parameters at all 32 codes) | 5 | 15 to 74 s | 233 s of CPU |
+| function (4.34 us transient of the whole circuit from a supply ramp) | 5 | not printed by the deck | |
+| twotone (8 transients of 45 ns, up to 3 at once) | 1 | 2311 s | 2311 s of CPU, the longest path |
+| planted circuit fault (gain at every corner) | 5 | | 194 s of wall time |
+| suil_rf and suil_mirror (DRC, LVS, extraction, own rows, layout fault) | 2 | | under 30 s of wall time |
+| pytest (100 tests) | 1 | | 1.3 s |
 
-The whole `signoff run` took 9 min 53 s of wall time and 26.5 min of CPU. The twotone testbench
-sets the wall time, with up to three transients at once in six rounds. `.ci/run` in a fresh clone
-with an empty HOME took 11 min 53 s of wall time and 31.5 min of CPU, and ended in SIGNOFF OPEN.
+The sign-off of the amplifier took 1299 s of wall time in its specification check, and all of
+`.ci/run` took 25 min 21 s of wall time and 79 min of CPU, ending in SIGNOFF OPEN for the
+amplifier and SIGNOFF PASS for both drawn blocks. Each two-tone transient takes about 290 s on
+the extracted core, against about 90 s on the schematic, so the search's transient count sets
+CI's wall time.

@@ -1,9 +1,10 @@
 # The aux device barely helps at the cold corners
 
 ## What failed
-The twotone testbench (schematic, its own search, -38 dBm per tone) gives 7 to 10 dB of IIP3 over
-the aux off at tt and ss_hot, but only 1.4 dB at ss_cold and 3.8 dB at ff_cold, where IM3 hardly
-moves over several codes near the best one.
+The twotone testbench (-38 dBm per tone, its own search) gave 6.9 dB of IIP3 over the aux off
+at tt and 9.5 dB at ss_hot in the first cut, but only 1.45 dB at ss_cold and 2.95 dB at ff_cold,
+where IM3 hardly moves over several codes near the best one. On the final extracted core it
+gives 10.6 dB at tt and 7.5 dB at ss_hot, and 0.8 dB at ss_cold and 1.2 dB at ff_cold (README).
 
 ## Cause
 The cause was found with code scans that keep the phase of each IM3 product against the
