@@ -171,8 +171,8 @@ extracted. Every ngspice run uses one thread.
 
 | Work | Runs | CPU each | In all |
 |---|---|---|---|
-| rf (trim sweep, AC and .noise at all 32 codes, two idle transients) | 13 | 33 to 158 s | 1024 s of CPU |
-| stability (S-parameters at all 32 codes) | 5 | 15 to 74 s | 233 s of CPU |
+| rf (trim sweep, AC and .noise at all 32 codes, two idle transients) | 13 | 38 to 157 s | 1024 s of CPU |
+| stability (S-parameters at all 32 codes) | 5 | 15 to 76 s | 233 s of CPU |
 | function (4.34 us transient of the whole circuit from a supply ramp) | 5 | not printed by the deck | |
 | twotone (8 transients of 45 ns, up to 3 at once) | 1 | 2311 s | 2311 s of CPU, the longest path |
 | planted circuit fault (gain at every corner) | 5 | | 194 s of wall time |
