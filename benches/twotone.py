@@ -34,14 +34,14 @@ write {stem}.raw v(rfout)
     # Reduce both windows and require them to agree
     plot = bench.raw(stem)[0]
     time, rfout = plot["time"].real, plot["v(rfout)"].real
-    starts = twotone.window_starts(t_settle=T_SETTLE)
-    windows = [twotone.spectrum_lines(time, rfout, start) for start in starts]
+    phasors = [twotone.spectrum_phasors(time, rfout, start)
+               for start in twotone.window_starts(t_settle=T_SETTLE)]
+    windows = [twotone.tone_lines(window) for window in phasors]
     fundamental_db, im3_db = twotone.window_difference(*windows)
     if not twotone.windows_agree(*windows):
         raise RuntimeError(f"{stem}: windows differ by {fundamental_db:.3f} dB in the tones "
                            f"and {im3_db:.3f} dB in IM3, so the bias has not settled")
-    lines = windows[-1]
-    phasors = twotone.spectrum_phasors(time, rfout, starts[-1])
+    lines, phasors = windows[-1], phasors[-1]
     iip3 = twotone.iip3_from_lines(level_dbm, lines)
     im3_dbm = float(twotone.amplitude_dbm(lines.im3))
     say(f"code {code:2d} at {level_dbm:g} dBm: gain {20 * math.log10(lines.fundamental / emf):.2f} dB, "

@@ -2,10 +2,10 @@
 
 import os
 import resource
-from typing import NamedTuple
 import sys
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 from suil.raw import read_raw
 from suil.spice import run_ngspice

@@ -99,9 +99,12 @@ def spectrum_phasors(t, v, t_start, f1=F1, f2=F2, points=1024):
     return {name: 2 * spectrum[index] for name, index in bins.items()}
 
 
-def spectrum_lines(t, v, t_start, f1=F1, f2=F2, points=1024):
-    phasors = spectrum_phasors(t, v, t_start, f1, f2, points)
+def tone_lines(phasors, f1=F1, f2=F2):
     return ToneLines(f1=f1, f2=f2, **{name: abs(value) for name, value in phasors.items()})
+
+
+def spectrum_lines(t, v, t_start, f1=F1, f2=F2, points=1024):
+    return tone_lines(spectrum_phasors(t, v, t_start, f1, f2, points), f1, f2)
 
 
 def predict_code(off, probe, shape, probe_code):

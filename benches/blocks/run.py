@@ -78,6 +78,8 @@ def main():
     arguments = parser.parse_args()
     if arguments.samples < 0:
         parser.error("--samples must not be negative")
+    if arguments.check == "aux" and arguments.samples == 1:
+        parser.error("the aux check needs at least 2 samples for a sigma")
     failed = False
     for corner in arguments.corners:
         print(f"# {arguments.check} at {corner}", flush=True)
