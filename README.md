@@ -171,16 +171,16 @@ extracted. Every ngspice run uses one thread.
 
 | Work | Runs | CPU each | In all |
 |---|---|---|---|
-| rf (trim sweep, AC and .noise at all 32 codes, two idle transients) | 13 | 38 to 157 s | 1024 s of CPU |
-| stability (S-parameters at all 32 codes) | 5 | 15 to 76 s | 233 s of CPU |
+| rf (trim sweep, AC and .noise at all 32 codes, two idle transients) | 13 | 34 to 151 s | 955 s of CPU |
+| stability (S-parameters at all 32 codes) | 5 | 13 to 71 s | 213 s of CPU |
 | function (4.34 us transient of the whole circuit from a supply ramp) | 5 | not printed by the deck | |
-| twotone (8 transients of 45 ns, up to 3 at once) | 1 | 2311 s | 2311 s of CPU, the longest path |
-| planted circuit fault (gain at every corner) | 5 | | 194 s of wall time |
+| twotone (8 transients of 45 ns, up to 3 at once) | 1 | 2134 s | 2134 s of CPU, the longest path |
+| planted circuit fault (gain at every corner) | 5 | | 190 s of wall time |
 | suil_rf and suil_mirror (DRC, LVS, extraction, own rows, layout fault) | 2 | | under 30 s of wall time |
 | pytest (100 tests) | 1 | | 1.3 s |
 
-The sign-off of the amplifier took 1299 s of wall time in its specification check, and all of
-`.ci/run` took 25 min 21 s of wall time and 79 min of CPU, ending in SIGNOFF OPEN for the
-amplifier and SIGNOFF PASS for both drawn blocks. Each two-tone transient takes about 290 s on
+The sign-off of the amplifier took 1176 s of wall time in its specification check, and all of
+`.ci/run` took 23 min 15 s of wall time and 74 min of CPU, ending in SIGNOFF OPEN for the
+amplifier and SIGNOFF PASS for both drawn blocks. Each two-tone transient takes 250 to 320 s on
 the extracted core, against about 90 s on the schematic, so the search's transient count sets
 CI's wall time.
