@@ -26,15 +26,19 @@ twotone: deps
 EXTREMES := ss_cold ss_hot ff_cold ff_hot
 corners: deps
 	@mkdir -p build/corners
-	@set -e; set -- $(EXTREMES); while [ $$# -gt 0 ]; do \
+	@failed=""; set -- $(EXTREMES); while [ $$# -gt 0 ]; do \
+		pids=""; \
 		for corner in $$1 $$2; do \
 			echo "twotone at $$corner"; \
 			signoff sim signoff/suil.toml twotone --corner $$corner --out build/corners/$$corner \
 				> build/corners/$$corner.log 2>&1 & \
+			pids="$$pids $$!:$$corner"; \
 		done; \
-		wait; shift 2; \
-	done
-	@grep -h "^twotone" $(EXTREMES:%=build/corners/%.log)
+		for job in $$pids; do wait $${job%%:*} || failed="$$failed $${job#*:}"; done; \
+		shift 2; \
+	done; \
+	grep -h "^twotone" $(EXTREMES:%=build/corners/%.log); \
+	if [ -n "$$failed" ]; then echo "twotone failed at:$$failed, see build/corners/"; exit 1; fi
 
 # Draw the core with the kit's PCells
 LAYOUT_CELLS ?= suil_rf suil_mirror
