@@ -75,3 +75,17 @@ aux-mismatch: deps
 
 clean:
 	rm -rf build spec
+
+# Control logic: testbench, stock flow and its kit-cell netlist
+.PHONY: logic flow ctrl-netlist
+
+logic:
+	$(PYTHON) benches/logic.py build/logic
+
+flow:
+	$(PYTHON) flow/run.py build/flow
+
+# Rewrite circuit/suil_ctrl.sp from the last make flow
+# While the committed netlist is stale, make flow fails and leaves its run in build/flow for this target.
+ctrl-netlist:
+	$(PYTHON) flow/netlist.py build/flow circuit/suil_ctrl.sp
