@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from suil.bench import CODE_BITS, CODES, Bench, fixture, figure, main, say, trim
+from suil.bench import CODES, Bench, code_alters, fixture, figure, main, say, trim
 from suil.noise import noise_figure_db
 
 F_CENTRE = 2.44e9
@@ -11,10 +11,8 @@ BAND_POINTS = 17
 IDLE_WINDOW = (0.8e-6, 1.0e-6)
 IDLE_CODES = (0, CODES[-1])
 SOURCE_COIL = "@l.xlna.xls.l1[i]"
-
-
-def code_lines(code, vdd):
-    return [f"alter Vcode{bit} dc = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(CODE_BITS)]
+WIDE = (1.5e9, 3.5e9)
+WIDE_POINTS = 41
 
 
 def run():
@@ -24,13 +22,21 @@ def run():
     # Run AC and noise at every code, then idle transients at both ends of the range
     blocks = []
     for code in CODES:
-        blocks += code_lines(code, bench.vdd)
+        blocks += code_alters(code, bench.vdd)
         blocks += [f"ac lin {BAND_POINTS} {BAND[0]} {BAND[1]}",
                    f"write rf_ac_{code}.raw v(emf) v(rfin) v(rfout)",
                    f"noise v(rfout) Vsrc lin 1 {F_CENTRE} {F_CENTRE}",
                    f"write rf_noise_{code}.raw inoise_spectrum"]
+    # Sweep wide at the trimmed code for the datasheet's curves
+    # A noise sweep of many points leaves its integrated plot current, so step back to the spectrum.
+    blocks += code_alters(trimmed, bench.vdd)
+    blocks += [f"ac lin {WIDE_POINTS} {WIDE[0]} {WIDE[1]}",
+               "write rf_wide_ac.raw v(emf) v(rfin) v(rfout)",
+               f"noise v(rfout) Vsrc lin {WIDE_POINTS} {WIDE[0]} {WIDE[1]}",
+               "setplot previous",
+               "write rf_wide_noise.raw inoise_spectrum"]
     for code in IDLE_CODES:
-        blocks += code_lines(code, bench.vdd)
+        blocks += code_alters(code, bench.vdd)
         blocks += [f"save i(Vdd) {SOURCE_COIL}",
                    f"tran 2n {IDLE_WINDOW[1]}",
                    f"write rf_idle_{code}.raw i(Vdd) {SOURCE_COIL}"]

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from suil.bench import CODE_BITS, CODES, PORTS, Bench, fixture, figure, main, say
+from suil.bench import CODES, PORTS, Bench, code_alters, fixture, figure, main, say
 from suil.stability import rollett, worst
 
 SWEEP = "dec 40 0.1e9 20e9"
@@ -14,9 +14,7 @@ def run():
     # Sweep S-parameters at each code in one deck
     blocks = []
     for code in CODES:
-        for bit in range(CODE_BITS):
-            level = bench.vdd if (code >> bit) & 1 else 0
-            blocks.append(f"alter Vcode{bit} dc = {level:g}")
+        blocks += code_alters(code, bench.vdd)
         blocks.append(f"sp {SWEEP}")
         blocks.append(f"write stability_{code}.raw s_1_1 s_1_2 s_2_1 s_2_2")
     bench.run("stability", "stability over every code",

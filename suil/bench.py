@@ -1,5 +1,6 @@
 # Command bench plumbing
 
+import math
 import os
 import resource
 import sys
@@ -7,6 +8,7 @@ import time
 from pathlib import Path
 from typing import NamedTuple
 
+from suil import twotone
 from suil.raw import read_raw
 from suil.spice import run_ngspice
 from suil.trim import TrimError, coefficients, crossing_code
@@ -17,6 +19,12 @@ CODE_BITS = 5
 TAPS = 31
 SWEEP_MV = 20
 SWEEP_STEP_MV = 1
+
+
+# Two-tone levels per tone, and the settling time before the first window
+LEVEL_LOW_DBM = -38.0
+LEVEL_HIGH_DBM = -32.0
+TWO_TONE_SETTLE = 20e-9
 
 
 class BenchError(Exception):
@@ -82,6 +90,12 @@ class Bench:
     def finish(self):
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         figure("cpu_seconds", used.ru_utime + used.ru_stime)
+
+
+def code_alters(code, vdd):
+    if code not in CODES:
+        raise BenchError(f"code {code} is outside 0 to {CODES[-1]}")
+    return [f"alter Vcode{bit} dc = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(CODE_BITS)]
 
 
 def code_sources(code, level="{vdd}"):
@@ -185,3 +199,38 @@ def trim(bench):
     for index in codes:
         say(f"trim: code {index:2d} vaux {taps[index]:.4f} V g3 {g3[index]:+.4g} A/V^3")
     return Trim(code=code, g3=g3)
+
+
+def transient(bench, code, level_dbm):
+    stem = f"twotone_code{code}_{abs(level_dbm):.0f}dbm"
+    emf = twotone.emf_peak(level_dbm)
+    source = (f"Vsrc1 emf1 0 dc 0 sin(0 {emf:.6g} {twotone.F1:g})\n"
+              f"Vsrc2 emf emf1 dc 0 sin(0 {emf:.6g} {twotone.F2:g})\n"
+              f"Rsrc emf rfin 50")
+    bench.run(stem, f"two-tone at code {code}, {level_dbm:g} dBm per tone",
+              fixture(code, source=source)
+              + twotone.transient_lines(t_settle=TWO_TONE_SETTLE)
+              + f""".save v(rfout)
+.control
+set filetype=binary
+run
+write {stem}.raw v(rfout)
+.endc
+""")
+
+    # Reduce both windows and require them to agree
+    plot = bench.raw(stem)[0]
+    time, rfout = plot["time"].real, plot["v(rfout)"].real
+    phasors = [twotone.spectrum_phasors(time, rfout, start)
+               for start in twotone.window_starts(t_settle=TWO_TONE_SETTLE)]
+    windows = [twotone.tone_lines(window) for window in phasors]
+    fundamental_db, im3_db = twotone.window_difference(*windows)
+    if not twotone.windows_agree(*windows):
+        raise RuntimeError(f"{stem}: windows differ by {fundamental_db:.3f} dB in the tones "
+                           f"and {im3_db:.3f} dB in IM3, so the bias has not settled")
+    lines, phasors = windows[-1], phasors[-1]
+    iip3 = twotone.iip3_from_lines(level_dbm, lines)
+    im3_dbm = float(twotone.amplitude_dbm(lines.im3))
+    say(f"code {code:2d} at {level_dbm:g} dBm: gain {20 * math.log10(lines.fundamental / emf):.2f} dB, "
+        f"IM3 {lines.im3_dbc:.1f} dBc, IIP3 {iip3:.2f} dBm, windows within {im3_db:.3f} dB")
+    return {"iip3": iip3, "im3_dbm": im3_dbm, "im3": (phasors["im3_1"], phasors["im3_2"])}

@@ -107,34 +107,6 @@ def spectrum_lines(t, v, t_start, f1=F1, f2=F2, points=1024):
     return tone_lines(spectrum_phasors(t, v, t_start, f1, f2, points), f1, f2)
 
 
-def predict_code(off, probe, shape, probe_code):
-    """Code whose larger IM3 product is least, if the aux term scales as shape.
-
-    off and probe hold the complex IM3 phasors (lower, upper) with the aux off and at the
-    probe code, from windows that start at the same time. shape[code] is the aux term's
-    relative size, 0 with the aux off and 1 at the probe code.
-    """
-    shape = np.asarray(shape, dtype=float)
-    if shape.ndim != 1 or len(shape) < 2:
-        raise ValueError("shape must list at least two codes")
-    if not np.all(np.isfinite(shape)):
-        raise ValueError("shape holds nan or inf")
-    if not 0 < probe_code < len(shape):
-        raise ValueError(f"probe code {probe_code} is outside 1 to {len(shape) - 1}")
-    if abs(shape[probe_code] - 1) > 1e-9 or shape[0] != 0:
-        raise ValueError("shape must be 0 with the aux off and 1 at the probe code")
-    if len(off) != 2 or len(probe) != 2:
-        raise ValueError("give the lower and upper IM3 products")
-    off = np.asarray(off, dtype=complex)
-    probe = np.asarray(probe, dtype=complex)
-    if not (np.all(np.isfinite(off)) and np.all(np.isfinite(probe))):
-        raise ValueError("IM3 phasors hold nan or inf")
-
-    # Grow the aux term from the probe's along the shape and take the larger product
-    worst = np.max(np.abs(off[:, None] + (probe - off)[:, None] * shape[None, 1:]), axis=0)
-    return int(np.argmin(worst)) + 1
-
-
 def available_power_dbm(emf_peak, r_source=R_SOURCE):
     if r_source <= 0:
         raise ValueError(f"source resistance must be positive ({r_source})")

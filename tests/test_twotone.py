@@ -221,39 +221,3 @@ def test_phasors_known(a3_sign):
     print(f"a3 sign {a3_sign:+d}: IM3 phasors within {error:.2e} of the exact ones")
     assert error < 0.01
     assert abs(phasors["fundamental_1"] - GAIN * emf * np.exp(1j * phase_1)) < 0.01 * GAIN * emf
-
-
-SHAPE = [0.0] + [1.15 ** (code - 8) for code in range(1, 32)]
-
-
-def test_predict_known():
-    # The aux term grows 15% a code and cancels both products exactly at code 12
-    off = np.array([1.0 + 0.2j, 0.8 + 0.16j]) * 1e-5
-    probe = off * (1 - SHAPE[8] / SHAPE[12])
-    code = twotone.predict_code(off, probe, SHAPE, 8)
-    print(f"predicted code {code}, expected 12")
-    assert code == 12
-
-
-def test_predict_larger_product_in_either_order():
-    # The upper product needs a smaller aux term than the lower, so the worst of both sets the code
-    off = [1.0e-5, 0.5e-5]
-    probe = [0.6e-5, 0.1e-5]
-    forward = twotone.predict_code(off, probe, SHAPE, 8)
-    backward = twotone.predict_code(off[::-1], probe[::-1], SHAPE, 8)
-    worst = [max(abs(off[0] + (probe[0] - off[0]) * SHAPE[c]),
-                 abs(off[1] + (probe[1] - off[1]) * SHAPE[c])) for c in range(1, 32)]
-    print(f"predicted {forward} and {backward}, brute force {int(np.argmin(worst)) + 1}")
-    assert forward == backward == int(np.argmin(worst)) + 1
-
-
-def test_predict_refusals():
-    with pytest.raises(ValueError, match="1 at the probe code"):
-        twotone.predict_code([1, 1], [0.5, 0.5], [0, 0.5, 2], 1)
-    with pytest.raises(ValueError, match="outside"):
-        twotone.predict_code([1, 1], [0.5, 0.5], SHAPE, 40)
-    with pytest.raises(ValueError, match="lower and upper"):
-        twotone.predict_code([1], [0.5], SHAPE, 8)
-    with pytest.raises(ValueError, match="nan"):
-        twotone.predict_code([1, np.nan], [0.5, 0.5], SHAPE, 8)
-    print("a bad shape, probe code, product count or nan is refused")

@@ -1,0 +1,422 @@
+# Sweeps that feed the amplifier model
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from suil.bench import CODES, ROOT, TAPS, fixture, say
+from suil.netlist import NetlistError, instances, probed
+
+# Network frequencies: every mix of the two tones to third order, and 2.44 GHz, lies on this grid
+GRID = (80e6, 4.96e9, 123)
+
+RF_NODES = ("rfin", "lgin", "gm", "s", "vbm", "ga", "vaux", "vbc", "d", "rfout")
+AC_GROUNDS = ("vss", "vdd", "0")
+PASSIVES = ("cap_cmim", "rppd", "suil_coil", "cparasitic")
+BIAS_BLOCKS = ("suil_mirror", "suil_dac", "suil_ctrl")
+CORE = "suil_rf"
+CORE_INNER = ("x",)
+MIXER = "suil_mixer_load"
+MIXER_INNER = ("out_on", "out_off")
+MIXER_GATE_ON = 1.2
+
+# Operating point nodes, by their names in the core
+OP_NODES = {"d": "xlna.d", "gm": "xlna.gm", "ga": "xlna.ga", "vbc": "xlna.vbc",
+            "s": "xlna.s", "x": "xlna.xrf.x", "vaux": "xlna.vaux"}
+
+# Sweep spans in volts
+GATE_SPAN = 0.08
+SWEEP_STEP = 0.002
+DRAIN_STEP = 0.005
+DRAIN_MARGIN = 0.04
+CASCODE_DRAIN_SPAN = 0.12
+MIXER_SPAN = 0.15
+MIXER_SOURCE_SPAN = 0.12
+MIXER_SOURCE_STEP = 0.02
+SWITCH_STEP = 0.002
+CHARGE_STEP = 0.01
+CHARGE_SPAN = 0.06
+F_CHARGE = 2.44e9
+F_NOISE = 2.44e9
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def grid():
+    return np.linspace(*GRID)
+
+
+def lna_text():
+    return (ROOT / "circuit" / "suil_lna.sp").read_text()
+
+
+def mixer_text():
+    return (ROOT / "benches" / "mixer.sp").read_text()
+
+
+def rf_passives():
+    """Passive instances of suil_lna on the RF nodes; a cell the model does not know fails."""
+    found = []
+    for instance in instances(lna_text(), "suil_lna"):
+        if instance.cell in BIAS_BLOCKS or instance.cell == CORE:
+            continue
+        if instance.cell not in PASSIVES:
+            raise CharacteriseError(f"suil_lna holds {instance.name} of cell {instance.cell}, "
+                                    f"which the model does not know")
+        signal = [node for node in instance.nodes if node not in AC_GROUNDS]
+        if all(node in RF_NODES for node in signal):
+            found.append(instance)
+        elif any(node in RF_NODES for node in signal):
+            raise CharacteriseError(f"{instance.name} joins an RF node to "
+                                    f"{[node for node in signal if node not in RF_NODES]}")
+    return found
+
+
+def _element(prefix, instance_line_nodes, cell, parameters, bias):
+    """An isolated copy with a source on each signal terminal, grounded terminals at 0."""
+    nodes, sources = [], []
+    for position, node in enumerate(instance_line_nodes):
+        if node in AC_GROUNDS:
+            nodes.append("0")
+            continue
+        net = f"{prefix}_{node}"
+        nodes.append(net)
+        sources.append((f"V{prefix}_{node}", net, node, bias.get(node, 0.0)))
+    line = f"X{prefix} {' '.join(nodes)} {cell} {parameters}".rstrip()
+    text = [line] + [f"{name} {net} 0 dc {value:.9g} ac 0" for name, net, _, value in sources]
+    return "\n".join(text), [(name, node) for name, net, node, _ in sources]
+
+
+def operating_points(bench):
+    """Node voltages at every code: the amplifier's operating point at code 1 gives every
+    string tap, since the taps carry no DC load, and the core alone at each tap gives x."""
+    saved = " ".join(f"v({node})" for node in OP_NODES.values())
+    taps = " ".join(f"v(xlna.xdac.tap{index})" for index in range(1, TAPS))
+    bench.run("model_op", "model operating point", fixture(1) + f"""
+.control
+op
+write model_op.raw {saved} {taps} v(xlna.vtop)
+.endc
+""")
+    plot = bench.raw("model_op")[0]
+    base = {name: float(plot[f"v({node})"].real[0]) for name, node in OP_NODES.items()}
+    levels = [0.0] + [float(plot[f"v(xlna.xdac.tap{index})"].real[0]) for index in range(1, TAPS)]
+    levels.append(float(plot["v(xlna.vtop)"].real[0]))
+
+    # Solve the core alone at each tap, one copy altered code by code
+    parts = [f"Xcore core_d core_gm core_ga core_vbc core_s 0 {CORE}"]
+    for node in ("d", "gm", "vbc", "s"):
+        parts.append(f"Vcore_{node} core_{node} 0 dc {base[node]:.9g}")
+    parts.append("Vcore_ga core_ga 0 dc 0")
+    blocks = []
+    for code in CODES:
+        blocks += [f"alter Vcore_ga dc = {levels[code]:.9g}", "op",
+                   f"write model_core_op_{code}.raw v(xcore.x)"]
+    bench.run("model_core_op", "model core operating point at every code", "\n".join(parts)
+              + "\n.control\n" + "\n".join(blocks) + "\n.endc\n", lna=False)
+    points = {}
+    for code in CODES:
+        plot = bench.raw(f"model_core_op_{code}")[0]
+        points[code] = dict(base, ga=levels[code], vaux=levels[code],
+                            x=float(plot["v(xcore.x)"].real[0]))
+    return points
+
+
+def core_subckt(bench):
+    netlist = bench.netlist.read_text()
+    try:
+        text, ports = probed(netlist, CORE, CORE_INNER, f"{CORE}_probe")
+    except NetlistError as error:
+        raise CharacteriseError(f"{bench.netlist}: {error}") from error
+    return text, ports
+
+
+def mixer_subckt():
+    text, ports = probed(mixer_text(), MIXER, MIXER_INNER, f"{MIXER}_probe")
+    return text, ports
+
+
+def _admittance_runs(bench, stem, parts, elements, states):
+    """Y matrices of isolated elements over the grid, once for each state of their sources.
+
+    Every element has a source on each signal terminal. Each run drives one terminal of every
+    element at once, which is exact because the elements share no node."""
+    terminals = max(len(sources) for sources in elements.values())
+    saved = " ".join(f"i({name})" for sources in elements.values() for name, _ in sources)
+    blocks = []
+    for index, state in enumerate(states):
+        blocks += [f"alter {name} dc = {value:.9g}" for name, value in state.items()]
+        for terminal in range(terminals):
+            for sources in elements.values():
+                for position, (name, _) in enumerate(sources):
+                    blocks.append(f"alter {name} acmag = {1 if position == terminal else 0}")
+            blocks += [f"ac lin {GRID[2]} {GRID[0]:g} {GRID[1]:g}",
+                       f"write {stem}_{index}_{terminal}.raw {saved}"]
+    bench.run(stem, "model admittances", "\n".join(parts)
+              + "\n.control\n" + "\n".join(blocks) + "\n.endc\n", lna=False)
+
+    # Form each Y from the source currents: current into a terminal is -i(V)
+    found = []
+    for index in range(len(states)):
+        runs = [bench.raw(f"{stem}_{index}_{terminal}")[0] for terminal in range(terminals)]
+        frequency = runs[0].data[runs[0].variables[0]].real
+        if len(frequency) != len(grid()) or np.max(np.abs(frequency - grid())) > 1.0:
+            raise CharacteriseError(f"{stem}: the AC runs are not on the model's frequency grid")
+        matrices = {}
+        for element, sources in elements.items():
+            size = len(sources)
+            y = np.zeros((len(frequency), size, size), dtype=complex)
+            for column in range(size):
+                for row, (name, _) in enumerate(sources):
+                    y[:, row, column] = -runs[column][f"i({name.lower()})"]
+            matrices[element] = {"nodes": [node for _, node in sources], "y": y}
+        found.append(matrices)
+    return found
+
+
+def admittances(bench, points):
+    """Y matrices of every passive and the mixer, and of the core at each code's bias."""
+    mixer_text_, mixer_ports = mixer_subckt()
+    parts, elements = [mixer_text_], {}
+    for index, instance in enumerate(rf_passives()):
+        text, sources = _element(f"p{index}", instance.nodes, instance.cell, instance.parameters, {})
+        parts.append(text)
+        elements[instance.name] = sources
+    text, sources = _element("mixer", mixer_ports, f"{MIXER}_probe", "", {})
+    parts.append(text)
+    elements["mixer"] = sources
+    matrices = _admittance_runs(bench, "model_ac_passive", parts, elements, [{}])[0]
+
+    # One core copy, altered to each code's bias, keeps the deck small
+    core_text, core_ports = core_subckt(bench)
+    text, sources = _element("core", core_ports, f"{CORE}_probe", "", points[CODES[0]])
+    states = [{name: points[code][node] for name, node in sources} for code in CODES]
+    for code, found in zip(CODES, _admittance_runs(bench, "model_ac_core", [core_text, text],
+                                                   {"core": sources}, states)):
+        matrices[f"core{code}"] = found["core"]
+    return matrices
+
+
+def _sweep_deck(prefix, subckt_name, parameters, ports, bias, first, second):
+    """A dc sweep of two terminals of an isolated copy, the rest held at the bias."""
+    text, sources = _element(prefix, ports, subckt_name, parameters, bias)
+    names = dict((node, name) for name, node in sources)
+    for node in (first[0], second[0]):
+        if node not in names:
+            raise CharacteriseError(f"{subckt_name} has no terminal {node} to sweep")
+    command = (f"dc {names[first[0]]} {first[1]:.9g} {first[2]:.9g} {first[3]:.9g} "
+               f"{names[second[0]]} {second[1]:.9g} {second[2]:.9g} {second[3]:.9g}")
+    return text, command, names
+
+
+def _span(low, high, step):
+    low, high = np.floor(low / step) * step, np.ceil(high / step) * step
+    return low, high, step
+
+
+def core_devices():
+    """M1, MA and M2 as written in the core's schematic, by their role."""
+    found = {instance.name.lower(): instance
+             for instance in instances((ROOT / "circuit" / f"{CORE}.sp").read_text(), CORE)}
+    roles = {"main": "xm1", "aux": "xma", "cascode": "xm2"}
+    missing = [name for name in roles.values() if name not in found]
+    if missing:
+        raise CharacteriseError(f"{CORE} has no device {', '.join(missing)}")
+    return {role: found[name] for role, name in roles.items()}
+
+
+def sweeps(bench, points):
+    """DC sweeps of M1 and MA against node x, of M2, and of the on switch, each alone.
+
+    The schematic's devices stand in for the drawn ones here: the drawn core differs in its
+    junctions and wiring, which the admittances and the node charges carry."""
+    mixer_text_, mixer_ports = mixer_subckt()
+    devices = core_devices()
+    reference = points[0]
+    x_values = [point["x"] for point in points.values()]
+    x_span = _span(min(x_values) - DRAIN_MARGIN, max(x_values) + DRAIN_MARGIN, DRAIN_STEP)
+    ga_values = [point["ga"] for point in points.values()]
+
+    def device(role):
+        return (devices[role].nodes, devices[role].cell, devices[role].parameters)
+
+    plans = {
+        "main": (*device("main"), reference,
+                 ("gm", *_span(reference["gm"] - GATE_SPAN, reference["gm"] + GATE_SPAN, SWEEP_STEP)),
+                 ("x", *x_span)),
+        "aux": (*device("aux"), reference,
+                ("ga", *_span(min(ga_values) - GATE_SPAN / 2, max(ga_values) + GATE_SPAN, SWEEP_STEP)),
+                ("x", *x_span)),
+        "cascode": (*device("cascode"), reference,
+                    ("x", *_span(min(x_values) - GATE_SPAN, max(x_values) + GATE_SPAN, SWEEP_STEP)),
+                    ("d", *_span(reference["d"] - CASCODE_DRAIN_SPAN,
+                                 reference["d"] + CASCODE_DRAIN_SPAN, 2 * DRAIN_STEP))),
+        "switch": (mixer_ports, f"{MIXER}_probe", "", {},
+                   ("rfout", -MIXER_SPAN, MIXER_SPAN, SWITCH_STEP),
+                   ("out_on", -MIXER_SOURCE_SPAN, MIXER_SOURCE_SPAN, MIXER_SOURCE_STEP)),
+    }
+    parts, blocks, names = [mixer_text_], [], {}
+    for name, (ports, cell, parameters, bias, first, second) in plans.items():
+        text, command, sources = _sweep_deck(f"sw_{name}", cell, parameters, ports, bias,
+                                             first, second)
+        parts.append(text)
+        names[name] = sources
+        saved = " ".join([f"v(sw_{name}_{first[0]})", f"v(sw_{name}_{second[0]})"]
+                         + [f"i({source})" for source in sources.values()])
+        blocks += [command, f"write model_dc_{name}.raw {saved}"]
+    bench.run("model_dc", "model DC sweeps", "\n".join(parts)
+              + "\n.control\n" + "\n".join(blocks) + "\n.endc\n", lna=False)
+
+    found = {}
+    for name, (ports, cell, parameters, bias, first, second) in plans.items():
+        plot = bench.raw(f"model_dc_{name}")[0]
+        currents = {node: plot[f"i({source.lower()})"].real for node, source in names[name].items()}
+        found[name] = {"u": plot[f"v(sw_{name}_{first[0]})"].real,
+                       "w": plot[f"v(sw_{name}_{second[0]})"].real,
+                       "currents": currents}
+    return found
+
+
+def charges(bench, points):
+    """Capacitance of every terminal to one swept terminal, against its voltage, by AC.
+
+    The gates are swept on M1 and MA alone, x and d on the drawn core, rfout on the mixer."""
+    core_text, core_ports = core_subckt(bench)
+    mixer_text_, mixer_ports = mixer_subckt()
+    devices = core_devices()
+    reference = points[0]
+    ga_values = [point["ga"] for point in points.values()]
+    x_values = [point["x"] for point in points.values()]
+
+    def steps(low, high, step=CHARGE_STEP, span=CHARGE_SPAN):
+        return np.arange(low - span, high + span + step / 2, step)
+
+    main, aux = devices["main"], devices["aux"]
+    plans = {"gm": (main.nodes, main.cell, main.parameters, reference,
+                    steps(reference["gm"], reference["gm"])),
+             "ga": (aux.nodes, aux.cell, aux.parameters, reference,
+                    steps(min(ga_values), max(ga_values))),
+             "x": (core_ports, f"{CORE}_probe", "", reference,
+                   steps(min(x_values), max(x_values))),
+             "d": (core_ports, f"{CORE}_probe", "", reference,
+                   steps(reference["d"], reference["d"], 2 * CHARGE_STEP, 2 * CHARGE_SPAN)),
+             "rfout": (mixer_ports, f"{MIXER}_probe", "", {}, steps(0.0, 0.0))}
+    # One copy for each swept terminal, altered step by step
+    parts, blocks, copies = [core_text, mixer_text_], [], {}
+    for node, (ports, cell, parameters, bias, values) in plans.items():
+        prefix = f"q{node}"
+        text, sources = _element(prefix, ports, cell, parameters, dict(bias, **{node: values[0]}))
+        parts.append(text)
+        by_port = {terminal: name for name, terminal in sources}
+        copies[node] = (values, by_port)
+        saved = " ".join(f"i({name})" for name in by_port.values())
+        blocks.append(f"alter {by_port[node]} acmag = 1")
+        for index, value in enumerate(values):
+            blocks += [f"alter {by_port[node]} dc = {value:.9g}",
+                       f"ac lin 1 {F_CHARGE:g} {F_CHARGE:g}",
+                       f"write model_charge_{node}_{index}.raw {saved}"]
+    bench.run("model_charge", "model capacitance against bias", "\n".join(parts)
+              + "\n.control\n" + "\n".join(blocks) + "\n.endc\n", lna=False)
+
+    # Take each terminal's capacitance to the swept one: current into a terminal is -i(V)
+    omega = 2 * np.pi * F_CHARGE
+    found = {}
+    for node, (values, by_port) in copies.items():
+        plots = [bench.raw(f"model_charge_{node}_{index}")[0] for index in range(len(values))]
+        found[node] = {"v": np.asarray(values, dtype=float),
+                       "c": {terminal: np.array([float(np.imag(-plot[f"i({name.lower()})"][0]))
+                                                 / omega for plot in plots])
+                             for terminal, name in by_port.items()}}
+    return found
+
+
+def noise(bench, points):
+    """Drain current noise of M1, MA and M2 at each code's operating point, by .noise."""
+    roles = core_devices()
+    devices = {"xm1": roles["main"], "xma": roles["aux"], "xm2": roles["cascode"]}
+    terminals = {name: device.nodes[:3] for name, device in devices.items()}
+    parts, blocks = [], []
+    for code in CODES:
+        point = points[code]
+        for name, (drain, gate, source) in terminals.items():
+            device = devices[name]
+            prefix = f"n{code}{name}"
+            parts += [f"X{prefix} {prefix}_d {prefix}_g {prefix}_s 0 {device.cell} {device.parameters}",
+                      f"V{prefix}_d {prefix}_dc 0 dc {point[drain]:.9g}",
+                      f"V{prefix}_m {prefix}_dc {prefix}_d dc 0",
+                      f"V{prefix}_g {prefix}_g 0 dc {point[gate]:.9g} ac 1",
+                      f"V{prefix}_s {prefix}_s 0 dc {point[source]:.9g}",
+                      f"H{prefix} {prefix}_out 0 V{prefix}_m 1"]
+            blocks += [f"noise v({prefix}_out) V{prefix}_g lin 1 {F_NOISE:g} {F_NOISE:g}",
+                       f"write model_noise_{prefix}.raw onoise_spectrum"]
+    bench.run("model_noise", "model drain noise", "\n".join(parts) + "\n.control\n"
+              + "\n".join(blocks) + "\n.endc\n", lna=False)
+    found = {}
+    for code in CODES:
+        found[code] = {}
+        for name in terminals:
+            plot = bench.raw(f"model_noise_n{code}{name}")[0]
+            found[code][name] = float(abs(plot["onoise_spectrum"][0])) ** 2
+    return found
+
+
+def characterise(bench):
+    say("model: operating points")
+    points = operating_points(bench)
+    say("model: admittances")
+    y = admittances(bench, points)
+    say("model: DC sweeps")
+    dc = sweeps(bench, points)
+    say("model: gate capacitance")
+    q = charges(bench, points)
+    say("model: drain noise")
+    n = noise(bench, points)
+    return {"corner": bench.corner, "temp": bench.temp, "vdd": bench.vdd,
+            "frequency": grid(), "points": points, "admittance": y, "dc": dc,
+            "charge": q, "noise": n}
+
+
+def save(data, path):
+    """Write a characterisation as JSON, complex values as pairs."""
+    def encode(value):
+        if isinstance(value, np.ndarray):
+            if np.iscomplexobj(value):
+                return {"re": value.real.tolist(), "im": value.imag.tolist()}
+            return value.tolist()
+        if isinstance(value, dict):
+            return {str(key): encode(item) for key, item in value.items()}
+        if isinstance(value, (list, tuple)):
+            return [encode(item) for item in value]
+        return value
+    Path(path).write_text(json.dumps(encode(data)))
+
+
+def load(path):
+    """Read a characterisation written by save; a missing or garbled file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: characterisation not found")
+    try:
+        raw = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise CharacteriseError(f"{path}: not a characterisation ({error})") from error
+
+    def decode(value):
+        if isinstance(value, dict) and set(value) == {"re", "im"}:
+            return np.asarray(value["re"]) + 1j * np.asarray(value["im"])
+        if isinstance(value, dict):
+            return {key: decode(item) for key, item in value.items()}
+        if isinstance(value, list) and value and all(isinstance(item, (int, float)) for item in value):
+            return np.asarray(value, dtype=float)
+        return value
+
+    try:
+        data = {key: decode(value) for key, value in raw.items()}
+        data["points"] = {int(code): point for code, point in data["points"].items()}
+        data["noise"] = {int(code): devices for code, devices in data["noise"].items()}
+    except (AttributeError, KeyError, TypeError, ValueError) as error:
+        raise CharacteriseError(f"{path}: not a characterisation ({error})") from error
+    return data
