@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps amplifier twotone corners test pytest signoff crossings aux-mismatch layout clean
+.PHONY: all deps amplifier twotone corners sweep curves test pytest signoff crossings aux-mismatch layout clean
 
 all: amplifier
 
@@ -19,7 +19,7 @@ amplifier: deps
 	signoff sim signoff/suil.toml function --corner $(CORNER)
 
 twotone: deps
-	signoff sim signoff/suil.toml twotone --corner tt
+	signoff sim signoff/suil.toml twotone --corner tt --out build/corners/tt
 
 # Run the two-tone search at the extreme corners, two corners at a time
 # Each search runs three transients at once, so no more than six ngspice processes run together.
@@ -39,6 +39,35 @@ corners: deps
 	done; \
 	grep -h "^twotone" $(EXTREMES:%=build/corners/%.log); \
 	if [ -n "$$failed" ]; then echo "twotone failed at:$$failed, see build/corners/"; exit 1; fi
+
+# Run the model over every code at each corner, then set it beside the two-tone points
+# The two-tone points come from make twotone and make corners, which must have run first. A
+# corner whose row misses still gives its sweep; only a corner without a sweep file fails.
+SWEEP_CORNERS := tt $(EXTREMES)
+sweep: deps
+	@mkdir -p build/sweep
+	@for corner in $(SWEEP_CORNERS); do \
+		echo "model at $$corner"; \
+		signoff sim signoff/suil.toml model --corner $$corner --samples 0 --out build/sweep/$$corner \
+			> build/sweep/$$corner.log 2>&1 & \
+	done; wait; \
+	grep -h "^model\|^row" $(SWEEP_CORNERS:%=build/sweep/%.log); \
+	failed=""; for corner in $(SWEEP_CORNERS); do \
+		test -f build/sweep/$$corner/spec/model/$$corner/model_sweep.json || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "no model sweep at:$$failed, see build/sweep/"; exit 1; fi
+	$(PYTHON) doc/sweep.py build/sweep build/corners doc/datasheet/sweep.csv
+
+# Draw the datasheet's curves from rf runs and the code sweep
+CURVE_CORNERS := tt ss_hot ff_cold
+curves: deps
+	@mkdir -p build/curves
+	@for corner in $(CURVE_CORNERS); do \
+		echo "rf at $$corner"; \
+		signoff sim signoff/suil.toml rf --corner $$corner --samples 0 --out build/curves/$$corner \
+			> build/curves/$$corner.log 2>&1 || { echo "rf failed at $$corner, see build/curves/"; exit 1; }; \
+	done
+	$(PYTHON) doc/curves.py build/curves doc/datasheet/sweep.csv doc/datasheet
 
 # Draw the core with the kit's PCells
 LAYOUT_CELLS ?= suil_rf suil_mirror

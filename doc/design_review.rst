@@ -76,11 +76,10 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - moderate
      - Six transients in CI, at most three ngspice processes at once, wider searches as a make
        target.
-     - twotone runs the aux off at both levels beside one probe code, predicts the null from the
-       two IM3 phasors and the trim sweep's aux g3, then steps outward until both neighbours of the
-       best code read lower, with 12 transients as its limit. It took 8 transients at tt on the
-       schematic. On the extracted core each transient takes about 280 s, so CI's wall time is set
-       by this search (README).
+     - twotone runs the model at its corner, then the aux off at both levels and the model's best
+       code with its neighbours, then steps outward until both neighbours of the best code read
+       lower, with 12 transients as its limit. On the extracted core each transient takes about
+       280 s, so CI's wall time is set by this search (README).
    * - 7
      - At ss, -40 C and 1.08 V a 5/0.13 um transmission gate near 0.55 V conducts about 35 uS, so
        the tree cannot settle within 1 us behind a large bypass.
@@ -131,17 +130,20 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
        two to four times its drain term.
      - serious
      - The model will enter the gate charges of M1 and MA as jw-weighted sources.
-     - Not built yet (the model is listed in signoff/pending). The code scans of
-       doc/notes/cold-corner-cancellation.md show the term: with MA's gate current kept off gm the
-       aux device's IM3 turns real.
+     - The model fits the capacitance of every terminal against each gate's voltage on M1 and MA,
+       and against x and d on the drawn core, and enters each as a jw-weighted charge. At tt and
+       code 17 MA's gate charge moves IM3 by a third as much as all of M1's and MA's drain currents
+       (datasheet). agreement, tt: 1.2 dB at the model's code 14. Checked away from the null too:
+       code 0 within 0.3 dB and code 7 within 0.5 dB of the two-tone (README).
    * - 14
      - A two-tone that trusts the model's code to one step can miss the best code by two or
        three codes.
      - serious
      - twotone steps outward from its predicted code until both neighbours of the best code read
        lower, with a transient count as its limit.
-     - twotone prints its search and whether both neighbours were run. The model's code is to
-       replace the prediction.
+     - twotone starts at the model's best code and prints its search and whether both neighbours
+       were run. At tt the model's code is 14 and the transistors' best is 17, three codes away,
+       which the search reaches by stepping (make corners, CI).
    * - 15
      - M1 and M2 cannot share one diffusion, and a strap over M1's gate fingers couples x to gm
        with a Miller factor near 1.5.

@@ -24,8 +24,17 @@ radio can trim the cancellation point after power-up. The input is a 50 ohm port
 
 The RF core (M1, MA and M2) and the bias mirrors are drawn with the kit's PCells and signed
 off as drawn blocks. Every row of the specification simulates their extracted netlists inside
-suil_lna. The DAC, the control gates and the coils stay schematic, with estimated wire loads on
-the DAC's and the control's nets.
+suil_lna. The DAC and the coils stay schematic, with estimated wire loads on the DAC's and the
+control's nets. The control logic is written in SystemVerilog (`logic/suil_ctrl.sv`) and goes
+through the kit's stock OpenROAD flow, whose netlist of kit cells is `circuit/suil_ctrl.sp`.
+
+A Python model (`suil/model.py`) solves the whole small-signal network to third order by the
+method of nonlinear currents. It takes the admittances of every passive, the mixer and the drawn
+core, the DC sweeps of M1, MA, M2 and the mixer's on switch, and the capacitances of every
+terminal against bias, from runs that its testbench makes at each corner and mismatch sample. It
+gives gain, noise figure and IIP3 at every code, and its best code is where the two-tone search
+starts. The datasheet (`doc/datasheet.md`) is the user guide, with the curves and the account of
+the third-order analysis for this process and band.
 
 The DAC's 31-segment rppd string hangs between two diode-connected replicas of MA at current
 densities about 80 apart, so each step is near 0.15 nUt at every temperature and a code sets
@@ -40,8 +49,9 @@ core and mirror, extracted, inside the schematic top level, from `.ci/run` in a 
 (`signoff run signoff/suil.toml`), which is what CI signs. *Schematic* is the same top level with
 the drawn leaves as schematics, from `signoff sim signoff/suil.toml BENCH --schematic`. Their
 wire loads left suil_lna once the leaves were drawn, so the schematic misses the layout's
-capacitance, and its match and its cancellation code differ from the extracted core's. No
-figure comes from a model yet.
+capacitance, and its match and its cancellation code differ from the extracted core's. *Model*
+is the Python model on the same corner's characterisation, which for the drawn leaves is
+extracted.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -96,6 +106,30 @@ input Q was raised to near 3 to let M1 outweigh it and the output tank was loade
 so that both IM3 products null at one code. The drawn cascode's drain-to-source coupling turned
 the residue into quadrature, so M2 was narrowed to 520 um.
 
+| Model, same corners (`make sweep`) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Best code | 14 | 31 | 31 | 1 | 29 |
+| IIP3 at the best code | +0.78 dBm | -4.43 dBm | -0.00 dBm | -4.06 dBm | +5.42 dBm |
+| IIP3 with the aux off | -3.50 dBm | -5.59 dBm | -4.79 dBm | -3.90 dBm | -3.88 dBm |
+| Gain and NF at the best code | 18.80, 2.53 dB | 19.28, 2.04 dB | 18.22, 2.91 dB | 19.22, 2.07 dB | 18.81, 2.89 dB |
+
+The model agrees with the two-tone testbench within 0.5 dB away from the null (tt code 0:
+-3.50 against -3.79 dBm, code 7: -1.45 against -1.94 dBm, ss_hot code 12: -2.41 against
+-2.38 dBm). At the model's best code at tt, the agreement testbench ran a two-tone at code 14
+and read +1.99 dBm against the model's +0.78 dBm, 1.2 dB apart. Near the null the model's
+residue is turned by about 15 degrees, so its null is shallower and two to three codes low, and
+at the cold corners, where M2's term is three times M1's, it reads 2 to 4 dB below the
+transistors. Its row at the worst corner (at least -4 dBm) therefore misses at ss_cold and
+ff_cold, and stands in `signoff/pending`. Under mismatch (8 samples at tt) the model's IIP3 runs
+from -2.23 to +6.01 dBm at each sample's own best code, codes 12 to 16. The first cut of the
+model and how it was mended are in `doc/notes/model-first-cut.md`.
+
+The control logic's testbench runs every en and code combination and a reset test with en low
+and the code unknown in Icarus: no failure and no unknown output. The stock flow gives 58.1 ns
+of setup slack and 40.2 ns of hold slack at the slow and fast corners with a 5% derate, timed
+against a 100 ns virtual clock with 20 ns of input and output delay, and no routing or DRC
+violation.
+
 Rows that are not met yet, budgets of the design that are missed, and parts that are not built
 yet are listed in `signoff/pending` with their reasons. CI prints that list at its end.
 
@@ -117,15 +151,21 @@ The other targets run outside CI:
 | Target | What it does |
 |---|---|
 | `make layout` | Draws suil_rf and suil_mirror into `build/layout/` (`LAYOUT_CELLS=suil_rf` for one cell) |
-| `make twotone` | The two-tone testbench at tt alone |
+| `make twotone` | The two-tone testbench at tt alone, into `build/corners/tt` |
 | `make corners` | The two-tone testbench at ss_cold, ss_hot, ff_cold and ff_hot, two corners at a time |
+| `make sweep` | The model at every code and corner, beside the two-tone points of `make twotone` and `make corners`, into `doc/datasheet/sweep.csv` |
+| `make curves` | The rf testbench at tt, ss_hot and ff_cold, then the datasheet's plots in `doc/datasheet/` |
+| `make logic` | The control logic's Icarus testbench and reset test |
+| `make flow` | The stock OpenROAD flow on the control logic, with its timing and violations |
+| `make ctrl-netlist` | Rewrites `circuit/suil_ctrl.sp` from the last `make flow` |
 | `make crossings` | The DAC, mirror and RF core block checks at the crossings of the ranges |
 | `make aux-mismatch` | MA's current at code 16 over 8 fixed-seed samples, as a shift in codes |
 
 `CORNER=ss_cold make` runs the amplifier at another corner of `signoff/suil.limits.toml`. The
 testbenches that run on the drawn core need `make layout` first.
 
-The kit must be under `$PDK_ROOT/ihp-sg13g2`, and ngspice, KLayout, Python 3, patch and make must
+The kit must be under `$PDK_ROOT/ihp-sg13g2` and the stock OpenROAD flow under `$FLOW_HOME`, and
+ngspice, KLayout, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD, Python 3, patch and make must
 be on the path. The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest
 (`requirements.txt`).
 
@@ -144,13 +184,15 @@ be on the path. The Python packages are numpy, scipy, scikit-rf, matplotlib and 
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | One subcircuit a file: suil_rf, suil_mirror, suil_dac, suil_ctrl, suil_coil and the top level suil_lna |
+| `circuit/` | One subcircuit a file: suil_rf, suil_mirror, suil_dac, suil_ctrl (generated by the flow), suil_coil and the top level suil_lna |
+| `logic/` | suil_ctrl in SystemVerilog and its Icarus testbench |
+| `flow/` | The stock OpenROAD flow's configuration and constraints, its script and the netlist generator |
 | `layout/` | The klayout.db scripts that draw suil_rf and suil_mirror with the kit's PCells |
 | `benches/` | Testbenches named as the rows of the specification name them, the mixer load, the drawn blocks' own rows and the block checks in `benches/blocks/` |
-| `suil/` | Measurement code: raw-file reader, two-tone reduction and code prediction, noise figure, Rollett stability, trim, block-check reductions |
+| `suil/` | Measurement code (raw-file reader, two-tone reduction, noise figure, Rollett stability, trim, block-check reductions) and the model (nonlinear-current solver, fits, characterisation, amplifier network) |
 | `signoff/` | The sign-off configurations (the amplifier, and suil_rf and suil_mirror as drawn blocks), the locked limits copied unchanged, and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | The design review table, the design notes, and pictures of the two layouts made by their scripts (`doc/layout/`) |
+| `doc/` | The datasheet and its plots and code sweep with their generators (`doc/datasheet/`, `doc/sweep.py`, `doc/curves.py`), the design review table, the design notes, and pictures of the two layouts made by their scripts (`doc/layout/`) |
 
 ## Drawn blocks
 
@@ -161,8 +203,10 @@ be on the path. The Python packages are numpy, scipy, scikit-rf, matplotlib and 
 
 Both come from `signoff run signoff/suil_rf.toml` and `signoff run signoff/suil_mirror.toml`
 in the CI run. The layout fault in `tests/faults/` leaves one M1 drain column off the x strap,
-and LVS catches it. The circuit fault writes the source coil as 1.5 nH, and the gain row catches
-it.
+and LVS catches it. One circuit fault writes the source coil as 1.5 nH, and the gain row catches
+it. The other writes the cascode gate's bypass 11.55 um wide for 115.5 um, which drops the
+model's IIP3 at tt from +0.78 to -12.4 dBm, and the model's mismatch row catches it. The logic
+fault leaves select bit 0 ungated by en, and the logic testbench catches it.
 
 ## Testbenches and CPU time
 

@@ -1,0 +1,178 @@
+# SUIL datasheet
+
+SUIL is a 2.4 GHz low-noise amplifier for the receiver of a wireless microcontroller, in IHP
+SG13G2 with sg13_lv MOS. It is an inductively degenerated cascode whose third-order distortion
+is cancelled by derivative superposition: an auxiliary device MA in weak inversion runs in
+parallel with the main device M1 at RF, and its gate bias is set by a 5-bit code. Your radio's
+calibration chooses the code after power-up. The amplifier drives a passive mixer through a
+cap_cmim coupling capacitor. The coils are lumped models with a Q of 10 and lie outside the drawn
+core.
+
+Each figure below names the run that made it and says whether it comes from the extracted core
+(the drawn RF core and bias mirrors, extracted, inside the schematic top level), the schematic,
+or the model. *CI* is `.ci/run` on a fresh clone (`signoff run signoff/suil.toml`). *Corners*
+is `make corners`, *sweep* is `make sweep` and *flow* is the flow testbench.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| rfin | input | 50 ohm RF input, DC-blocked on chip by Cin |
+| rfout | output | RF output after the cmim Cout, into the mixer |
+| iref | input | 50 uA reference current into a diode-connected NMOS |
+| en | input | enable, active high |
+| code0 to code4 | input | aux bias code, code0 is the LSB; code 0 turns MA off |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.20 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Reference current iref | | 50 | | uA |
+| Signal band | 2.40 | 2.44 | 2.48 | GHz |
+| Source impedance | | 50 | | ohm |
+| Load | two 20/0.13 um sg13_lv switches at rfout, one on (gate 1.2 V) and one off, each into 500 ohm | | | |
+
+## Use
+
+Hold en low while vdd ramps. With en low the bias and DAC currents are off and the DAC's tree
+selects leaf 0, so MA is off whatever the code pins hold. Raise en, then set the code. vaux
+settles within 2 us of en or of a code step. Choose the code by measuring IM3 at a few codes
+around the typical best code and taking the one where both products are lowest. The best code
+depends on the corner (table below), and the model's code is only a starting point, because it
+can lie two to three codes from the transistors' best.
+
+## Performance
+
+Min and max are over the five corners of the specification (ss and ff at their supply and
+temperature extremes, tt at 1.2 V and 27 C), each at the code that the row names.
+
+| Figure | Min | Typ (tt) | Max | Limit | Source, run |
+|---|---|---|---|---|---|
+| Gain, source EMF to rfout, 2.44 GHz, worst code | 17.72 dB (ss_hot) | 18.74 dB | 19.22 dB | at least 16 dB | extracted, CI |
+| Noise figure, 2.44 GHz, source at 290 K, worst code | 2.08 dB | 2.55 dB | 2.98 dB (ss_hot) | at most 5 dB (stretch 3.5 dB at tt) | extracted, .noise, CI |
+| S11, 2.40 to 2.48 GHz, worst code | -14.9 dB | -13.8 dB | -11.7 dB (ff_hot) | at most -8 dB | extracted, CI |
+| Supply power, code 31 | 5.36 mW | 6.78 mW | 8.31 mW | at most 10 mW at tt | extracted, CI |
+| Least Rollett K, 0.1 to 20 GHz, every code, mixer in place | 4.12 (ff_hot) | 4.75 | 6.32 | above 1 | extracted, CI |
+| Greatest abs(det S), same span | 0.982 | 0.985 | 0.987 | below 1 | extracted, CI |
+| Two-tone IIP3, best code, -38 dBm per tone | -3.90 dBm (ss_cold) | +6.83 dBm (code 17) | | stretch 0 dBm at tt | extracted, CI (tt) and corners |
+| Two-tone IIP3 over the aux off | 0.77 dB (ss_cold) | 10.62 dB | | at least 6 dB at tt | extracted, CI (tt) and corners |
+| Model IIP3, best code | -4.43 dBm (ss_cold, not met) | +0.78 dBm (code 14) | +5.42 dBm | at least -4 dBm at the worst corner | model, sweep |
+| Model IIP3 under mismatch, 8 samples at tt, each at its own best code | -2.23 dBm | | +6.01 dBm | at least -4 dBm | model, signoff sim at tt |
+| Model against the two-tone, tt, model's best code | | 1.35 dB | | at most 3 dB | model and extracted, agreement testbench |
+| Gain after enable and a code step, logic acting | 17.32 dB (ss_hot) | 18.48 dB | 19.11 dB | at least 16 dB | extracted, function testbench, CI |
+| Gain under mismatch, 8 samples at tt | 18.46 dB | | 18.99 dB | at least 16 dB | extracted, CI |
+| Supply power under mismatch, 8 samples at tt | 6.35 mW | | 7.18 mW | at most 10 mW | extracted, CI |
+| vaux settling after en or the 31 to 0 step | 254 ns | 413 ns | 1260 ns (ss_cold) | 2 us (design) | extracted, function testbench, CI |
+| Supply current with en low, less iref, upper bound | 0.24 uA | 0.34 uA | 1.19 uA (ff_hot) | 10 uA (design) | extracted, function testbench, CI |
+| Control logic: failed checks, unknown outputs after reset | | 0, 0 | | 0, 0 | RTL in Icarus, logic testbench |
+| Control logic: setup and hold slack, slow and fast, 5% derate | | 58.1 ns, 40.2 ns | | at least 0 | flow testbench |
+| Control logic: routing and DRC violations | | 0 | | 0 | flow testbench |
+
+The noise figure is from .noise, which ngspice runs with every device and resistor noisy at the
+corner's temperature and the source referred to 290 K. The two-tone IIP3 is the lower of the
+two IM3 products' figures, from a transient at -38 dBm per tone with both tones' fundamentals and
+products on one 12.5 ns window. The supply current with en low is read 150 to 195 ns after the
+supply ramp, while the bypass capacitors still charge, so it is an upper bound.
+
+## Curves
+
+![Gain and S11](datasheet/gain_s11.png)
+
+Gain and S11 at the trimmed code, extracted core, from the rf testbench's wide sweep at tt,
+ss_hot and ff_cold (`make curves`).
+
+![Noise figure](datasheet/noise_figure.png)
+
+Noise figure at the trimmed code, extracted core, .noise, same runs.
+
+![IIP3 against code](datasheet/iip3_code.png)
+
+IIP3 against code at tt, ss_hot and ss_cold: the lines are the model (`make sweep`), the points
+are the two-tone testbench on the extracted core at the codes its search ran (CI at tt, `make
+corners` elsewhere). The table behind the plot is `datasheet/sweep.csv`, written by
+`doc/sweep.py`.
+
+![RF core layout](layout/suil_rf.png)
+
+The drawn RF core, 83.3 by 17.1 um: M1 in the middle, MA's fingers at the ends of M1's source
+strap, M2 as its own array, and node x as one strap that stays off M1's gates.
+
+## Best codes at each corner
+
+| Corner | Two-tone best code | IIP3 there | Model best code | Model IIP3 there |
+|---|---|---|---|---|
+| tt | 17 | +6.83 dBm | 14 | +0.78 dBm |
+| ss_cold | 8 | -3.90 dBm | 31 | -4.43 dBm |
+| ss_hot | 20 | +2.79 dBm | 31 (17 is within 0.4 dB) | -0.00 dBm |
+| ff_cold | 5 | -0.22 dBm | 1 | -4.06 dBm |
+| ff_hot | 21 | +1.07 dBm | 29 (19 is within 1.2 dB) | +5.42 dBm |
+
+Two-tone codes come from CI (tt) and `make corners`, model codes from `make sweep`. At the cold
+corners both curves are nearly flat, so the code matters little there. Away from the null the
+model holds the two-tone within 0.5 dB (tt code 0: -3.50 against -3.79 dBm, code 7: -1.45
+against -1.94 dBm; ss_hot code 12: -2.41 against -2.38 dBm). Near the null its residue is turned
+by about 15 degrees, so it finds a shallower null two to three codes low at tt, and at ss_hot
+and ff_hot it also rises again towards code 31, where no two-tone was run.
+
+## The third-order analysis for this process and band
+
+The published analysis of the method ("Modified derivative superposition method for linearizing
+FET low-noise amplifiers", V. Aparin and L. E. Larson, IEEE Transactions on Microwave Theory and
+Techniques, February 2005) takes the third-order term A3 of the input device pair alone,
+degenerated by Ls. The second-order products that return through Ls make A3 complex, and Ls is
+chosen so that A3 is nearly real, where the aux device's positive g3 can cancel it. Redone here
+by the method of nonlinear currents on the whole network (`suil/volterra.py`, `suil/model.py`),
+five things changed.
+
+1. **The mixer's term.** The on switch's source follows rfout, so the switch is a nonlinear
+   resistor carrying the whole output swing. Its third-order term is expansive, the same sign as
+   MA's, so MA cannot cancel it. M1's compressive term must outweigh it first.
+2. **The input Q.** M1's term at rfout grows as the square of the input network's voltage gain,
+   while the switch's does not, so the input Q was raised to about 2.4 (Lg 15.5 nH, Ls 0.15 nH,
+   Ctot near 270 fF). The same gain carries MA's gate current to the drain (finding 13 of the
+   design review): at tt and code 17, MA's gate charge alone moves IM3 by a third as much as all of
+   M1's and MA's drain currents.
+3. **The loaded tank.** An unloaded tank of Q 10 turns the phase of the output-side terms by up
+   to 40 degrees between 2.32 and 2.56 GHz, so the lower and upper products null at different
+   codes. Rq loads it to a Q near 3, and both products now null within a code of each other.
+4. **Ls below its planned window.** With the input Q set by Lg, the 50 ohm real part needs only
+   0.15 nH, under the 0.45 to 0.7 nH that the published choice of A3's phase asks for. Ls is now
+   too small to set that phase.
+5. **Where A3's phase now comes from.** With the aux off at tt the model gives A3's pieces, each
+   as the change when that source and its interactions are removed:
+
+| Source, with its interactions | Code 0 | Code 17 |
+|---|---|---|
+| M1 and MA drain currents (vgs, vds and cross terms) | 0.50 at 113 degrees | 0.43 at 78 degrees |
+| M2, through node x's capacitance | 0.11 at -76 degrees | 0.09 at -61 degrees |
+| On switch of the mixer | 0.09 at 31 degrees | 0.09 at 31 degrees |
+| MA's gate charge | 0.00 | 0.15 at -98 degrees |
+| Other charges (M1's gate, x, d, rfout) | 0.07 at 101 degrees | 0.07 at 102 degrees |
+| All together | 0.30 at 157 degrees | 0.09 at -100 degrees |
+
+The unit is the IM3 phasor at rfout over F1^2 conj(F2), the product of the tones' phasors, in
+1/V^2; it depends on neither the time origin nor the level. The two-tone testbench gives 0.32 at
+145 degrees at code 0 and 0.02 to 0.03 at code 17. M2 alone is the largest single term (0.50),
+because its distortion escapes through node x's capacitance, which grows with the 520 um cascode,
+but its second-order interaction with M1 takes most of it back. A3's phase is therefore set by
+M1's own term with its products through x and the source, turned by the mixer's and the charges'
+terms, and not by Ls. MA's drain term and its gate charge together have to line up against that
+sum, which they do at tt and the hot corners but not at the cold ones, where the aux device
+gains 0.8 to 1.2 dB over the aux off. The same effect, a phase between the paths that moves with
+bias, is the subject of "Third-order distortion cancellation considering phase difference in a
+60 GHz band CMOS low-noise amplifier" (Seo, Minami, Okada and Matsuzawa), which corrects it with
+a transmission line at 60 GHz.
+
+## Open items
+
+These stand in `signoff/pending` and CI prints them:
+
+- The model's IIP3 row at the worst corner: the model reads -4.43 dBm at ss_cold and -4.06 dBm at
+  ff_cold, where the two-tone testbench on the extracted core gives -3.90 and -0.22 dBm. The model
+  is low at the cold corners (see `notes/model-first-cut.md`).
+- Headroom at ss_cold and ss_hot (71 and 90 mV against the design's 100 mV) and the aux device's
+  small gain over the aux off at the cold corners (`notes/headroom-at-the-extremes.md`,
+  `notes/cold-corner-cancellation.md`).
