@@ -67,7 +67,7 @@ curves: deps
 		signoff sim signoff/suil.toml rf --corner $$corner --samples 0 --out build/curves/$$corner \
 			> build/curves/$$corner.log 2>&1 || { echo "rf failed at $$corner, see build/curves/"; exit 1; }; \
 	done
-	$(PYTHON) doc/curves.py build/curves doc/datasheet/sweep.csv doc/datasheet
+	$(PYTHON) doc/curves.py build/curves doc/datasheet/sweep.csv doc/datasheet --corners tt,ss_hot,ss_cold
 
 # Draw the core with the kit's PCells
 LAYOUT_CELLS ?= suil_rf suil_mirror

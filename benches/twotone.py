@@ -1,19 +1,21 @@
 # Two-tone IIP3 of the best code against the aux off
 
-import math
 from concurrent.futures import ThreadPoolExecutor
 
+from suil import twotone
 from suil.bench import (CODES, LEVEL_HIGH_DBM, LEVEL_LOW_DBM, Bench, figure, main, say,
                         transient)
 from suil.modelrun import model_codes
 
 PROCESSES = 3
 TRANSIENT_LIMIT = 12
+FINAL_RUNS = 3
 
 
 def search(bench, centre):
-    # Run the aux off at both levels and the model's best code with its neighbours, then step
-    # outward until both neighbours of the best code read lower.
+    # Run the model's best code with its neighbours, step outward up to three codes at a time
+    # until both neighbours of the best code read lower, then run the aux off at both levels
+    # beside the best code at the upper level.
     found, off = {}, {}
 
     def evaluate(jobs):
@@ -27,31 +29,27 @@ def search(bench, centre):
     def low():
         return {job[0]: result for job, result in found.items() if job[1] == LEVEL_LOW_DBM}
 
-    def best():
-        return max(low(), key=lambda code: low()[code]["iip3"])
-
-    evaluate([(0, LEVEL_LOW_DBM), (0, LEVEL_HIGH_DBM), (centre, LEVEL_LOW_DBM)])
-    evaluate([(code, LEVEL_LOW_DBM) for code in (centre - 1, centre + 1) if code > 0])
-    while len(found) + len(off) < TRANSIENT_LIMIT:
-        codes = low()
-        edge = [best() + step for step in (-1, 1)
-                if best() + step in CODES and best() + step > 0 and best() + step not in codes]
-        if not edge:
+    evaluate([(code, LEVEL_LOW_DBM) for code in (centre - 1, centre, centre + 1) if code > 0])
+    while True:
+        budget = TRANSIENT_LIMIT - FINAL_RUNS - len(found)
+        picks = twotone.next_codes({code: result["iip3"] for code, result in low().items()},
+                                   width=PROCESSES, codes=CODES[1:])
+        if not picks or budget <= 0:
             break
-        evaluate([(code, LEVEL_LOW_DBM) for code in edge])
+        evaluate([(code, LEVEL_LOW_DBM) for code in picks[:budget]])
 
     for code in sorted(low()):
         say(f"search: code {code:2d} IIP3 {low()[code]['iip3']:.2f} dBm at {LEVEL_LOW_DBM:g} dBm")
-    chosen = best()
+    chosen = max(low(), key=lambda code: (low()[code]["iip3"], -code))
     neighbours = [code for code in (chosen - 1, chosen + 1) if code > 0 and code in CODES]
     if all(code in low() for code in neighbours) and len(neighbours) == 2:
         say(f"search: both neighbours of code {chosen} read lower")
     elif all(code in low() for code in neighbours):
         say(f"search: code {chosen} lies at the end of the aux range, and its one neighbour reads lower")
     else:
-        say(f"search: stopped at {TRANSIENT_LIMIT} transients before both neighbours of code "
-            f"{chosen} were run")
-    evaluate([(chosen, LEVEL_HIGH_DBM)])
+        say(f"search: stopped at {TRANSIENT_LIMIT - FINAL_RUNS} transients before both neighbours "
+            f"of code {chosen} were run")
+    evaluate([(0, LEVEL_LOW_DBM), (0, LEVEL_HIGH_DBM), (chosen, LEVEL_HIGH_DBM)])
     return chosen, found, off
 
 

@@ -5,7 +5,7 @@
 * Input match
 * Lg and Ls resonate with M1, MA and Cex near 2.44 GHz, and M1's gm Ls over that
 * capacitance makes up the 50 ohm less the two coils' loss. Cex is small so the input Q
-* is near 3, which lets M1's compressive g3 outweigh the expansive mixer switch.
+* is near 2.4, which lets M1's compressive g3 outweigh the expansive mixer switch.
 XCin rfin lgin cap_cmim w=51.5u l=51.5u
 XLg lgin gm suil_coil l=15.5n
 XCex gm s cap_cmim w=5.5u l=5.5u

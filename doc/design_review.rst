@@ -41,7 +41,7 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - serious
      - Ls low, the improvement budgeted as M1's g3 over the residue, and the bias-network knob
        dropped. The first cut went further: Ls is 0.15 nH, below the planned 0.45 to 0.7 nH,
-       because the input Q was raised to near 3 (finding 3).
+       because the input Q was raised to about 2.4 (finding 3).
      - twotone: the residue left at the best code is mostly imaginary in the lower product. The
        model's A3 against Ls and Ctot is not built yet.
    * - 3
@@ -49,10 +49,10 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - serious
      - Gain of 18 to 19.5 dB at tt, the load swept as a third path in the model and the trim.
        The first cut found the on switch expansive, the same sign as the aux device, so M1 must
-       outweigh it: the input Q was raised to near 3, the cascode widened and the tank loaded to
+       outweigh it: the input Q was raised to about 2.4, the cascode widened and the tank loaded to
        a Q near 3 (doc/notes/mixer-load-is-expansive.md, three recorded attempts).
      - twotone at tt, and a diagnostic two-tone with a linear 518 ohm load in place of the mixer
-       (doc/notes/linear-load-diagnostic.md). The model's load path is not built yet.
+       (doc/notes/linear-load-diagnostic.md).
    * - 4
      - IM3 at the best code lies near the Newton tolerance on the 1.2 V drain node, so
        iip3_gain or agreement could pass or fail on a numerical spur.

@@ -8,7 +8,7 @@ import numpy as np
 from suil.bench import CODES, ROOT, TAPS, fixture, say
 from suil.netlist import NetlistError, instances, probed
 
-# Network frequencies: every mix of the two tones to third order, and 2.44 GHz, lies on this grid
+# Network frequencies: every mix that the model solves, and 2.44 GHz, lies on this grid
 GRID = (80e6, 4.96e9, 123)
 
 RF_NODES = ("rfin", "lgin", "gm", "s", "vbm", "ga", "vaux", "vbc", "d", "rfout")

@@ -107,6 +107,37 @@ def spectrum_lines(t, v, t_start, f1=F1, f2=F2, points=1024):
     return tone_lines(spectrum_phasors(t, v, t_start, f1, f2, points), f1, f2)
 
 
+def next_codes(results, width, codes=range(1, 32)):
+    """Codes to run next in a search that steps outward from the best code found so far.
+
+    results maps each code run to its IIP3. Up to width codes are returned, taken outward from
+    the best code on each side whose neighbour has not been run, so that a search climbing one
+    way runs several steps at once. An empty list means both neighbours of the best code are in.
+    """
+    if not results:
+        raise ValueError("no code has been run")
+    if width < 1:
+        raise ValueError(f"width must be at least 1, not {width}")
+    codes = list(codes)
+    unknown = [code for code in results if code not in codes]
+    if unknown:
+        raise ValueError(f"codes {sorted(unknown)} are outside the search range")
+    best = max(results, key=lambda code: (results[code], -code))
+    sides = [step for step in (-1, 1) if best + step in codes and best + step not in results]
+    if not sides:
+        return []
+    picks = []
+    for position, step in enumerate(sides):
+        share = width // len(sides) + (1 if position < width % len(sides) else 0)
+        code, taken = best + step, 0
+        while code in codes and taken < share:
+            if code not in results:
+                picks.append(code)
+                taken += 1
+            code += step
+    return picks
+
+
 def available_power_dbm(emf_peak, r_source=R_SOURCE):
     if r_source <= 0:
         raise ValueError(f"source resistance must be positive ({r_source})")

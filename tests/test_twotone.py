@@ -221,3 +221,33 @@ def test_phasors_known(a3_sign):
     print(f"a3 sign {a3_sign:+d}: IM3 phasors within {error:.2e} of the exact ones")
     assert error < 0.01
     assert abs(phasors["fundamental_1"] - GAIN * emf * np.exp(1j * phase_1)) < 0.01 * GAIN * emf
+
+
+def test_next_codes_climbs_either_way():
+    # A peak at code 17 seen from code 14, and its mirror image seen from code 18
+    rising = {13: 0.7, 14: 2.0, 15: 3.3}
+    falling = {19: 0.7, 18: 2.0, 17: 3.3}
+    print(f"rising: {twotone.next_codes(rising, 3)}, falling: {twotone.next_codes(falling, 3)}")
+    assert twotone.next_codes(rising, 3) == [16, 17, 18]
+    assert twotone.next_codes(falling, 3) == [16, 15, 14]
+
+
+def test_next_codes_stops_and_keeps_to_the_range():
+    assert twotone.next_codes({16: 5.0, 17: 6.8, 18: 4.8}, 3) == []
+    assert twotone.next_codes({30: -4.5, 31: -4.4}, 3) == []
+    assert twotone.next_codes({1: 2.0, 2: 1.0}, 3) == []
+    assert twotone.next_codes({14: 1.0}, 3) == [13, 12, 15]
+    assert twotone.next_codes({14: 1.0}, 1) == [13]
+    # A tie goes to the lower code
+    assert twotone.next_codes({10: 1.0, 11: 1.0}, 2) == [9, 8]
+    print("the search stops with both neighbours in, and never leaves codes 1 to 31")
+
+
+def test_next_codes_refusals():
+    with pytest.raises(ValueError, match="no code"):
+        twotone.next_codes({}, 3)
+    with pytest.raises(ValueError, match="width"):
+        twotone.next_codes({4: 1.0}, 0)
+    with pytest.raises(ValueError, match="outside"):
+        twotone.next_codes({0: 1.0, 4: 2.0}, 3)
+    print("an empty search, a width of 0 and the aux-off code are refused")

@@ -50,8 +50,11 @@ core and mirror, extracted, inside the schematic top level, from `.ci/run` in a 
 the drawn leaves as schematics, from `signoff sim signoff/suil.toml BENCH --schematic`. Their
 wire loads left suil_lna once the leaves were drawn, so the schematic misses the layout's
 capacitance, and its match and its cancellation code differ from the extracted core's. *Model*
-is the Python model on the same corner's characterisation, which for the drawn leaves is
-extracted.
+is the Python model on the same corner's characterisation: the core's admittances at every code
+and the charges of x and d come from the extracted core, while the DC sweeps and gate charges of
+M1, MA and M2 come from the schematic's devices alone. The sign-off tool labels every row of
+this configuration "met on the schematic", because the DAC, the coils and the top level are
+schematics, although the drawn leaves inside them are extracted.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -91,7 +94,7 @@ samples at tt, extracted) the gain runs from 18.46 to 18.99 dB and the supply po
 The tt column is the twotone testbench in the CI run. The other corners come from the same
 testbench run at each corner outside CI, as `make corners` runs it. IIP3 at ss_cold's best code
 lies only 0.1 dB above the -4 dBm that the specification sets at the worst corner (a row that
-the model will judge). The specification binds
+the model judges). The specification binds
 the improvement at tt only (at least 6 dB). The cold corners fall short of the design's own
 budget of 6 dB at every corner, for the reason written up in
 `doc/notes/cold-corner-cancellation.md`, and ff_hot falls 0.75 dB short. On the schematic the
@@ -102,7 +105,7 @@ The block checks at the crossings of the ranges, and the aux gate's mismatch in 
 `doc/notes/crossings.md`. The design choices and every failure met on the way are written up in
 `doc/notes/`. In short, the kit's lv NMOS has its g3 zero crossing at gm/ID of 7.8, so M1 runs
 at gm/ID near 5.5. The mixer's on switch is expansive, the same sign as the aux device, so the
-input Q was raised to near 3 to let M1 outweigh it and the output tank was loaded to a Q near 3
+input Q was raised to about 2.4 to let M1 outweigh it and the output tank was loaded to a Q near 3
 so that both IM3 products null at one code. The drawn cascode's drain-to-source coupling turned
 the residue into quadrature, so M2 was narrowed to 520 um.
 

@@ -33,7 +33,9 @@ is `make corners`, *sweep* is `make sweep` and *flow* is the flow testbench.
 | Reference current iref | | 50 | | uA |
 | Signal band | 2.40 | 2.44 | 2.48 | GHz |
 | Source impedance | | 50 | | ohm |
-| Load | two 20/0.13 um sg13_lv switches at rfout, one on (gate 1.2 V) and one off, each into 500 ohm | | | |
+
+The load is the mixer: two 20/0.13 um sg13_lv switches at rfout, one on (gate at 1.2 V) and
+one off, each into 500 ohm.
 
 ## Use
 
@@ -41,8 +43,8 @@ Hold en low while vdd ramps. With en low the bias and DAC currents are off and t
 selects leaf 0, so MA is off whatever the code pins hold. Raise en, then set the code. vaux
 settles within 2 us of en or of a code step. Choose the code by measuring IM3 at a few codes
 around the typical best code and taking the one where both products are lowest. The best code
-depends on the corner (table below), and the model's code is only a starting point, because it
-can lie two to three codes from the transistors' best.
+depends on the corner (table below), and the model's code is only a starting point: it lies
+three codes from the transistors' best at tt and up to 23 codes away at the other corners.
 
 ## Performance
 
@@ -57,11 +59,11 @@ temperature extremes, tt at 1.2 V and 27 C), each at the code that the row names
 | Supply power, code 31 | 5.36 mW | 6.78 mW | 8.31 mW | at most 10 mW at tt | extracted, CI |
 | Least Rollett K, 0.1 to 20 GHz, every code, mixer in place | 4.12 (ff_hot) | 4.75 | 6.32 | above 1 | extracted, CI |
 | Greatest abs(det S), same span | 0.982 | 0.985 | 0.987 | below 1 | extracted, CI |
-| Two-tone IIP3, best code, -38 dBm per tone | -3.90 dBm (ss_cold) | +6.83 dBm (code 17) | | stretch 0 dBm at tt | extracted, CI (tt) and corners |
-| Two-tone IIP3 over the aux off | 0.77 dB (ss_cold) | 10.62 dB | | at least 6 dB at tt | extracted, CI (tt) and corners |
+| Two-tone IIP3, best code, -38 dBm per tone | -3.90 dBm (ss_cold) | +6.83 dBm (code 17) | +6.83 dBm (tt) | stretch 0 dBm at tt | extracted, CI (tt) and corners |
+| Two-tone IIP3 over the aux off | 0.77 dB (ss_cold) | 10.62 dB | 10.62 dB (tt) | at least 6 dB at tt | extracted, CI (tt) and corners |
 | Model IIP3, best code | -4.43 dBm (ss_cold, not met) | +0.78 dBm (code 14) | +5.42 dBm | at least -4 dBm at the worst corner | model, sweep |
 | Model IIP3 under mismatch, 8 samples at tt, each at its own best code | -2.23 dBm | | +6.01 dBm | at least -4 dBm | model, signoff sim at tt |
-| Model against the two-tone, tt, model's best code | | 1.35 dB | | at most 3 dB | model and extracted, agreement testbench |
+| Model against the two-tone, tt, model's best code | | 1.21 dB | | at most 3 dB | model and extracted, agreement testbench |
 | Gain after enable and a code step, logic acting | 17.32 dB (ss_hot) | 18.48 dB | 19.11 dB | at least 16 dB | extracted, function testbench, CI |
 | Gain under mismatch, 8 samples at tt | 18.46 dB | | 18.99 dB | at least 16 dB | extracted, CI |
 | Supply power under mismatch, 8 samples at tt | 6.35 mW | | 7.18 mW | at most 10 mW | extracted, CI |
@@ -106,14 +108,17 @@ strap, M2 as its own array, and node x as one strap that stays off M1's gates.
 |---|---|---|---|---|
 | tt | 17 | +6.83 dBm | 14 | +0.78 dBm |
 | ss_cold | 8 | -3.90 dBm | 31 | -4.43 dBm |
-| ss_hot | 20 | +2.79 dBm | 31 (17 is within 0.4 dB) | -0.00 dBm |
+| ss_hot | 20 | +2.79 dBm | 31 (17 is within 0.43 dB) | -0.00 dBm |
 | ff_cold | 5 | -0.22 dBm | 1 | -4.06 dBm |
 | ff_hot | 21 | +1.07 dBm | 29 (19 is within 1.2 dB) | +5.42 dBm |
 
-Two-tone codes come from CI (tt) and `make corners`, model codes from `make sweep`. At the cold
-corners both curves are nearly flat, so the code matters little there. Away from the null the
-model holds the two-tone within 0.5 dB (tt code 0: -3.50 against -3.79 dBm, code 7: -1.45
-against -1.94 dBm; ss_hot code 12: -2.41 against -2.38 dBm). Near the null its residue is turned
+Two-tone codes come from CI (tt) and `make corners`, model codes from `make sweep`; the model
+chooses among codes 1 to 31, so at ff_cold its code 1 reads below its own aux-off figure. At the
+cold corners the two-tone curve is nearly flat, so the code matters little there. Away from the
+null, at tt and the hot corners, the model holds the two-tone within 0.5 dB (tt code 0: -3.50
+against -3.79 dBm, code 7: -1.45 against -1.94 dBm; ss_hot code 12: -2.41 against -2.38 dBm).
+At the cold corners it reads low even with the aux off (ss_cold -5.59 against -4.67 dBm,
+ff_cold -3.90 against -1.45 dBm). Near the null its residue is turned
 by about 15 degrees, so it finds a shallower null two to three codes low at tt, and at ss_hot
 and ff_hot it also rises again towards code 31, where no two-tone was run.
 
@@ -133,20 +138,22 @@ five things changed.
 2. **The input Q.** M1's term at rfout grows as the square of the input network's voltage gain,
    while the switch's does not, so the input Q was raised to about 2.4 (Lg 15.5 nH, Ls 0.15 nH,
    Ctot near 270 fF). The same gain carries MA's gate current to the drain (finding 13 of the
-   design review): at tt and code 17, MA's gate charge alone moves IM3 by a third as much as all of
-   M1's and MA's drain currents.
+   design review): at tt and code 17, MA's gate charge moves IM3 by a third as much as all of
+   M1's and MA's drain currents (table below).
 3. **The loaded tank.** An unloaded tank of Q 10 turns the phase of the output-side terms by up
    to 40 degrees between 2.32 and 2.56 GHz, so the lower and upper products null at different
-   codes. Rq loads it to a Q near 3, and both products now null within a code of each other.
+   codes. Rq loads it to a Q near 3, and both products now null within two codes of each other
+   (the lower one at code 18 and the upper one at code 16 at tt, two-tone in CI).
 4. **Ls below its planned window.** With the input Q set by Lg, the 50 ohm real part needs only
    0.15 nH, under the 0.45 to 0.7 nH that the published choice of A3's phase asks for. Ls is now
    too small to set that phase.
-5. **Where A3's phase now comes from.** With the aux off at tt the model gives A3's pieces, each
-   as the change when that source and its interactions are removed:
+5. **Where A3's phase now comes from.** The model at tt (`make sweep`'s tt characterisation,
+   broken down by `doc/breakdown.py`) gives A3's pieces at code 0 and at code 17, each as the
+   change when that source and its interactions with the others are taken out:
 
 | Source, with its interactions | Code 0 | Code 17 |
 |---|---|---|
-| M1 and MA drain currents (vgs, vds and cross terms) | 0.50 at 113 degrees | 0.43 at 78 degrees |
+| M1 and MA drain currents (vgs, vds and cross terms) | 0.50 at 113 degrees | 0.42 at 78 degrees |
 | M2, through node x's capacitance | 0.11 at -76 degrees | 0.09 at -61 degrees |
 | On switch of the mixer | 0.09 at 31 degrees | 0.09 at 31 degrees |
 | MA's gate charge | 0.00 | 0.15 at -98 degrees |
@@ -155,16 +162,17 @@ five things changed.
 
 The unit is the IM3 phasor at rfout over F1^2 conj(F2), the product of the tones' phasors, in
 1/V^2; it depends on neither the time origin nor the level. The two-tone testbench gives 0.32 at
-145 degrees at code 0 and 0.02 to 0.03 at code 17. M2 alone is the largest single term (0.50),
-because its distortion escapes through node x's capacitance, which grows with the 520 um cascode,
-but its second-order interaction with M1 takes most of it back. A3's phase is therefore set by
-M1's own term with its products through x and the source, turned by the mixer's and the charges'
-terms, and not by Ls. MA's drain term and its gate charge together have to line up against that
-sum, which they do at tt and the hot corners but not at the cold ones, where the aux device
-gains 0.8 to 1.2 dB over the aux off. The same effect, a phase between the paths that moves with
-bias, is the subject of "Third-order distortion cancellation considering phase difference in a
-60 GHz band CMOS low-noise amplifier" (Seo, Minami, Okada and Matsuzawa), which corrects it with
-a transmission line at 60 GHz.
+145 degrees at code 0 and 0.02 to 0.03 at code 17 (CI). Taken alone, M2's term is the largest of
+all (0.50 at -111 degrees), because its distortion escapes through node x's capacitance, which
+grows with the 520 um cascode, but its second-order interaction with M1 takes most of it back.
+A3's phase is therefore set by M1's own term with its products through x and the source, turned
+by the mixer's and the charges' terms, and not by Ls. MA's drain term and its gate charge
+together have to line up against that sum, which they do at tt and the hot corners but not at
+the cold ones, where the aux device gains 0.8 to 1.2 dB over the aux off. The same effect, a
+phase between the paths that moves with bias, is the subject of "Third-order distortion
+cancellation considering phase difference in a 60 GHz band CMOS low-noise amplifier" (Seo,
+Minami, Okada and Matsuzawa, introduction and simulation sections), which corrects it with a
+transmission line at 60 GHz.
 
 ## Open items
 

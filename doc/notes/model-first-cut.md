@@ -11,7 +11,9 @@ The two-tone testbench's phasors give an invariant that neither the time origin 
 phases change: the lower IM3 phasor over (F1^2 conj F2), with F1 and F2 the tones' phasors at
 rfout, and the upper one likewise. Set beside the model's, and with each nonlinear source turned
 on alone, it split the error among the sources. Two small testbenches then checked one source
-each against a transient of its own (0.1 and 0.3 mA two-tone currents into an isolated piece):
+each against a transient of its own (0.1 and 0.3 mA two-tone currents into an isolated piece).
+These were one-off decks run beside the model while it was mended, and are not kept in the
+project:
 
 | Piece | Model, first cut | Model, fixed | Transient |
 |---|---|---|---|
@@ -33,7 +35,7 @@ each against a transient of its own (0.1 and 0.3 mA two-tone currents into an is
    window of 20 to 40 mV.
 4. Thirty-two copies of the drawn core in one deck took 3.2 GB, and eight mismatch samples at once
    ran the machine out of memory. One copy is now altered code by code, which also cut the model
-   testbench from about 170 s to under 40 s of CPU.
+   testbench from about 170 s to 30 to 41 s of CPU.
 
 ## What is left
 
@@ -44,3 +46,13 @@ shallower and lies two to three codes low: best code 14 at tt where the two-tone
 At the cold corners, where the cascode's term is three times M1's and the residue is what is left
 of their difference, the model reads 2 to 4 dB low. The two-tone search therefore only starts at
 the model's code and steps outward by transients.
+
+## A third attempt that was dropped
+
+Every terminal's charge was then fitted on a grid of two voltages at once (M1 and MA in gate and
+drain, the core in x and d, the switch in vds and source), so that cross terms such as M2's
+charge against x and d together entered the model. At tt it turned the residue further from the
+transistors' (162 degrees against 157 degrees before and 145 degrees from the two-tone), moved
+the best code to 13, and took 306 s of CPU for the capacitance runs alone, so it was taken out.
+This is the third of the recorded attempts at the model's figures at the cold corners, whose row
+stays in `signoff/pending`.
