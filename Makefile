@@ -64,8 +64,10 @@ curves: deps
 	@mkdir -p build/curves
 	@for corner in $(CURVE_CORNERS); do \
 		echo "rf at $$corner"; \
-		signoff sim signoff/suil.toml rf --corner $$corner --samples 0 --out build/curves/$$corner \
-			> build/curves/$$corner.log 2>&1 || { echo "rf failed at $$corner, see build/curves/"; exit 1; }; \
+		SUIL_CURVES=1 signoff sim signoff/suil.toml rf --corner $$corner --samples 0 --out build/curves/$$corner \
+			> build/curves/$$corner.log 2>&1; \
+		test -f build/curves/$$corner/spec/rf/$$corner/rf_wide_noise.raw \
+			|| { echo "rf gave no wide sweep at $$corner, see build/curves/"; exit 1; }; \
 	done
 	$(PYTHON) doc/curves.py build/curves doc/datasheet/sweep.csv doc/datasheet --corners tt,ss_hot,ss_cold
 

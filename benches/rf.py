@@ -1,5 +1,7 @@
 # Small-signal bench over every code
 
+import os
+
 import numpy as np
 
 from suil.bench import CODES, Bench, code_alters, fixture, figure, main, say, trim
@@ -27,14 +29,15 @@ def run():
                    f"write rf_ac_{code}.raw v(emf) v(rfin) v(rfout)",
                    f"noise v(rfout) Vsrc lin 1 {F_CENTRE} {F_CENTRE}",
                    f"write rf_noise_{code}.raw inoise_spectrum"]
-    # Sweep wide at the trimmed code for the datasheet's curves
+    # Sweep wide at the trimmed code for the datasheet's curves, only when make curves asks
     # A noise sweep of many points leaves its integrated plot current, so step back to the spectrum.
-    blocks += code_alters(trimmed, bench.vdd)
-    blocks += [f"ac lin {WIDE_POINTS} {WIDE[0]} {WIDE[1]}",
-               "write rf_wide_ac.raw v(emf) v(rfin) v(rfout)",
-               f"noise v(rfout) Vsrc lin {WIDE_POINTS} {WIDE[0]} {WIDE[1]}",
-               "setplot previous",
-               "write rf_wide_noise.raw inoise_spectrum"]
+    if os.environ.get("SUIL_CURVES") == "1":
+        blocks += code_alters(trimmed, bench.vdd)
+        blocks += [f"ac lin {WIDE_POINTS} {WIDE[0]} {WIDE[1]}",
+                   "write rf_wide_ac.raw v(emf) v(rfin) v(rfout)",
+                   f"noise v(rfout) Vsrc lin {WIDE_POINTS} {WIDE[0]} {WIDE[1]}",
+                   "setplot previous",
+                   "write rf_wide_noise.raw inoise_spectrum"]
     for code in IDLE_CODES:
         blocks += code_alters(code, bench.vdd)
         blocks += [f"save i(Vdd) {SOURCE_COIL}",

@@ -7,21 +7,22 @@ from suil.bench import (CODES, LEVEL_HIGH_DBM, LEVEL_LOW_DBM, Bench, figure, mai
                         transient)
 from suil.modelrun import model_codes
 
-PROCESSES = 3
-TRANSIENT_LIMIT = 12
-FINAL_RUNS = 3
+PROCESSES = 6
+STEP_CODES = 3
+TRANSIENT_LIMIT = 13
 
 
 def search(bench, centre):
-    # Run the model's best code with its neighbours, step outward up to three codes at a time
-    # until both neighbours of the best code read lower, then run the aux off at both levels
-    # beside the best code at the upper level.
+    # Run the model's best code with its neighbours and the aux off, step outward up to three
+    # codes at a time until both neighbours of the best code read lower, and run each new
+    # code's upper level beside it. Running the upper levels ahead costs transients that a
+    # last round would not, but it saves that round on CI's longest path.
     found, off = {}, {}
 
     def evaluate(jobs):
         jobs = [job for job in dict.fromkeys(jobs)
                 if job[0] in CODES and job not in found and job not in off]
-        with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), PROCESSES))) as pool:
             results = dict(zip(jobs, pool.map(lambda job: transient(bench, *job), jobs)))
         for job, result in results.items():
             (off if job[0] == 0 else found)[job] = result
@@ -29,27 +30,36 @@ def search(bench, centre):
     def low():
         return {job[0]: result for job, result in found.items() if job[1] == LEVEL_LOW_DBM}
 
-    evaluate([(code, LEVEL_LOW_DBM) for code in (centre - 1, centre, centre + 1) if code > 0])
+    def best():
+        return max(low(), key=lambda code: (low()[code]["iip3"], -code))
+
+    first = [code for code in (centre - 1, centre, centre + 1) if code > 0]
+    evaluate([(code, LEVEL_LOW_DBM) for code in first]
+             + [(0, LEVEL_LOW_DBM), (0, LEVEL_HIGH_DBM), (centre, LEVEL_HIGH_DBM)])
     while True:
-        budget = TRANSIENT_LIMIT - FINAL_RUNS - len(found)
+        budget = (TRANSIENT_LIMIT - len(found) - len(off)) // 2
         picks = twotone.next_codes({code: result["iip3"] for code, result in low().items()},
-                                   width=PROCESSES, codes=CODES[1:])
+                                   width=STEP_CODES, codes=CODES[1:])
         if not picks or budget <= 0:
             break
-        evaluate([(code, LEVEL_LOW_DBM) for code in picks[:budget]])
+        picks = picks[:budget]
+        evaluate([(code, LEVEL_LOW_DBM) for code in picks]
+                 + [(code, LEVEL_HIGH_DBM) for code in picks])
 
     for code in sorted(low()):
         say(f"search: code {code:2d} IIP3 {low()[code]['iip3']:.2f} dBm at {LEVEL_LOW_DBM:g} dBm")
-    chosen = max(low(), key=lambda code: (low()[code]["iip3"], -code))
+    chosen = best()
     neighbours = [code for code in (chosen - 1, chosen + 1) if code > 0 and code in CODES]
     if all(code in low() for code in neighbours) and len(neighbours) == 2:
         say(f"search: both neighbours of code {chosen} read lower")
     elif all(code in low() for code in neighbours):
         say(f"search: code {chosen} lies at the end of the aux range, and its one neighbour reads lower")
     else:
-        say(f"search: stopped at {TRANSIENT_LIMIT - FINAL_RUNS} transients before both neighbours "
-            f"of code {chosen} were run")
-    evaluate([(0, LEVEL_LOW_DBM), (0, LEVEL_HIGH_DBM), (chosen, LEVEL_HIGH_DBM)])
+        say(f"search: stopped at {TRANSIENT_LIMIT} transients before both neighbours of code "
+            f"{chosen} were run")
+
+    # Run the best code's upper level if no round ran it ahead
+    evaluate([(chosen, LEVEL_HIGH_DBM)])
     return chosen, found, off
 
 

@@ -76,10 +76,12 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - moderate
      - Six transients in CI, at most three ngspice processes at once, wider searches as a make
        target.
-     - twotone runs the model at its corner, then the aux off at both levels and the model's best
-       code with its neighbours, then steps outward until both neighbours of the best code read
-       lower, with 12 transients as its limit. On the extracted core each transient takes about
-       280 s, so CI's wall time is set by this search (README).
+     - twotone runs the model at its corner, then in one round the model's best code with its
+       neighbours, the aux off at both levels and the model's code at the upper level, then steps
+       outward up to three codes a round, each at both levels, until both neighbours of the best
+       code read lower, with 13 transients as its limit and up to six ngspice processes at once,
+       because by then the other testbenches have finished. On the extracted core each transient
+       takes about 280 s, so CI's wall time is set by this search (README).
    * - 7
      - At ss, -40 C and 1.08 V a 5/0.13 um transmission gate near 0.55 V conducts about 35 uS, so
        the tree cannot settle within 1 us behind a large bypass.
