@@ -21,21 +21,15 @@ amplifier: deps
 twotone: deps
 	signoff sim signoff/suil.toml twotone --corner tt --out build/corners/tt
 
-# Run the two-tone search at the extreme corners, two corners at a time
-# Each search runs three transients at once, so no more than six ngspice processes run together.
+# Run the two-tone search at the extreme corners, one corner at a time
+# Each search runs up to six transients at once, so a second corner would overload the cores.
 EXTREMES := ss_cold ss_hot ff_cold ff_hot
 corners: deps
 	@mkdir -p build/corners
-	@failed=""; set -- $(EXTREMES); while [ $$# -gt 0 ]; do \
-		pids=""; \
-		for corner in $$1 $$2; do \
-			echo "twotone at $$corner"; \
-			signoff sim signoff/suil.toml twotone --corner $$corner --out build/corners/$$corner \
-				> build/corners/$$corner.log 2>&1 & \
-			pids="$$pids $$!:$$corner"; \
-		done; \
-		for job in $$pids; do wait $${job%%:*} || failed="$$failed $${job#*:}"; done; \
-		shift 2; \
+	@failed=""; for corner in $(EXTREMES); do \
+		echo "twotone at $$corner"; \
+		signoff sim signoff/suil.toml twotone --corner $$corner --out build/corners/$$corner \
+			> build/corners/$$corner.log 2>&1 || failed="$$failed $$corner"; \
 	done; \
 	grep -h "^twotone" $(EXTREMES:%=build/corners/%.log); \
 	if [ -n "$$failed" ]; then echo "twotone failed at:$$failed, see build/corners/"; exit 1; fi

@@ -143,9 +143,11 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - serious
      - twotone steps outward from its predicted code until both neighbours of the best code read
        lower, with a transient count as its limit.
-     - twotone starts at the model's best code and prints its search and whether both neighbours
-       were run. At tt the model's code is 14 and the transistors' best is 17, three codes away,
-       which the search reaches by stepping (make corners, CI).
+     - twotone starts at the model's best code, steps up to three codes a round and prints its
+       search and whether both neighbours were run. At tt the model's code is 14 and the
+       transistors' best is 17, which the search reached in its second round (CI). At ss_cold,
+       ss_hot and ff_hot the model's code lies 8 to 23 codes from the best codes of the earlier
+       search, beyond what 13 transients can step, so the finding stays open at those corners.
    * - 15
      - M1 and M2 cannot share one diffusion, and a strap over M1's gate fingers couples x to gm
        with a Miller factor near 1.5.

@@ -89,10 +89,15 @@ samples at tt, extracted) the gain runs from 18.46 to 18.99 dB and the supply po
 | Improvement over the aux off | 10.62 dB | 0.77 dB | 7.55 dB | 1.24 dB | 5.25 dB |
 | IIP3 at the best code, -32 dBm per tone | +6.12 dBm | -3.49 dBm | +2.61 dBm | +0.38 dBm | +1.46 dBm |
 | IM3 slope at the best code and with the aux off | 3.24, 3.00 | 2.86, 2.90 | 3.06, 2.97 | 2.80, 2.92 | 2.87, 3.14 |
-| Transients run | 8 | 9 | 7 | 6 | 10 |
+| Transients run | 12 | 9 | 7 | 6 | 10 |
 
-The tt column is the twotone testbench in the CI run. The other corners come from the same
-testbench run at each corner outside CI, as `make corners` runs it. IIP3 at ss_cold's best code
+The tt column is the twotone testbench in the CI run, whose search starts at the model's best
+code (14) and reached the transistors' best (17) in its second round. The other corners come
+from the testbench's earlier search, run at each corner outside CI on the same circuit, which
+started from a probe code chosen by the DC trim and stepped one code at a time. The model's code
+lies 8 to 23 codes from those best codes at ss_cold, ss_hot and ff_hot, more than the present
+search's 13 transients can step, so `make corners` with the present testbench would stop short
+there; it has not been run since the model landed. IIP3 at ss_cold's best code
 lies only 0.1 dB above the -4 dBm that the specification sets at the worst corner (a row that
 the model judges). The specification binds
 the improvement at tt only (at least 6 dB). The cold corners fall short of the design's own
@@ -116,19 +121,21 @@ the residue into quadrature, so M2 was narrowed to 520 um.
 | IIP3 with the aux off | -3.50 dBm | -5.59 dBm | -4.79 dBm | -3.90 dBm | -3.88 dBm |
 | Gain and NF at the best code | 18.80, 2.53 dB | 19.28, 2.04 dB | 18.22, 2.91 dB | 19.22, 2.07 dB | 18.81, 2.89 dB |
 
-The model agrees with the two-tone testbench within 0.5 dB away from the null (tt code 0:
--3.50 against -3.79 dBm, code 7: -1.45 against -1.94 dBm, ss_hot code 12: -2.41 against
--2.38 dBm). At the model's best code at tt, the agreement testbench ran a two-tone at code 14
-and read +1.99 dBm against the model's +0.78 dBm, 1.2 dB apart. Near the null the model's
-residue is turned by about 15 degrees, so its null is shallower and two to three codes low, and
-at the cold corners, where M2's term is three times M1's, it reads 2 to 4 dB below the
-transistors. Its row at the worst corner (at least -4 dBm) therefore misses at ss_cold and
-ff_cold, and stands in `signoff/pending`. Under mismatch (8 samples at tt) the model's IIP3 runs
-from -2.23 to +6.01 dBm at each sample's own best code, codes 12 to 16. The first cut of the
-model and how it was mended are in `doc/notes/model-first-cut.md`.
+At tt and the hot corners the model agrees with the two-tone testbench within 0.5 dB away from
+the null: at tt, code 0 reads -3.50 against -3.79 dBm, and code 7, the earlier search's probe in
+the CI run before the model, -1.45 against -1.94 dBm; at ss_hot code 12 reads -2.41 against
+-2.38 dBm. At the model's best code at tt, the agreement testbench in CI ran a two-tone at code
+14 and read +1.99 dBm against the model's +0.78 dBm, 1.2 dB apart. Near the null the model's
+residue is turned from the transistors' (157 against 145 degrees at tt and code 0, from the
+phasors of the CI two-tone), so its null is shallower and three codes low. At the cold corners,
+where M2's term is three times M1's, it reads low even with the aux off (0.9 dB at ss_cold and
+2.5 dB at ff_cold). Its row at the worst corner (at least -4 dBm) therefore misses at ss_cold and
+ff_cold, and stands in `signoff/pending`. Under mismatch (8 samples at tt, CI) the model's IIP3
+runs from -2.23 to +6.01 dBm at each sample's own best code, codes 12 to 16. The first cut of
+the model and how it was mended are in `doc/notes/model-first-cut.md`.
 
-The control logic's testbench runs every en and code combination and a reset test with en low
-and the code unknown in Icarus: no failure and no unknown output. The stock flow gives 58.1 ns
+In CI, the control logic's testbench runs every en and code combination and a reset test with
+en low and the code unknown in Icarus: no failure and no unknown output. The stock flow gives 58.1 ns
 of setup slack and 40.2 ns of hold slack at the slow and fast corners with a 5% derate, timed
 against a 100 ns virtual clock with 20 ns of input and output delay, and no routing or DRC
 violation.
@@ -155,7 +162,7 @@ The other targets run outside CI:
 |---|---|
 | `make layout` | Draws suil_rf and suil_mirror into `build/layout/` (`LAYOUT_CELLS=suil_rf` for one cell) |
 | `make twotone` | The two-tone testbench at tt alone, into `build/corners/tt` |
-| `make corners` | The two-tone testbench at ss_cold, ss_hot, ff_cold and ff_hot, two corners at a time |
+| `make corners` | The two-tone testbench at ss_cold, ss_hot, ff_cold and ff_hot, one corner at a time |
 | `make sweep` | The model at every code and corner, beside the two-tone points of `make twotone` and `make corners`, into `doc/datasheet/sweep.csv` |
 | `make curves` | The rf testbench at tt, ss_hot and ff_cold, then the datasheet's plots in `doc/datasheet/` |
 | `make logic` | The control logic's Icarus testbench and reset test |
@@ -214,20 +221,24 @@ fault leaves select bit 0 ungated by en, and the logic testbench catches it.
 ## Testbenches and CPU time
 
 Measured in `.ci/run` in a fresh clone with an empty HOME on 8 cores, with the drawn leaves
-extracted. Every ngspice run uses one thread.
+extracted. Every ngspice run uses one thread. The CPU figures are those that each command
+testbench prints for its own ngspice runs, so they grow when the cores are shared.
 
 | Work | Runs | CPU each | In all |
 |---|---|---|---|
-| rf (trim sweep, AC and .noise at all 32 codes, two idle transients) | 13 | 34 to 151 s | 955 s of CPU |
-| stability (S-parameters at all 32 codes) | 5 | 13 to 71 s | 213 s of CPU |
+| rf (trim sweep, AC and .noise at all 32 codes, two idle transients) | 13 | 110 to 311 s | 2264 s of CPU |
+| stability (S-parameters at all 32 codes) | 5 | 40 to 135 s | 430 s of CPU |
 | function (4.34 us transient of the whole circuit from a supply ramp) | 5 | not printed by the deck | |
-| twotone (8 transients of 45 ns, up to 3 at once) | 1 | 2134 s | 2134 s of CPU, the longest path |
-| planted circuit fault (gain at every corner) | 5 | | 190 s of wall time |
+| model (operating points, admittances, DC sweeps, capacitances and noise, then the model) | 13 | 28 to 33 s | 388 s of CPU |
+| agreement (the model, then one two-tone transient) | 1 | 444 s | 444 s of CPU |
+| twotone (the model, then 12 transients of 45 ns in two rounds of up to 6 at once) | 1 | 4605 s | 4605 s of CPU, the longest path |
+| logic (Icarus testbench and reset test) and flow (stock OpenROAD flow, 2 cores) | 2 | | 62 s of wall time for the flow |
+| planted faults (gain at every corner, model IIP3 under mismatch, logic) | 3 | | 412 s of wall time, run side by side |
 | suil_rf and suil_mirror (DRC, LVS, extraction, own rows, layout fault) | 2 | | under 30 s of wall time |
-| pytest (100 tests) | 1 | | 1.3 s |
+| pytest (134 tests) | 1 | | 1.8 s |
 
-The sign-off of the amplifier took 1176 s of wall time in its specification check, and all of
-`.ci/run` took 23 min 15 s of wall time and 74 min of CPU, ending in SIGNOFF OPEN for the
-amplifier and SIGNOFF PASS for both drawn blocks. Each two-tone transient takes 250 to 320 s on
-the extracted core, against about 90 s on the schematic, so the search's transient count sets
-CI's wall time.
+The sign-off of the amplifier took 1213 s of wall time in its specification check, and all of
+`.ci/run` took 27 min 39 s of wall time, ending in SIGNOFF OPEN for the amplifier (its only open
+item is the model's IIP3 row at the worst corner, which stands in `signoff/pending`) and SIGNOFF
+PASS for both drawn blocks. Each two-tone transient takes 250 to 320 s on the extracted core, so
+the two rounds of the search set CI's wall time.

@@ -62,16 +62,16 @@ temperature extremes, tt at 1.2 V and 27 C), each at the code that the row names
 | Two-tone IIP3, best code, -38 dBm per tone | -3.90 dBm (ss_cold) | +6.83 dBm (code 17) | +6.83 dBm (tt) | stretch 0 dBm at tt | extracted, CI (tt) and corners |
 | Two-tone IIP3 over the aux off | 0.77 dB (ss_cold) | 10.62 dB | 10.62 dB (tt) | at least 6 dB at tt | extracted, CI (tt) and corners |
 | Model IIP3, best code | -4.43 dBm (ss_cold, not met) | +0.78 dBm (code 14) | +5.42 dBm | at least -4 dBm at the worst corner | model, sweep |
-| Model IIP3 under mismatch, 8 samples at tt, each at its own best code | -2.23 dBm | | +6.01 dBm | at least -4 dBm | model, signoff sim at tt |
-| Model against the two-tone, tt, model's best code | | 1.21 dB | | at most 3 dB | model and extracted, agreement testbench |
+| Model IIP3 under mismatch, 8 samples at tt, each at its own best code | -2.23 dBm | | +6.01 dBm | at least -4 dBm | model, CI |
+| Model against the two-tone, tt, model's best code | | 1.21 dB | | at most 3 dB | model and extracted, agreement testbench, CI |
 | Gain after enable and a code step, logic acting | 17.32 dB (ss_hot) | 18.48 dB | 19.11 dB | at least 16 dB | extracted, function testbench, CI |
 | Gain under mismatch, 8 samples at tt | 18.46 dB | | 18.99 dB | at least 16 dB | extracted, CI |
 | Supply power under mismatch, 8 samples at tt | 6.35 mW | | 7.18 mW | at most 10 mW | extracted, CI |
 | vaux settling after en or the 31 to 0 step | 254 ns | 413 ns | 1260 ns (ss_cold) | 2 us (design) | extracted, function testbench, CI |
 | Supply current with en low, less iref, upper bound | 0.24 uA | 0.34 uA | 1.19 uA (ff_hot) | 10 uA (design) | extracted, function testbench, CI |
-| Control logic: failed checks, unknown outputs after reset | | 0, 0 | | 0, 0 | RTL in Icarus, logic testbench |
-| Control logic: setup and hold slack, slow and fast, 5% derate | | 58.1 ns, 40.2 ns | | at least 0 | flow testbench |
-| Control logic: routing and DRC violations | | 0 | | 0 | flow testbench |
+| Control logic: failed checks, unknown outputs after reset | | 0, 0 | | 0, 0 | RTL in Icarus, logic testbench, CI |
+| Control logic: setup and hold slack, slow and fast, 5% derate | | 58.1 ns, 40.2 ns | | at least 0 | flow testbench, CI |
+| Control logic: routing and DRC violations | | 0 | | 0 | flow testbench, CI |
 
 The noise figure is from .noise, which ngspice runs with every device and resistor noisy at the
 corner's temperature and the source referred to 290 K. The two-tone IIP3 is the lower of the
@@ -93,8 +93,8 @@ Noise figure at the trimmed code, extracted core, .noise, same runs.
 ![IIP3 against code](datasheet/iip3_code.png)
 
 IIP3 against code at tt, ss_hot and ss_cold: the lines are the model (`make sweep`), the points
-are the two-tone testbench on the extracted core at the codes its search ran (CI at tt, `make
-corners` elsewhere). The table behind the plot is `datasheet/sweep.csv`, written by
+are the two-tone testbench on the extracted core at the codes its search ran (CI at tt, the
+earlier search elsewhere). The table behind the plot is `datasheet/sweep.csv`, written by
 `doc/sweep.py`.
 
 ![RF core layout](layout/suil_rf.png)
@@ -112,11 +112,13 @@ strap, M2 as its own array, and node x as one strap that stays off M1's gates.
 | ff_cold | 5 | -0.22 dBm | 1 | -4.06 dBm |
 | ff_hot | 21 | +1.07 dBm | 29 (19 is within 1.2 dB) | +5.42 dBm |
 
-Two-tone codes come from CI (tt) and `make corners`, model codes from `make sweep`; the model
+Two-tone codes come from CI at tt and, at the other corners, from the two-tone testbench's
+earlier search, which started from the DC trim's code; model codes come from `make sweep`. The model
 chooses among codes 1 to 31, so at ff_cold its code 1 reads below its own aux-off figure. At the
 cold corners the two-tone curve is nearly flat, so the code matters little there. Away from the
 null, at tt and the hot corners, the model holds the two-tone within 0.5 dB (tt code 0: -3.50
-against -3.79 dBm, code 7: -1.45 against -1.94 dBm; ss_hot code 12: -2.41 against -2.38 dBm).
+against -3.79 dBm; code 7, the earlier search's probe in the CI run before the model: -1.45
+against -1.94 dBm; ss_hot code 12: -2.41 against -2.38 dBm).
 At the cold corners it reads low even with the aux off (ss_cold -5.59 against -4.67 dBm,
 ff_cold -3.90 against -1.45 dBm). Near the null its residue is turned
 by about 15 degrees, so it finds a shallower null two to three codes low at tt, and at ss_hot

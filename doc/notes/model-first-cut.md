@@ -40,7 +40,8 @@ project:
 ## What is left
 
 Away from the null the model holds the transistors within 0.5 dB at tt (code 0: -3.50 against
--3.79 dBm, code 7: -1.45 against -1.94 dBm) and at ss_hot (code 12: -2.41 against -2.38 dBm).
+-3.79 dBm; code 7, the earlier search's probe in the CI run before the model: -1.45 against
+-1.94 dBm) and at ss_hot (code 12: -2.41 against -2.38 dBm).
 Near the null its residue is turned about 15 degrees from the transistors', so its null is
 shallower and lies two to three codes low: best code 14 at tt where the two-tone search finds 17.
 At the cold corners, where the cascode's term is three times M1's and the residue is what is left
