@@ -41,6 +41,15 @@ def shade_band(axis):
     axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9", zorder=0)
 
 
+def finish(figure, axis, title, output, legend_columns=1, legend_size=7):
+    axis.set_title(title)
+    axis.legend(fontsize=legend_size, ncol=legend_columns)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
 def plot_gain(curves, output):
     figure, axis = plt.subplots(figsize=SIZE)
     shade_band(axis)
@@ -52,12 +61,8 @@ def plot_gain(curves, output):
     axis.axhline(-8, color="k", linewidth=0.6)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("dB")
-    axis.set_title("Gain, EMF to rfout, and S11 (extracted core, trimmed code)")
-    axis.legend(fontsize=7, ncol=2)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    finish(figure, axis, "Gain, EMF to rfout, and S11 (extracted core, trimmed code)", output,
+           legend_columns=2)
 
 
 def plot_noise(curves, output):
@@ -69,12 +74,7 @@ def plot_noise(curves, output):
     axis.set_ylim(0, 8)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("NF (dB)")
-    axis.set_title("NF, source at 290 K (extracted core, .noise, trimmed code)")
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    finish(figure, axis, "NF, source at 290 K (extracted core, .noise, trimmed code)", output)
 
 
 def read_sweep(path):
@@ -100,12 +100,8 @@ def plot_iip3(sweep, output):
     axis.axhline(-4, color="k", linewidth=0.6)
     axis.set_xlabel("aux code")
     axis.set_ylabel("IIP3 per tone (dBm)")
-    axis.set_title("IIP3 against code: model lines, extracted two-tone points")
-    axis.legend(fontsize=6, ncol=2)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    finish(figure, axis, "IIP3 against code: model lines, extracted two-tone points", output,
+           legend_columns=2, legend_size=6)
 
 
 def main():
