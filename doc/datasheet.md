@@ -11,7 +11,9 @@ core.
 Each figure below names the run that made it and says whether it comes from the extracted core
 (the drawn RF core and bias mirrors, extracted, inside the schematic top level), the schematic,
 or the model. *CI* is `.ci/run` on a fresh clone (`signoff run signoff/suil.toml`). *Corners*
-is `make corners`, *sweep* is `make sweep` and *flow* is the flow testbench.
+is the two-tone testbench run at each extreme corner outside CI on the same circuit, with the
+search it had before the model landed (a DC-trim probe code, then one code a step). *Sweep* is
+`make sweep`.
 
 ## Pins
 
