@@ -35,8 +35,9 @@ corners: deps
 	if [ -n "$$failed" ]; then echo "twotone failed at:$$failed, see build/corners/"; exit 1; fi
 
 # Run the model over every code at each corner, then set it beside the two-tone points
-# The two-tone points come from make twotone and make corners, which must have run first. A
-# corner whose row misses still gives its sweep; only a corner without a sweep file fails.
+# The two-tone points come from make twotone and make corners, which must have run first, and
+# from an earlier search's runs where they are kept in build/corners_earlier. A corner whose row
+# misses still gives its sweep; only a corner without a sweep file fails.
 SWEEP_CORNERS := tt $(EXTREMES)
 sweep: deps
 	@mkdir -p build/sweep
@@ -50,7 +51,7 @@ sweep: deps
 		test -f build/sweep/$$corner/spec/model/$$corner/model_sweep.json || failed="$$failed $$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "no model sweep at:$$failed, see build/sweep/"; exit 1; fi
-	$(PYTHON) doc/sweep.py build/sweep build/corners doc/datasheet/sweep.csv
+	$(PYTHON) doc/sweep.py build/sweep doc/datasheet/sweep.csv build/corners $(wildcard build/corners_earlier)
 
 # Draw the datasheet's curves from rf runs and the code sweep
 CURVE_CORNERS := tt ss_hot ff_cold

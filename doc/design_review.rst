@@ -145,9 +145,10 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
        lower, with a transient count as its limit.
      - twotone starts at the model's best code, steps up to three codes a round and prints its
        search and whether both neighbours were run. At tt the model's code is 14 and the
-       transistors' best is 17, which the search reached in its second round (CI). At ss_cold,
-       ss_hot and ff_hot the model's code lies 8 to 23 codes from the best codes of the earlier
-       search, beyond what 13 transients can step, so the finding stays open at those corners.
+       transistors' best is 17, which the search reached in its second round (CI). Run from the
+       model's code at the other corners (make corners), the search ended within four codes of
+       it: at ss_cold and ss_hot on a second null at code 31 that the earlier search never
+       reached, and at ff_cold on code 5 from the model's code 1 (doc/notes/top-of-range-null.md).
    * - 15
      - M1 and M2 cannot share one diffusion, and a strap over M1's gate fingers couples x to gm
        with a Miller factor near 1.5.
@@ -163,7 +164,8 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - serious
      - None found yet. MA's gate-charge term is out of phase with the residue when cold, and three
        recorded attempts did not close it (doc/notes/cold-corner-cancellation.md).
-     - make corners, recorded in the README. Listed in signoff/pending as cold-cancellation.
+     - make corners, recorded in the README: 3.0 dB at ss_cold (code 31, found from the model's
+       code) and 1.2 dB at ff_cold. Listed in signoff/pending as cold-cancellation.
    * - 17
      - M2's least VDS is at ff, 85 C and 1.08 V, outside the five corners, where the diode-stack
        drop is smallest while M2's VGS is lowest.

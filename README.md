@@ -83,26 +83,32 @@ samples at tt, extracted) the gain runs from 18.46 to 18.99 dB and the supply po
 
 | Two-tone, 2.40 and 2.48 GHz, -38 dBm per tone, extracted | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Best code | 17 | 8 | 20 | 5 | 21 |
-| IIP3 at the best code | +6.83 dBm | -3.90 dBm | +2.79 dBm | -0.22 dBm | +1.07 dBm |
+| Model's best code | 14 | 31 | 31 | 1 | 29 |
+| Best code of the search from the model's code | 17 | 31 | 31 | 5 | 28 |
+| IIP3 there | +6.83 dBm | -1.63 dBm | +3.53 dBm | -0.22 dBm | +1.18 dBm |
+| Best code of the earlier search from the DC trim's code | | 8 | 20 | 5 | 21 |
+| IIP3 there | | -3.90 dBm | +2.79 dBm | -0.22 dBm | +1.07 dBm |
 | IIP3 with the aux off (code 0) | -3.79 dBm | -4.67 dBm | -4.76 dBm | -1.45 dBm | -4.18 dBm |
-| Improvement over the aux off | 10.62 dB | 0.77 dB | 7.55 dB | 1.24 dB | 5.25 dB |
-| IIP3 at the best code, -32 dBm per tone | +6.12 dBm | -3.49 dBm | +2.61 dBm | +0.38 dBm | +1.46 dBm |
-| IM3 slope at the best code and with the aux off | 3.24, 3.00 | 2.86, 2.90 | 3.06, 2.97 | 2.80, 2.92 | 2.87, 3.14 |
-| Transients run | 12 | 9 | 7 | 6 | 10 |
+| Improvement over the aux off, best code | 10.62 dB | 3.04 dB | 8.29 dB | 1.24 dB | 5.36 dB |
+| IIP3 at the best code, -32 dBm per tone | +6.12 dBm | -1.28 dBm | failed the settling check | +0.38 dBm | +0.57 dBm |
+| IM3 slope at the best code and with the aux off | 3.24, 3.00 | 2.88, 2.90 | | 2.80, 2.92 | 3.20, 3.14 |
+| Transients of the search from the model's code | 12 | 5 | 6, then stopped | 13 | 13 |
 
 The tt column is the twotone testbench in the CI run, whose search starts at the model's best
-code (14) and reached the transistors' best (17) in its second round. The other corners come
-from the testbench's earlier search, run at each corner outside CI on the same circuit, which
-started from a probe code chosen by the DC trim and stepped one code at a time. The model's code
-lies 8 to 23 codes from those best codes at ss_cold, ss_hot and ff_hot, more than the present
-search's 13 transients can step, so `make corners` with the present testbench would stop short
-there; it has not been run since the model landed. IIP3 at ss_cold's best code
-lies only 0.1 dB above the -4 dBm that the specification sets at the worst corner (a row that
-the model judges). The specification binds
-the improvement at tt only (at least 6 dB). The cold corners fall short of the design's own
-budget of 6 dB at every corner, for the reason written up in
-`doc/notes/cold-corner-cancellation.md`, and ff_hot falls 0.75 dB short. On the schematic the
+code (14) and reached the transistors' best (17) in its second round. The other columns come from
+the same testbench run at each corner outside CI, one corner at a time as `make corners` runs it,
+and from its earlier search, which started from a probe code chosen by the DC trim and stepped one
+code at a time (run on the same circuit before the model landed). At ss_cold and ss_hot the model
+pointed at a second null at the top of the range that the earlier search never reached, and the
+transistors confirm it: ss_cold rises from -3.90 to -1.63 dBm. At ss_hot the upper-level run at
+code 31 failed the testbench's check that two consecutive windows agree (1.41 dB apart in IM3),
+so that search printed no figures and its lower-level figure is read from its log
+(`doc/notes/top-of-range-null.md`). IIP3 at the worst corner's best code (ss_cold, -1.63 dBm)
+now lies 2.4 dB above the -4 dBm that the specification sets at the worst corner, a row that
+the model judges. The specification binds the improvement at tt only (at least 6 dB). The cold
+corners and ff_hot fall short of the design's own budget of 6 dB at every corner, for the
+reason written up in `doc/notes/cold-corner-cancellation.md`, and the best codes at ss_cold and
+ss_hot sit at the top of the range, short of the budget of 3 codes from each end. On the schematic the
 same testbench gives 5.6 dB at tt (code 14, +1.38 dBm against -4.23 dBm), because the layout's
 capacitance is part of the design.
 

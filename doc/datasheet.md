@@ -11,9 +11,9 @@ core.
 Each figure below names the run that made it and says whether it comes from the extracted core
 (the drawn RF core and bias mirrors, extracted, inside the schematic top level), the schematic,
 or the model. *CI* is `.ci/run` on a fresh clone (`signoff run signoff/suil.toml`). *Corners*
-is the two-tone testbench run at each extreme corner outside CI on the same circuit, with the
-search it had before the model landed (a DC-trim probe code, then one code a step). *Sweep* is
-`make sweep`.
+is the two-tone testbench run at each extreme corner outside CI, one corner at a time as `make
+corners` runs it, together with its earlier search from the DC trim's code on the same circuit.
+*Sweep* is `make sweep`.
 
 ## Pins
 
@@ -46,7 +46,7 @@ selects leaf 0, so MA is off whatever the code pins hold. Raise en, then set the
 settles within 2 us of en or of a code step. Choose the code by measuring IM3 at a few codes
 around the typical best code and taking the one where both products are lowest. The best code
 depends on the corner (table below), and the model's code is only a starting point: it lies
-three codes from the transistors' best at tt and up to 23 codes away at the other corners.
+three codes from the transistors' best at tt and within four codes at the other corners.
 
 ## Performance
 
@@ -61,8 +61,8 @@ temperature extremes, tt at 1.2 V and 27 C), each at the code that the row names
 | Supply power, code 31 | 5.36 mW | 6.78 mW | 8.31 mW | at most 10 mW at tt | extracted, CI |
 | Least Rollett K, 0.1 to 20 GHz, every code, mixer in place | 4.12 (ff_hot) | 4.75 | 6.32 | above 1 | extracted, CI |
 | Greatest abs(det S), same span | 0.982 | 0.985 | 0.987 | below 1 | extracted, CI |
-| Two-tone IIP3, best code, -38 dBm per tone | -3.90 dBm (ss_cold) | +6.83 dBm (code 17) | +6.83 dBm (tt) | stretch 0 dBm at tt | extracted, CI (tt) and corners |
-| Two-tone IIP3 over the aux off | 0.77 dB (ss_cold) | 10.62 dB | 10.62 dB (tt) | at least 6 dB at tt | extracted, CI (tt) and corners |
+| Two-tone IIP3, best code, -38 dBm per tone | -1.63 dBm (ss_cold, code 31) | +6.83 dBm (code 17) | +6.83 dBm (tt) | stretch 0 dBm at tt | extracted, CI (tt) and corners |
+| Two-tone IIP3 over the aux off | 1.24 dB (ff_cold) | 10.62 dB | 10.62 dB (tt) | at least 6 dB at tt | extracted, CI (tt) and corners |
 | Model IIP3, best code | -4.43 dBm (ss_cold, not met) | +0.78 dBm (code 14) | +5.42 dBm | at least -4 dBm at the worst corner | model, sweep |
 | Model IIP3 under mismatch, 8 samples at tt, each at its own best code | -2.23 dBm | | +6.01 dBm | at least -4 dBm | model, CI |
 | Model against the two-tone, tt, model's best code | | 1.21 dB | | at most 3 dB | model and extracted, agreement testbench, CI |
@@ -106,16 +106,19 @@ strap, M2 as its own array, and node x as one strap that stays off M1's gates.
 
 ## Best codes at each corner
 
-| Corner | Two-tone best code | IIP3 there | Model best code | Model IIP3 there |
-|---|---|---|---|---|
-| tt | 17 | +6.83 dBm | 14 | +0.78 dBm |
-| ss_cold | 8 | -3.90 dBm | 31 | -4.43 dBm |
-| ss_hot | 20 | +2.79 dBm | 31 (17 is within 0.43 dB) | -0.00 dBm |
-| ff_cold | 5 | -0.22 dBm | 1 | -4.06 dBm |
-| ff_hot | 21 | +1.07 dBm | 29 (19 is within 1.2 dB) | +5.42 dBm |
+| Corner | Two-tone best code | IIP3 there | Earlier search's best | Model best code | Model IIP3 there |
+|---|---|---|---|---|---|
+| tt | 17 | +6.83 dBm | 17 | 14 | +0.78 dBm |
+| ss_cold | 31 | -1.63 dBm | 8, -3.90 dBm | 31 | -4.43 dBm |
+| ss_hot | 31 | +3.53 dBm | 20, +2.79 dBm | 31 (17 is within 0.43 dB) | -0.00 dBm |
+| ff_cold | 5 | -0.22 dBm | 5, -0.22 dBm | 1 | -4.06 dBm |
+| ff_hot | 28 | +1.18 dBm | 21, +1.07 dBm | 29 (19 is within 1.2 dB) | +5.42 dBm |
 
-Two-tone codes come from CI at tt and, at the other corners, from the two-tone testbench's
-earlier search, which started from the DC trim's code; model codes come from `make sweep`. The model
+Two-tone codes come from CI at tt and from the two-tone testbench run from the model's code at
+the other corners, beside its earlier search from the DC trim's code; model codes come from
+`make sweep`. At ss_cold and ss_hot the model pointed at a second null at the top of the range,
+which the transistors confirm and the earlier search never reached, so the best codes there sit
+at the end of the range (`notes/top-of-range-null.md`). The model
 chooses among codes 1 to 31, so at ff_cold its code 1 reads below its own aux-off figure. At the
 cold corners the two-tone curve is nearly flat, so the code matters little there. Away from the
 null, at tt and the hot corners, the model holds the two-tone within 0.5 dB (tt code 0: -3.50
@@ -172,7 +175,7 @@ grows with the 520 um cascode, but its second-order interaction with M1 takes mo
 A3's phase is therefore set by M1's own term with its products through x and the source, turned
 by the mixer's and the charges' terms, and not by Ls. MA's drain term and its gate charge
 together have to line up against that sum, which they do at tt and the hot corners but not at
-the cold ones, where the aux device gains 0.8 to 1.2 dB over the aux off. The same effect, a
+the cold ones, where the aux device gains 1.2 to 3.0 dB over the aux off. The same effect, a
 phase between the paths that moves with bias, is the subject of "Third-order distortion
 cancellation considering phase difference in a 60 GHz band CMOS low-noise amplifier" (Seo,
 Minami, Okada and Matsuzawa, introduction and simulation sections), which corrects it with a
@@ -183,8 +186,10 @@ transmission line at 60 GHz.
 These stand in `signoff/pending` and CI prints them:
 
 - The model's IIP3 row at the worst corner: the model reads -4.43 dBm at ss_cold and -4.06 dBm at
-  ff_cold, where the two-tone testbench on the extracted core gives -3.90 and -0.22 dBm. The model
+  ff_cold, where the two-tone testbench on the extracted core gives -1.63 and -0.22 dBm. The model
   is low at the cold corners (see `notes/model-first-cut.md`).
+- The best codes at ss_cold and ss_hot lie at the top of the range, short of the design's 3 codes
+  from each end (`notes/top-of-range-null.md`).
 - Headroom at ss_cold and ss_hot (71 and 90 mV against the design's 100 mV) and the aux device's
   small gain over the aux off at the cold corners (`notes/headroom-at-the-extremes.md`,
   `notes/cold-corner-cancellation.md`).

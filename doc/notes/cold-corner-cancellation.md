@@ -5,6 +5,8 @@ The twotone testbench (-38 dBm per tone, its own search) gave 6.9 dB of IIP3 ove
 at tt and 9.5 dB at ss_hot in the first cut, but only 1.45 dB at ss_cold and 2.95 dB at ff_cold,
 where IM3 hardly moves over several codes near the best one. On the final extracted core it
 gives 10.6 dB at tt and 7.5 dB at ss_hot, and 0.8 dB at ss_cold and 1.2 dB at ff_cold (README).
+The search from the model's code later found 3.0 dB at ss_cold, at code 31 on a second null at
+the top of the range (doc/notes/top-of-range-null.md).
 
 ## Cause
 The cause was found with code scans that keep the phase of each IM3 product against the
