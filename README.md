@@ -246,5 +246,8 @@ testbench prints for its own ngspice runs, so they grow when the cores are share
 The sign-off of the amplifier took 1213 s of wall time in its specification check, and all of
 `.ci/run` took 27 min 39 s of wall time, ending in SIGNOFF OPEN for the amplifier (its only open
 item is the model's IIP3 row at the worst corner, which stands in `signoff/pending`) and SIGNOFF
-PASS for both drawn blocks. Each two-tone transient takes 250 to 320 s on the extracted core, so
+PASS for both drawn blocks. A second run of `.ci/run` on the final commit, whose changes after
+that run are in documents, make targets outside CI and the pending list's reasons, ended the
+same way but took 33 min 16 s (1471 s in the specification check and 494 s in the faults), so
+CI's wall time varies by about 5 minutes from run to run and can pass the 30 minutes it aims at. Each two-tone transient takes 250 to 320 s on the extracted core, so
 the two rounds of the search set CI's wall time.
