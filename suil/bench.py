@@ -228,9 +228,9 @@ write {stem}.raw v(rfout)
     if not twotone.windows_agree(*windows):
         raise RuntimeError(f"{stem}: windows differ by {fundamental_db:.3f} dB in the tones "
                            f"and {im3_db:.3f} dB in IM3, so the bias has not settled")
-    lines, phasors = windows[-1], phasors[-1]
+    lines = windows[-1]
     iip3 = twotone.iip3_from_lines(level_dbm, lines)
     im3_dbm = float(twotone.amplitude_dbm(lines.im3))
     say(f"code {code:2d} at {level_dbm:g} dBm: gain {20 * math.log10(lines.fundamental / emf):.2f} dB, "
         f"IM3 {lines.im3_dbc:.1f} dBc, IIP3 {iip3:.2f} dBm, windows within {im3_db:.3f} dB")
-    return {"iip3": iip3, "im3_dbm": im3_dbm, "im3": (phasors["im3_1"], phasors["im3_2"])}
+    return {"iip3": iip3, "im3_dbm": im3_dbm}

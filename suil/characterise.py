@@ -19,7 +19,6 @@ CORE = "suil_rf"
 CORE_INNER = ("x",)
 MIXER = "suil_mixer_load"
 MIXER_INNER = ("out_on", "out_off")
-MIXER_GATE_ON = 1.2
 
 # Operating point nodes, by their names in the core
 OP_NODES = {"d": "xlna.d", "gm": "xlna.gm", "ga": "xlna.ga", "vbc": "xlna.vbc",
