@@ -26,5 +26,5 @@ failing corners:
   Started from the operating point with en low, it still failed at one corner or another, with
   shunt capacitors or 1 Tohm shunt resistors on every node, and with maxord 2.
 
-The supply current with en low is now read 150 to 195 ns after the ramp, while the bypass
-capacitors are still charging, so it is an upper bound on the leakage.
+The supply current with en low is read 1.0 to 1.195 us after the ramp, once it has settled
+(doc/notes/function-off-current.md).
