@@ -4,6 +4,7 @@
 import argparse
 import csv
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -11,6 +12,12 @@ from pathlib import Path
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 TWO_TONE_LINE = re.compile(r"^# code\s+(\d+) at (-?[\d.]+) dBm: .*IIP3 (-?[\d.]+) dBm")
 LEVEL_DBM = -38.0
+
+# The two-tone testbench prints its figures only once the search is done, and cpu_seconds last
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+FINISHED_FIGURES = ("code", "iip3_dbm", "iip3_off_dbm", "iip3_gain_db", "cpu_seconds")
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|^Traceback \(most recent call last\)",
+                        re.IGNORECASE)
 
 
 class SweepError(Exception):
@@ -28,24 +35,47 @@ def model_sweep(folder, corner):
         raise SweepError(f"{path}: not a model sweep ({error})") from error
 
 
+def finished_figures(path, text):
+    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        raise SweepError(f"{path}: the two-tone run failed ({errors[0][:200]})")
+
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                figures[match.group(1)] = math.nan
+    missing = [name for name in FINISHED_FIGURES if not math.isfinite(figures.get(name, math.nan))]
+    if missing:
+        raise SweepError(f"{path}: no final {', '.join(missing)}, so the two-tone run did not finish")
+    return figures
+
+
 def two_tone_points(folders, corner):
     """IIP3 of every code that the two-tone searches in any of the folders ran at the lower level.
 
-    A corner needs a log in at least one folder; a code that two searches ran must read the same
-    in both, within the log's 0.01 dB."""
+    A corner needs a log in at least one folder, and every log must come from a finished run. A
+    code that two searches ran must read the same in both, within the log's 0.01 dB."""
     points, logs = {}, 0
     for folder in folders:
         path = Path(folder) / corner / "spec" / "twotone" / corner / "command.log"
         if not path.is_file():
             continue
         logs += 1
+        text = path.read_text(errors="replace")
+        figures = finished_figures(path, text)
         found = {}
-        for line in path.read_text().splitlines():
+        for line in text.splitlines():
             match = TWO_TONE_LINE.match(line)
             if match and float(match.group(2)) == LEVEL_DBM:
                 found[int(match.group(1))] = float(match.group(3))
         if not found:
             raise SweepError(f"{path}: holds no two-tone result at {LEVEL_DBM:g} dBm")
+        print(f"{path}: {len(found)} codes, best code {figures['code']:g} at "
+              f"{figures['iip3_dbm']:+.2f} dBm", flush=True)
         for code, value in found.items():
             if code in points and abs(points[code] - value) > 0.011:
                 raise SweepError(f"{corner}: code {code} reads {points[code]:.2f} and {value:.2f} dBm "
