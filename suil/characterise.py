@@ -25,19 +25,30 @@ OP_NODES = {"d": "xlna.d", "gm": "xlna.gm", "ga": "xlna.ga", "vbc": "xlna.vbc",
             "s": "xlna.s", "x": "xlna.xrf.x", "vaux": "xlna.vaux"}
 
 # Sweep spans in volts
+# Every span reaches twice the model's widest fit window beyond the codes' operating points, so
+# that the model can be checked with its windows doubled.
 GATE_SPAN = 0.08
-SWEEP_STEP = 0.002
-DRAIN_STEP = 0.005
-DRAIN_MARGIN = 0.04
-CASCODE_DRAIN_SPAN = 0.12
+GATE_STEP = 0.004
+DRAIN_SPAN = 0.08
+DRAIN_STEP = 0.01
+BODY_SPAN = 0.08
+BODY_STEP = 0.01
+CASCODE_DRAIN_SPAN = 0.24
+CASCODE_DRAIN_STEP = 0.02
 MIXER_SPAN = 0.15
 MIXER_SOURCE_SPAN = 0.12
 MIXER_SOURCE_STEP = 0.02
 SWITCH_STEP = 0.002
-CHARGE_STEP = 0.01
-CHARGE_SPAN = 0.06
+CHARGE_STEP = 0.004
+CHARGE_SPAN = 0.08
 F_CHARGE = 2.44e9
 F_NOISE = 2.44e9
+
+
+# Solve every model deck to a tight tolerance
+# At ngspice's default reltol of 1e-3 a DC sweep with 2 mV steps accepts Newton iterates up to
+# 0.1% off, which left steps in the aux device's current that moved its fitted g3 by half.
+OPTIONS = ".option reltol=1e-6 vntol=1e-9"
 
 
 class CharacteriseError(Exception):
@@ -95,6 +106,7 @@ def operating_points(bench):
     saved = " ".join(f"v({node})" for node in OP_NODES.values())
     taps = " ".join(f"v(xlna.xdac.tap{index})" for index in range(1, TAPS))
     bench.run("model_op", "model operating point", fixture(1) + f"""
+{OPTIONS}
 .control
 op
 write model_op.raw {saved} {taps} v(xlna.vtop)
@@ -106,21 +118,22 @@ write model_op.raw {saved} {taps} v(xlna.vtop)
     levels.append(float(plot["v(xlna.vtop)"].real[0]))
 
     # Solve the core alone at each tap, one copy altered code by code
+    # x is copied to a vector of its own, because on the schematic core it is the operating
+    # point's scale, which write would put in the raw file twice.
     parts = [f"Xcore core_d core_gm core_ga core_vbc core_s 0 {CORE}"]
     for node in ("d", "gm", "vbc", "s"):
         parts.append(f"Vcore_{node} core_{node} 0 dc {base[node]:.9g}")
     parts.append("Vcore_ga core_ga 0 dc 0")
     blocks = []
     for code in CODES:
-        blocks += [f"alter Vcore_ga dc = {levels[code]:.9g}", "op",
-                   f"write model_core_op_{code}.raw v(xcore.x)"]
-    bench.run("model_core_op", "model core operating point at every code", "\n".join(parts)
-              + "\n.control\n" + "\n".join(blocks) + "\n.endc\n", lna=False)
+        blocks += [f"alter Vcore_ga dc = {levels[code]:.9g}", "op", "let core_x = v(xcore.x)",
+                   f"write model_core_op_{code}.raw core_x"]
+    _run(bench, "model_core_op", "model core operating point at every code", parts, blocks)
     points = {}
     for code in CODES:
         plot = bench.raw(f"model_core_op_{code}")[0]
         points[code] = dict(base, ga=levels[code], vaux=levels[code],
-                            x=float(plot["v(xcore.x)"].real[0]))
+                            x=float(plot["v(core_x)"].real[0]))
     return points
 
 
@@ -154,8 +167,7 @@ def _admittance_runs(bench, stem, parts, elements, states):
                     blocks.append(f"alter {name} acmag = {1 if position == terminal else 0}")
             blocks += [f"ac lin {GRID[2]} {GRID[0]:g} {GRID[1]:g}",
                        f"write {stem}_{index}_{terminal}.raw {saved}"]
-    bench.run(stem, "model admittances", "\n".join(parts)
-              + "\n.control\n" + "\n".join(blocks) + "\n.endc\n", lna=False)
+    _run(bench, stem, "model admittances", parts, blocks)
 
     # Form each Y from the source currents: current into a terminal is -i(V)
     found = []
@@ -216,6 +228,18 @@ def _span(low, high, step):
     return low, high, step
 
 
+def _intervals(centres, half, step):
+    """Sweep ranges that cover half either side of every centre, merged where they overlap."""
+    spans = sorted(_span(centre - half, centre + half, step)[:2] for centre in centres)
+    merged = [list(spans[0])]
+    for low, high in spans[1:]:
+        if low <= merged[-1][1] + step / 2:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    return [(low, high, step) for low, high in merged]
+
+
 def core_devices():
     """M1, MA and M2 as written in the core's schematic, by their role."""
     found = {instance.name.lower(): instance
@@ -224,65 +248,111 @@ def core_devices():
     missing = [name for name in roles.values() if name not in found]
     if missing:
         raise CharacteriseError(f"{CORE} has no device {', '.join(missing)}")
-    return {role: found[name] for role, name in roles.items()}
+    devices = {role: found[name] for role, name in roles.items()}
+    for role, device in devices.items():
+        if len(device.nodes) != 4 or device.nodes[3] not in AC_GROUNDS:
+            raise CharacteriseError(f"{CORE}: {device.name} must have drain, gate, source and a "
+                                    f"body at {' or '.join(AC_GROUNDS)}")
+    return devices
 
 
-def sweeps(bench, points):
-    """DC sweeps of M1 and MA against node x, of M2, and of the on switch, each alone.
+def device_terminals(role):
+    """Drain, gate and source nodes of a core device, as named in suil_lna."""
+    drain, gate, source, _ = core_devices()[role].nodes
+    return drain, gate, source
 
-    The schematic's devices stand in for the drawn ones here: the drawn core differs in its
-    junctions and wiring, which the admittances and the node charges carry."""
-    mixer_text_, mixer_ports = mixer_subckt()
+
+# Half spans of each device's own voltages beyond its codes' operating points, with steps
+# The aux device's exponential law needs a ninth-degree fit in vgs, so its gate steps are finer.
+DEVICE_SPANS = {
+    "main": ((GATE_SPAN, GATE_STEP), (DRAIN_SPAN, DRAIN_STEP), (BODY_SPAN, BODY_STEP)),
+    "aux": ((GATE_SPAN, GATE_STEP / 2), (DRAIN_SPAN, DRAIN_STEP), (BODY_SPAN, BODY_STEP)),
+    "cascode": ((GATE_SPAN, GATE_STEP), (CASCODE_DRAIN_SPAN, CASCODE_DRAIN_STEP),
+                (BODY_SPAN, BODY_STEP)),
+}
+
+
+def device_sweeps(bench, points):
+    """Drain current of M1, MA and M2, each alone, against its own vgs, vds and source voltage.
+
+    Each device sits on a stack of sources (source to ground, gate and drain to the source) with
+    its body at ground, as in the core. The schematic's devices stand in for the drawn ones: the
+    drawn core differs in its junctions and wiring, which the admittances and charges carry."""
     devices = core_devices()
-    reference = points[0]
-    x_values = [point["x"] for point in points.values()]
-    x_span = _span(min(x_values) - DRAIN_MARGIN, max(x_values) + DRAIN_MARGIN, DRAIN_STEP)
-    ga_values = [point["ga"] for point in points.values()]
+    parts, blocks, files = [], [], {}
+    for role, device in devices.items():
+        drain, gate, source = device.nodes[:3]
+        prefix = f"sw_{role}"
+        parts += [f"X{prefix} {prefix}_d {prefix}_g {prefix}_s 0 {device.cell} {device.parameters}",
+                  f"V{prefix}_s {prefix}_s 0 dc 0",
+                  f"V{prefix}_gs {prefix}_g {prefix}_s dc 0",
+                  f"V{prefix}_ds {prefix}_d {prefix}_s dc 0"]
+        (gate_half, gate_step), (drain_half, drain_step), (body_half, body_step) = DEVICE_SPANS[role]
+        vgs = [point[gate] - point[source] for point in points.values()]
+        vds = [point[drain] - point[source] for point in points.values()]
+        vs = [point[source] for point in points.values()]
+        drain_range = _span(min(vds) - drain_half, max(vds) + drain_half, drain_step)
+        body_low, body_high, _ = _span(min(vs) - body_half, max(vs) + body_half, body_step)
+        files[role] = []
+        for level in np.arange(body_low, body_high + body_step / 2, body_step):
+            blocks.append(f"alter V{prefix}_s dc = {level:.9g}")
+            for low, high, step in _intervals(vgs, gate_half, gate_step):
+                stem = f"model_dc_{role}_{len(files[role])}"
+                blocks += [f"dc V{prefix}_gs {low:.9g} {high:.9g} {step:.9g} "
+                           f"V{prefix}_ds {drain_range[0]:.9g} {drain_range[1]:.9g} {drain_step:.9g}",
+                           f"write {stem}.raw v({prefix}_g) v({prefix}_d) v({prefix}_s) "
+                           f"i(V{prefix}_ds)"]
+                files[role].append(stem)
 
-    def device(role):
-        return (devices[role].nodes, devices[role].cell, devices[role].parameters)
-
-    plans = {
-        "main": (*device("main"), reference,
-                 ("gm", *_span(reference["gm"] - GATE_SPAN, reference["gm"] + GATE_SPAN, SWEEP_STEP)),
-                 ("x", *x_span)),
-        "aux": (*device("aux"), reference,
-                ("ga", *_span(min(ga_values) - GATE_SPAN / 2, max(ga_values) + GATE_SPAN, SWEEP_STEP)),
-                ("x", *x_span)),
-        "cascode": (*device("cascode"), reference,
-                    ("x", *_span(min(x_values) - GATE_SPAN, max(x_values) + GATE_SPAN, SWEEP_STEP)),
-                    ("d", *_span(reference["d"] - CASCODE_DRAIN_SPAN,
-                                 reference["d"] + CASCODE_DRAIN_SPAN, 2 * DRAIN_STEP))),
-        "switch": (mixer_ports, f"{MIXER}_probe", "", {},
-                   ("rfout", -MIXER_SPAN, MIXER_SPAN, SWITCH_STEP),
-                   ("out_on", -MIXER_SOURCE_SPAN, MIXER_SOURCE_SPAN, MIXER_SOURCE_STEP)),
-    }
-    parts, blocks, names = [mixer_text_], [], {}
-    for name, (ports, cell, parameters, bias, first, second) in plans.items():
-        text, command, sources = _sweep_deck(f"sw_{name}", cell, parameters, ports, bias,
-                                             first, second)
-        parts.append(text)
-        names[name] = sources
-        saved = " ".join([f"v(sw_{name}_{first[0]})", f"v(sw_{name}_{second[0]})"]
-                         + [f"i({source})" for source in sources.values()])
-        blocks += [command, f"write model_dc_{name}.raw {saved}"]
-    bench.run("model_dc", "model DC sweeps", "\n".join(parts)
-              + "\n.control\n" + "\n".join(blocks) + "\n.endc\n", lna=False)
+    # On switch against its drain and source, gate held
+    mixer_text_, mixer_ports = mixer_subckt()
+    text, command, names = _sweep_deck("sw_switch", f"{MIXER}_probe", "", mixer_ports, {},
+                                       ("rfout", -MIXER_SPAN, MIXER_SPAN, SWITCH_STEP),
+                                       ("out_on", -MIXER_SOURCE_SPAN, MIXER_SOURCE_SPAN,
+                                        MIXER_SOURCE_STEP))
+    parts += [mixer_text_, text]
+    blocks += [command, "write model_dc_switch.raw v(sw_switch_rfout) v(sw_switch_out_on) "
+               + " ".join(f"i({source})" for source in names.values())]
+    _run(bench, "model_dc", "model DC sweeps", parts, blocks)
 
     found = {}
-    for name, (ports, cell, parameters, bias, first, second) in plans.items():
-        plot = bench.raw(f"model_dc_{name}")[0]
-        currents = {node: plot[f"i({source.lower()})"].real for node, source in names[name].items()}
-        found[name] = {"u": plot[f"v(sw_{name}_{first[0]})"].real,
-                       "w": plot[f"v(sw_{name}_{second[0]})"].real,
-                       "currents": currents}
+    for role, stems in files.items():
+        prefix = f"sw_{role}"
+        pieces = {"vgs": [], "vds": [], "vs": [], "current": []}
+        for stem in stems:
+            plot = bench.raw(stem)[0]
+            gate, drain, source = (plot[f"v({prefix}_{end})"].real for end in "gds")
+            pieces["vgs"].append(gate - source)
+            pieces["vds"].append(drain - source)
+            pieces["vs"].append(source)
+            pieces["current"].append(-plot[f"i(v{prefix}_ds)"].real)
+        found[role] = {key: np.concatenate(value) for key, value in pieces.items()}
+    plot = bench.raw("model_dc_switch")[0]
+    found["switch"] = {"u": plot["v(sw_switch_rfout)"].real, "w": plot["v(sw_switch_out_on)"].real,
+                       "currents": {node: plot[f"i({source.lower()})"].real
+                                    for node, source in names.items()}}
     return found
+
+
+def _run(bench, stem, title, parts, blocks):
+    """One isolated model deck, solved to the model's tolerance.
+
+    ngspice keeps every plot of a run in memory, and hundreds of AC runs of the drawn core took
+    7 GB, so each plot is dropped once it is written."""
+    lines = []
+    for block in blocks:
+        lines.append(block)
+        if block.startswith("write "):
+            lines.append("destroy all")
+    return bench.run(stem, title, "\n".join([OPTIONS] + list(parts)) + "\n.control\n"
+                     + "\n".join(lines) + "\n.endc\n", lna=False)
 
 
 def charges(bench, points):
     """Capacitance of every terminal to one swept terminal, against its voltage, by AC.
 
-    The gates are swept on M1 and MA alone, x and d on the drawn core, rfout on the mixer."""
+    The gates of M1 and MA are swept on each device alone, x, d and M2's gate on the drawn core,
+    and rfout on the mixer."""
     core_text, core_ports = core_subckt(bench)
     mixer_text_, mixer_ports = mixer_subckt()
     devices = core_devices()
@@ -301,7 +371,9 @@ def charges(bench, points):
              "x": (core_ports, f"{CORE}_probe", "", reference,
                    steps(min(x_values), max(x_values))),
              "d": (core_ports, f"{CORE}_probe", "", reference,
-                   steps(reference["d"], reference["d"], 2 * CHARGE_STEP, 2 * CHARGE_SPAN)),
+                   steps(reference["d"], reference["d"], 2 * CHARGE_STEP, 3 * CHARGE_SPAN)),
+             "vbc": (core_ports, f"{CORE}_probe", "", reference,
+                     steps(reference["vbc"], reference["vbc"])),
              "rfout": (mixer_ports, f"{MIXER}_probe", "", {}, steps(0.0, 0.0))}
     # One copy for each swept terminal, altered step by step
     parts, blocks, copies = [core_text, mixer_text_], [], {}
@@ -317,8 +389,7 @@ def charges(bench, points):
             blocks += [f"alter {by_port[node]} dc = {value:.9g}",
                        f"ac lin 1 {F_CHARGE:g} {F_CHARGE:g}",
                        f"write model_charge_{node}_{index}.raw {saved}"]
-    bench.run("model_charge", "model capacitance against bias", "\n".join(parts)
-              + "\n.control\n" + "\n".join(blocks) + "\n.endc\n", lna=False)
+    _run(bench, "model_charge", "model capacitance against bias", parts, blocks)
 
     # Take each terminal's capacitance to the swept one: current into a terminal is -i(V)
     omega = 2 * np.pi * F_CHARGE
@@ -351,8 +422,7 @@ def noise(bench, points):
                       f"H{prefix} {prefix}_out 0 V{prefix}_m 1"]
             blocks += [f"noise v({prefix}_out) V{prefix}_g lin 1 {F_NOISE:g} {F_NOISE:g}",
                        f"write model_noise_{prefix}.raw onoise_spectrum"]
-    bench.run("model_noise", "model drain noise", "\n".join(parts) + "\n.control\n"
-              + "\n".join(blocks) + "\n.endc\n", lna=False)
+    _run(bench, "model_noise", "model drain noise", parts, blocks)
     found = {}
     for code in CODES:
         found[code] = {}
@@ -368,7 +438,7 @@ def characterise(bench):
     say("model: admittances")
     y = admittances(bench, points)
     say("model: DC sweeps")
-    dc = sweeps(bench, points)
+    dc = device_sweeps(bench, points)
     say("model: gate capacitance")
     q = charges(bench, points)
     say("model: drain noise")

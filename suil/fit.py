@@ -1,10 +1,29 @@
 # Taylor coefficients from sweeps
 
+import itertools
+from dataclasses import dataclass
+
 import numpy as np
 
 
 class FitError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Fit:
+    """Taylor terms about a centre, keyed by exponent tuples, and how well they fit."""
+    name: str
+    terms: dict
+    residual: float
+    bound: float
+    points: int
+
+    def __getitem__(self, key):
+        return self.terms[key]
+
+    def items(self):
+        return self.terms.items()
 
 
 def _checked(*arrays):
@@ -17,43 +36,65 @@ def _checked(*arrays):
     return arrays
 
 
-def taylor_surface(u, w, value, centre, half_width, degrees=(5, 3)):
-    """Coefficients K[a, b] of value ~ sum K (u - u0)^a (w - w0)^b about centre.
+def taylor_fit(name, variables, value, centre, half_width, degrees, bound):
+    """Terms K[a, b, ...] of value ~ sum K (v0 - c0)^a (v1 - c1)^b ... about centre.
 
-    Only points within half_width of the centre in both variables are used.
+    Only points within half_width of the centre in every variable are used. A term's total
+    degree is at most the largest of degrees. The residual is the RMS misfit over the
+    peak-to-peak value in the window, and a fit whose residual exceeds bound is refused.
     """
-    u, w, value = _checked(u, w, value)
-    (u0, w0), (half_u, half_w) = centre, half_width
-    keep = (np.abs(u - u0) <= half_u * (1 + 1e-9)) & (np.abs(w - w0) <= half_w * (1 + 1e-9))
-    du, dw = (u[keep] - u0) / half_u, (w[keep] - w0) / half_w
-    powers = [(a, b) for a in range(degrees[0] + 1) for b in range(degrees[1] + 1)
-              if a + b <= max(degrees)]
+    *variables, value = _checked(*variables, value)
+    if not (len(variables) == len(centre) == len(half_width) == len(degrees)):
+        raise FitError(f"{name}: {len(variables)} variables against {len(centre)} centres, "
+                       f"{len(half_width)} widths and {len(degrees)} degrees")
+    keep = np.ones(len(value), dtype=bool)
+    for variable, middle, half in zip(variables, centre, half_width):
+        keep &= np.abs(variable - middle) <= half * (1 + 1e-9)
+    scaled = [(variable[keep] - middle) / half
+              for variable, middle, half in zip(variables, centre, half_width)]
+    powers = [exponents for exponents in itertools.product(*(range(d + 1) for d in degrees))
+              if sum(exponents) <= max(degrees)]
+    where = ", ".join(f"{middle:.4g}" for middle in centre)
     if keep.sum() < 2 * len(powers):
-        raise FitError(f"{keep.sum()} points about ({u0:.4g}, {w0:.4g}) are too few "
+        raise FitError(f"{name}: {keep.sum()} points about ({where}) are too few "
                        f"for {len(powers)} terms")
-    levels_u, levels_w = len(np.unique(np.round(du, 9))), len(np.unique(np.round(dw, 9)))
-    if levels_u <= degrees[0] or levels_w <= degrees[1]:
-        raise FitError(f"{levels_u} by {levels_w} distinct sweep values cannot fit degrees "
-                       f"{degrees} about ({u0:.4g}, {w0:.4g})")
-    basis = np.stack([du ** a * dw ** b for a, b in powers], axis=1)
+    for index, (column, degree) in enumerate(zip(scaled, degrees)):
+        levels = len(np.unique(np.round(column, 9)))
+        if levels <= degree:
+            raise FitError(f"{name}: {levels} distinct values of variable {index} cannot fit "
+                           f"degree {degree} about ({where})")
+
+    # Solve on the scaled window, then undo the scaling term by term
+    basis = np.stack([np.prod([column ** power for column, power in zip(scaled, exponents)],
+                              axis=0) for exponents in powers], axis=1)
     solution, *_ = np.linalg.lstsq(basis, value[keep], rcond=None)
-    return {(a, b): float(coefficient / half_u ** a / half_w ** b)
-            for (a, b), coefficient in zip(powers, solution)}
+    # Refer the misfit to the span, or to the level of a value that does not move
+    span = float(np.ptp(value[keep])) or float(np.max(np.abs(value[keep]))) or 1.0
+    residual = float(np.sqrt(np.mean((basis @ solution - value[keep]) ** 2))) / span
+    if residual > bound:
+        raise FitError(f"{name}: residual {residual:.2e} of the span about ({where}) exceeds "
+                       f"its bound of {bound:.1e}")
+    terms = {}
+    for exponents, coefficient in zip(powers, solution):
+        scale = np.prod([half ** power for half, power in zip(half_width, exponents)])
+        terms[exponents] = float(coefficient / scale)
+    return Fit(name, terms, residual, bound, int(keep.sum()))
 
 
-def taylor_curve(v, value, centre, half_width, degree=4):
-    """Coefficients k[a] of value ~ sum k (v - v0)^a about centre."""
-    v, value = _checked(v, value)
-    keep = np.abs(v - centre) <= half_width * (1 + 1e-9)
-    if keep.sum() <= degree:
-        raise FitError(f"{keep.sum()} points about {centre:.4g} cannot fit degree {degree}")
-    scaled = (v[keep] - centre) / half_width
-    fit = np.polynomial.polynomial.polyfit(scaled, value[keep], degree)
-    return [float(coefficient / half_width ** a) for a, coefficient in enumerate(fit)]
+def taylor_surface(u, w, value, centre, half_width, degrees=(5, 3), bound=1e-3, name="surface"):
+    """Terms K[a, b] of value ~ sum K (u - u0)^a (w - w0)^b about centre."""
+    return taylor_fit(name, (u, w), value, centre, half_width, degrees, bound)
+
+
+def taylor_curve(v, value, centre, half_width, degree=4, bound=1e-3, name="curve"):
+    """Terms k[(a,)] of value ~ sum k (v - v0)^a about centre."""
+    return taylor_fit(name, (v,), value, (centre,), (half_width,), (degree,), bound)
 
 
 def charge_terms(capacitance):
     """Charge polynomial terms of degree 2 and 3 from the Taylor terms of its capacitance."""
-    if len(capacitance) < 3:
+    terms = capacitance.terms if isinstance(capacitance, Fit) else dict(enumerate(capacitance))
+    terms = {key[0] if isinstance(key, tuple) else key: value for key, value in terms.items()}
+    if not all(power in terms for power in (1, 2)):
         raise FitError("a capacitance curve needs terms to second order")
-    return {(2,): capacitance[1] / 2, (3,): capacitance[2] / 3}
+    return {(2,): terms[1] / 2, (3,): terms[2] / 3}

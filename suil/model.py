@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from suil.fit import charge_terms, taylor_curve, taylor_surface
+from suil.characterise import device_terminals
+from suil.fit import charge_terms, taylor_curve, taylor_fit
 from suil.twotone import F1, F2
 from suil.volterra import (BOLTZMANN, IM3, T_REFERENCE, Network, Nonlinearity, iip3_dbm,
                            output_noise, solve_third_order, thermal)
@@ -15,16 +16,29 @@ F_CENTRE = 2.44e9
 EMF_PEAK = 1e-3
 INPUT, OUTPUT = "rfin", "rfout"
 AUX_CODES = range(1, 32)
+AUX_OFF = 0
 NODES = ("rfin", "lgin", "gm", "s", "vbm", "ga", "vaux", "vbc", "d", "rfout", "x",
          "out_on", "out_off")
 
-# Fit windows about each operating point, in volts
-GATE_WINDOW = 0.04
-DRAIN_WINDOW = 0.04
-CASCODE_DRAIN_WINDOW = 0.12
+# Fit windows about each operating point, in volts, with the degrees and residual bounds
+# A device's window is its own vgs, vds and source voltage. Each bound lies above the residuals
+# that its fits leave at every corner with the windows doubled. The device bound also lies
+# below the 8e-5 that ngspice's default reltol left in the aux device's sweep as 0.1% steps.
+DEVICE_WINDOWS = {"main": (0.04, 0.04, 0.04), "aux": (0.04, 0.04, 0.04),
+                  "cascode": (0.04, 0.12, 0.04)}
+DEVICE_DEGREES = {"main": (5, 3, 3), "aux": (9, 3, 3), "cascode": (5, 3, 3)}
+DEVICE_BOUND = 4e-5
 SWITCH_WINDOW = (0.03, 0.12)
+SWITCH_DEGREES = (4, 3)
+SWITCH_BOUND = 1e-4
 CHARGE_WINDOW = 0.04
-NODE_CHARGE_WINDOW = {"x": 0.04, "d": 0.08, "rfout": 0.04}
+NODE_CHARGE_WINDOW = {"x": 0.04, "d": 0.08, "vbc": 0.04, "rfout": 0.04}
+CHARGE_DEGREE = 4
+CHARGE_BOUND = 5e-3
+
+# The switch's capacitances bend sharply at zero vds, where its drain and source swap, so no
+# polynomial fits them closer than a few percent of their small span.
+SWITCH_CHARGE_BOUND = 5e-2
 
 
 class ModelError(Exception):
@@ -44,13 +58,15 @@ class CodeResult:
 class Amplifier:
     """The amplifier's small-signal network at one corner, with its nonlinear sources."""
 
-    def __init__(self, data):
+    def __init__(self, data, window_scale=1.0):
         for key in ("frequency", "points", "admittance", "dc", "charge", "noise", "temp"):
             if key not in data:
                 raise ModelError(f"characterisation has no {key!r}")
         self.data = data
         self.frequency = np.asarray(data["frequency"], dtype=float)
         self.temp_k = float(data["temp"]) + 273.15
+        self.window_scale = float(window_scale)
+        self.fits = []
 
     def point(self, code):
         try:
@@ -87,35 +103,37 @@ class Amplifier:
 
         return Network(list(NODES), admittance, F1, F2)
 
+    def device(self, role, code):
+        """Drain current of one core device about its operating point, in its own voltages."""
+        drain, gate, source = device_terminals(role)
+        point, sweep = self.point(code), self.data["dc"][role]
+        centre = (point[gate] - point[source], point[drain] - point[source], point[source])
+        windows = tuple(self.window_scale * window for window in DEVICE_WINDOWS[role])
+        fit = taylor_fit(f"{role} at code {code}", (sweep["vgs"], sweep["vds"], sweep["vs"]),
+                         sweep["current"], centre, windows, DEVICE_DEGREES[role], DEVICE_BOUND)
+        self.fits.append(fit)
+
+        # Control by every terminal that is not grounded: vgs, vds and the body through vs
+        controls = [(gate, source), (drain, source), (source, None)]
+        return Nonlinearity(role, drain, source, controls, _degree_two_three(fit.terms))
+
     def nonlinearities(self, code):
         point = self.point(code)
-        dc, charge = self.data["dc"], self.data["charge"]
-
-        # Main and aux drain currents share nodes x and s
-        main = taylor_surface(dc["main"]["u"], dc["main"]["w"], dc["main"]["currents"]["s"],
-                              (point["gm"], point["x"]), (GATE_WINDOW, DRAIN_WINDOW))
-        aux = taylor_surface(dc["aux"]["u"], dc["aux"]["w"], dc["aux"]["currents"]["s"],
-                             (point["ga"], point["x"]), (GATE_WINDOW, DRAIN_WINDOW))
-        pair = {}
-        for (a, b), value in main.items():
-            if a >= 1 and 2 <= a + b <= 3:
-                pair[(a, 0, b)] = value
-        for (a, b), value in aux.items():
-            if 2 <= a + b <= 3:
-                pair[(0, a, b)] = value
-
-        # Cascode drain current into d, against x and d
-        cascode = taylor_surface(dc["cascode"]["u"], dc["cascode"]["w"],
-                                 -np.asarray(dc["cascode"]["currents"]["d"]),
-                                 (point["x"], point["d"]), (DRAIN_WINDOW, CASCODE_DRAIN_WINDOW))
+        charge = self.data["charge"]
+        # Leave MA out at code 0, where its gate sits at vss and its current is leakage
+        roles = ("main", "cascode") if code == AUX_OFF else ("main", "aux", "cascode")
+        devices = [self.device(role, code) for role in roles]
 
         # On switch current out of rfout, against its drain-source and source voltages
         # Node voltages would make the small vds a difference of two large swings, which the
         # fit cannot resolve.
-        rfout, source = np.asarray(dc["switch"]["u"]), np.asarray(dc["switch"]["w"])
-        switch = taylor_surface(rfout - source, source,
-                                -np.asarray(dc["switch"]["currents"]["rfout"]),
-                                (0.0, 0.0), SWITCH_WINDOW, degrees=(4, 3))
+        sweep = self.data["dc"]["switch"]
+        rfout, source = np.asarray(sweep["u"]), np.asarray(sweep["w"])
+        switch = taylor_fit("switch", (rfout - source, source),
+                            -np.asarray(sweep["currents"]["rfout"]), (0.0, 0.0),
+                            tuple(self.window_scale * window for window in SWITCH_WINDOW),
+                            SWITCH_DEGREES, SWITCH_BOUND)
+        self.fits.append(switch)
 
         # Charges at every terminal, each against the one swept voltage, returning to ground
         charges = []
@@ -124,24 +142,22 @@ class Amplifier:
                 "ga": (("ga", "s"), point["ga"] - point["s"], CHARGE_WINDOW),
                 "x": (("x", None), point["x"], NODE_CHARGE_WINDOW["x"]),
                 "d": (("d", None), point["d"], NODE_CHARGE_WINDOW["d"]),
+                "vbc": (("vbc", None), point["vbc"], NODE_CHARGE_WINDOW["vbc"]),
                 "rfout": (("rfout", None), 0.0, NODE_CHARGE_WINDOW["rfout"])}.items():
             curves = charge[swept]
             offset = point["s"] if swept in ("gm", "ga") else 0.0
+            bound = SWITCH_CHARGE_BOUND if swept == "rfout" else CHARGE_BOUND
             for terminal, capacitance in curves["c"].items():
                 curve = taylor_curve(np.asarray(curves["v"]) - offset, capacitance, centre,
-                                     window, degree=3)
+                                     self.window_scale * window, degree=CHARGE_DEGREE,
+                                     bound=bound, name=f"charge at {terminal} by {swept}, code {code}")
+                self.fits.append(curve)
                 charges.append(Nonlinearity(f"charge at {terminal} by {swept}", terminal, None,
                                             [control], charge_terms(curve), charge=True))
 
-        def degree_two_three(terms):
-            return {key: value for key, value in terms.items() if 2 <= sum(key) <= 3}
-
-        return [
-            Nonlinearity("main and aux", "x", "s", [("gm", "s"), ("ga", "s"), ("x", "s")], pair),
-            Nonlinearity("cascode", "d", "x", [("x", None), ("d", None)],
-                         degree_two_three(cascode)),
+        return devices + [
             Nonlinearity("switch", "rfout", "out_on", [("rfout", "out_on"), ("out_on", None)],
-                         degree_two_three(switch)),
+                         _degree_two_three(switch.terms)),
         ] + charges
 
     def noise_sources(self, code):
@@ -149,10 +165,10 @@ class Amplifier:
         sources = []
         for nodes, y in self._stamps(code)[:-1]:
             sources.append((nodes, thermal(y[index], self.temp_k)))
-        drains = {"xm1": ("x", "s"), "xma": ("x", "s"), "xm2": ("d", "x")}
-        for device, nodes in drains.items():
+        for device, role in (("xm1", "main"), ("xma", "aux"), ("xm2", "cascode")):
+            drain, _, source = device_terminals(role)
             density = self.data["noise"][code][device]
-            sources.append((nodes, density * np.array([[1, -1], [-1, 1]])))
+            sources.append(((drain, source), density * np.array([[1, -1], [-1, 1]])))
         return sources
 
     def evaluate(self, code):
@@ -179,6 +195,10 @@ class Amplifier:
                           nf_db=10 * math.log10(total / own),
                           iip3_dbm=iip3_dbm(EMF_PEAK, R_SOURCE, fundamental, im3),
                           fundamental=fundamental, im3=im3)
+
+
+def _degree_two_three(terms):
+    return {key: value for key, value in terms.items() if 2 <= sum(key) <= 3}
 
 
 def _injection(node, value):

@@ -6,9 +6,9 @@ import math
 import numpy as np
 import pytest
 
-from suil.characterise import CharacteriseError, load, save
-from suil.fit import FitError, charge_terms, taylor_curve, taylor_surface
-from suil.model import CodeResult, ModelError, best_code
+from suil.characterise import AC_GROUNDS, GRID, CharacteriseError, core_devices, load, save
+from suil.fit import FitError, charge_terms, taylor_curve, taylor_fit, taylor_surface
+from suil.model import Amplifier, CodeResult, ModelError, best_code
 from suil.netlist import NetlistError, probed
 from suil.volterra import (IM3, Network, Nonlinearity, VolterraError, iip3_dbm,
                            solve_third_order)
@@ -219,3 +219,122 @@ def test_probed_subcircuit():
     with pytest.raises(NetlistError, match="no .ends"):
         probed(text.replace(".ends core\n", ""), "core", ["x"], "core_probe")
     print("a probed copy brings x out; a missing net, cell or .ends is refused")
+
+
+# Synthetic characterisation: a resistive network round one core, devices as known polynomials
+MAIN_G1, MAIN_G2, MAIN_G3 = 0.03, 0.05, -0.03
+LINK = 1.0
+LOAD = 0.01
+LEAK = 1e-3
+BYPASS = 1e3
+
+
+def stamp(nodes, conductance, count):
+    size = len(nodes)
+    y = np.zeros((count, size, size), dtype=complex)
+    if size == 1:
+        y[:, 0, 0] = conductance
+    else:
+        y[:, 0, 0] = y[:, 1, 1] = conductance
+        y[:, 0, 1] = y[:, 1, 0] = -conductance
+    return {"nodes": list(nodes), "y": y}
+
+
+def device_grid(centre, spans, function):
+    axes = [np.arange(middle - span, middle + span + step / 2, step)
+            for middle, (span, step) in zip(centre, spans)]
+    vgs, vds, vs = (axis.ravel() for axis in np.meshgrid(*axes, indexing="ij"))
+    return {"vgs": vgs, "vds": vds, "vs": vs, "current": function(vgs - centre[0], vds - centre[1],
+                                                                     vs - centre[2])}
+
+
+def synthetic(main=None):
+    """A characterisation whose only nonlinear device at code 0 is M1, in its vgs alone."""
+    frequency = np.linspace(*GRID)
+    count = len(frequency)
+    point = {"d": 1.0, "gm": 0.8, "ga": 0.0, "vbc": 1.1, "s": 0.0, "x": 0.5, "vaux": 0.0}
+    points = {code: dict(point, ga=0.3 + 0.005 * code if code else 0.0) for code in range(32)}
+    admittance = {"link_in": stamp(("rfin", "gm"), LINK, count),
+                  "link_out": stamp(("x", "d"), LINK, count),
+                  "link_mixer": stamp(("d", "rfout"), LINK, count),
+                  "load": stamp(("x",), LOAD, count),
+                  "source": stamp(("s",), BYPASS, count),
+                  "cascode_gate": stamp(("vbc",), BYPASS, count)}
+    for node in ("gm", "lgin", "vbm", "ga", "vaux", "out_on", "out_off"):
+        admittance[f"leak_{node}"] = stamp((node,), LEAK, count)
+    for code in range(32):
+        core = np.zeros((count, 2, 2), dtype=complex)
+        core[:, 0, 1] = MAIN_G1
+        admittance[f"core{code}"] = {"nodes": ["x", "gm"], "y": core}
+
+    main = main or (lambda u, w, z: 5e-3 + MAIN_G1 * u + MAIN_G2 * u ** 2 + MAIN_G3 * u ** 3)
+    fine, coarse = (0.08, 0.002), (0.08, 0.01)
+    dc = {"main": device_grid((0.8, 0.5, 0.0), (fine, coarse, coarse), main),
+          "aux": device_grid((0.3, 0.5, 0.0), ((0.32, 0.002), coarse, coarse),
+                             lambda u, w, z: 1e-6 * np.exp((u + 0.3) / 0.04) * (1 + 0.1 * w - 0.2 * z)),
+          "cascode": device_grid((0.6, 0.5, 0.5), (fine, (0.24, 0.02), coarse),
+                                 lambda u, w, z: 5e-3 + 0.06 * u + 1e-3 * w - 0.01 * z)}
+    rfout, source = np.meshgrid(np.arange(-0.15, 0.1501, 0.002), np.arange(-0.12, 0.1201, 0.02))
+    dc["switch"] = {"u": rfout.ravel(), "w": source.ravel(),
+                    "currents": {"rfout": (source - rfout).ravel() / 30.0}}
+    sweep = np.arange(-0.3, 1.3001, 0.004)
+    charge = {swept: {"v": sweep, "c": {swept: np.full(len(sweep), 1e-15)}}
+              for swept in ("gm", "ga", "x", "d", "vbc", "rfout")}
+    noise = {code: {"xm1": 0.0, "xma": 0.0, "xm2": 0.0} for code in range(32)}
+    return {"frequency": frequency, "points": points, "admittance": admittance, "dc": dc,
+            "charge": charge, "noise": noise, "temp": 27.0}
+
+
+def test_every_device_is_controlled_by_its_terminals():
+    # Take each device's terminals from the core's own schematic
+    amplifier = Amplifier(synthetic())
+    found = {element.name: element for element in amplifier.nonlinearities(5)}
+    for role, device in core_devices().items():
+        terminals = {node for node in device.nodes if node not in AC_GROUNDS}
+        controls = {node for pair in found[role].controls for node in pair if node is not None}
+        print(f"{role} ({device.name}): terminals {sorted(terminals)}, controls {sorted(controls)}")
+        assert terminals <= controls, f"{role} leaves out {sorted(terminals - controls)}"
+        assert {found[role].a, found[role].b} <= terminals
+    switch = found["switch"]
+    assert {"rfout", "out_on"} <= {node for pair in switch.controls for node in pair if node}
+
+
+def test_missing_terminal_is_seen():
+    # A cascode wired as before, against x and d only, must fail the same check
+    amplifier = Amplifier(synthetic())
+    cascode = amplifier.device("cascode", 5)
+    old = Nonlinearity("cascode", "d", "x", [("x", None), ("d", None)], cascode.terms)
+    drain, gate, source, _ = core_devices()["cascode"].nodes
+    controls = {node for pair in old.controls for node in pair if node is not None}
+    print(f"cascode against x and d: {gate} missing")
+    assert gate not in controls and {drain, source} <= controls
+
+
+def test_main_device_alone_against_closed_form():
+    # With the aux off and every other part linear, IIP3 follows from g1 and g3 at M1's gate
+    amplifier = Amplifier(synthetic())
+    result = amplifier.evaluate(0)
+    network = amplifier.network(0)
+    drive = np.zeros(len(network.nodes), dtype=complex)
+    drive[network.index("rfin")] = 1 / R_SOURCE
+    divider = abs(np.linalg.solve(network.matrix_at(F1), drive)[network.index("gm")])
+    gate_peak = math.sqrt(4 * MAIN_G1 / (3 * abs(MAIN_G3)))
+    exact = 10 * math.log10((gate_peak / divider) ** 2 / (8 * R_SOURCE) / 1e-3)
+    print(f"M1 alone: model {result.iip3_dbm:.4f} dBm, closed form {exact:.4f} dBm")
+    assert result.iip3_dbm == pytest.approx(exact, abs=0.01)
+
+    # A doubled g3 moves it by 3 dB, so a factor of 2 cannot pass
+    doubled = Amplifier(synthetic(lambda u, w, z: 5e-3 + MAIN_G1 * u + MAIN_G2 * u ** 2
+                                  + 2 * MAIN_G3 * u ** 3)).evaluate(0)
+    assert result.iip3_dbm - doubled.iip3_dbm == pytest.approx(10 * math.log10(2), abs=0.01)
+
+
+def test_fit_refuses_a_step():
+    # A 0.1% step in a smooth current, like the one the default tolerance left, is refused
+    vgs = np.arange(0.3, 0.5001, 0.002)
+    current = 1e-4 * np.exp((vgs - 0.4) / 0.035)
+    smooth = taylor_fit("smooth", (vgs,), current, (0.4,), (0.04,), (9,), 4e-5)
+    print(f"smooth exponential: residual {smooth.residual:.1e}")
+    stepped = current * np.where(vgs > 0.411, 1.001, 1.0)
+    with pytest.raises(FitError, match="residual"):
+        taylor_fit("stepped", (vgs,), stepped, (0.4,), (0.04,), (9,), 4e-5)

@@ -1,0 +1,59 @@
+# Model: each device in its own terminal voltages
+
+The model's first cut fitted M2's drain current against the node voltages of x and d with vbc
+held still, and M1 and MA against their gate and node x with the source held. At 2.44 GHz vbc
+moves by about 9% of x's swing, through M2's gate-drain capacitance into Cbc, and M2's own
+terms are several times the residue that is left near the null. The model read -4.43 dBm at
+ss_cold where the transistors give -1.63 dBm, and it picked code 14 at tt where they pick 17.
+
+## Fix
+Each core device is now swept alone on a stack of sources (source to ground, gate and drain to
+the source, body at vss), and its drain current is fitted in its own vgs, vds and source
+voltage. The network drives M1 from (gm, s), (x, s) and s, MA from (ga, s), (x, s) and s, and
+M2 from (vbc, x), (d, x) and x, so every terminal that is not grounded controls its device. M1's
+pure drain terms, which the first cut left out, are part of the fit. Each fit reports its
+residual over the span of the fitted value and is refused above the bound written beside it in
+`suil/model.py`. The model testbench prints the worst residual of each kind of fit.
+
+The charge of every core terminal is also taken against vbc, beside x and d.
+
+## A step in the aux device's sweep
+The aux device's sweep held a step of about 0.1% near 0.51 V at ss_cold, at every drain voltage,
+where the local g3 jumped from about 120 to 50 and 204 mA/V^3. A fine sweep of MA alone (0.5 mV
+steps) at ngspice's default reltol of 1e-3 and at 1e-6 showed a smooth current in both, while
+the model's own two-dimensional sweep with 2 mV steps kept the step at 1e-3 and lost it at 1e-6.
+The step is therefore the solver's tolerance, not the kit's model: each point of a DC sweep
+starts from the last one, and at reltol 1e-3 Newton stops on an iterate up to 0.1% off. A
+seventh-degree fit left a residual of 8e-5 of the span over that sweep and 2e-7 over the tight
+one, and g3 at codes 28 to 31 moved by up to 13%.
+
+Every model deck now runs at reltol 1e-6 and vntol 1e-9. Two traps were met on the way:
+- With abstol at 1e-15 as well, the cascode's sweep fell back to gmin stepping at most points
+  and took 392 s for twelve slices in place of under a second. abstol is left at its default.
+- ngspice keeps every plot of a run in memory. The capacitance deck's hundreds of AC runs of the
+  drawn core took 7 GB in each of five corners run at once, and the machine killed them. Each
+  plot is now dropped once it is written.
+
+## Checks
+The fits were rerun with every window halved and doubled, on the characterisations that the
+model testbench wrote at the five corners (`make sweep`, then `make windows`). The table gives the best code and its
+IIP3 (model, characterisation of the extracted core).
+
+| Corner | Halved | As set | Doubled |
+|---|---|---|---|
+| tt | 17, +6.78 dBm | 17, +6.83 dBm | 17, +6.84 dBm |
+| ss_cold | 31, -2.25 dBm | 31, -2.20 dBm | 31, -1.82 dBm |
+| ss_hot | 19, +1.72 dBm | 31, +1.69 dBm | 31, +2.01 dBm |
+| ff_cold | 4, -0.21 dBm | 4, -0.24 dBm | 4, -0.13 dBm |
+| ff_hot | 28, +1.33 dBm | 28, +1.50 dBm | 28, +2.00 dBm |
+
+The worst corner, ss_cold, moves by 0.05 dB with the windows halved and by 0.38 dB with them
+doubled. At ss_hot IIP3 is flat within 0.4 dB from code 19 to 31, so the best code moves while
+the figure does not.
+
+The x, d and vbc charges are taken with the core at code 0 for every code. The same runs at the
+code itself changed the model's IIP3 by at most 0.011 dB at the best codes of tt (17), ss_cold
+(31), ss_hot (31) and ff_hot (28), so they stay at code 0.
+
+At code 0 MA's gate sits at vss and its current is leakage, whose residual over a span of a
+few picoamperes exceeds any useful bound, so the model leaves MA out there.
