@@ -5,26 +5,36 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps amplifier twotone corners sweep curves test pytest signoff crossings aux-mismatch layout clean
+.PHONY: all deps amplifier twotone corners sweep windows curves test pytest signoff crossings aux-mismatch layout clean
 
 all: amplifier
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# Run the amplifier's benches at one corner and print their figures
-amplifier: deps
-	signoff sim signoff/suil.toml rf --corner $(CORNER)
-	signoff sim signoff/suil.toml stability --corner $(CORNER)
-	signoff sim signoff/suil.toml function --corner $(CORNER)
+# Draw the core, then run the amplifier's benches at one corner side by side
+AMPLIFIER_BENCHES := rf stability function
+amplifier: deps layout
+	@mkdir -p build/amplifier
+	@for bench in $(AMPLIFIER_BENCHES); do \
+		echo "$$bench at $(CORNER)"; \
+		signoff sim signoff/suil.toml $$bench --corner $(CORNER) --samples 0 \
+			--out build/amplifier/$$bench > build/amplifier/$$bench.log 2>&1 & \
+		eval "pid_$$bench=$$!"; \
+	done; \
+	failed=""; for bench in $(AMPLIFIER_BENCHES); do \
+		eval "wait \$$pid_$$bench" || failed="$$failed $$bench"; \
+		cat build/amplifier/$$bench.log; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed at $(CORNER):$$failed, see build/amplifier/"; exit 1; fi
 
-twotone: deps
+twotone: deps layout
 	signoff sim signoff/suil.toml twotone --corner tt --out build/corners/tt
 
 # Run the two-tone search at the extreme corners, one corner at a time
 # Each search runs up to six transients at once, so a second corner would overload the cores.
 EXTREMES := ss_cold ss_hot ff_cold ff_hot
-corners: deps
+corners: deps layout
 	@mkdir -p build/corners
 	@failed=""; for corner in $(EXTREMES); do \
 		echo "twotone at $$corner"; \
@@ -37,9 +47,10 @@ corners: deps
 # Run the model over every code at each corner, then set it beside the two-tone points
 # The two-tone points come from make twotone and make corners, which must have run first, and
 # from an earlier search's runs where they are kept in build/corners_earlier. A corner whose row
-# misses still gives its sweep; only a corner without a sweep file fails.
+# misses still gives its sweep. Each run empties its folder first, so a corner without a sweep
+# file is one whose model failed, and it fails the target.
 SWEEP_CORNERS := tt $(EXTREMES)
-sweep: deps
+sweep: deps layout
 	@mkdir -p build/sweep
 	@for corner in $(SWEEP_CORNERS); do \
 		echo "model at $$corner"; \
@@ -53,16 +64,21 @@ sweep: deps
 	if [ -n "$$failed" ]; then echo "no model sweep at:$$failed, see build/sweep/"; exit 1; fi
 	$(PYTHON) doc/sweep.py build/sweep doc/datasheet/sweep.csv build/corners $(wildcard build/corners_earlier)
 
+# Rerun the model from the sweep's characterisations with every fit window halved and doubled
+windows: deps
+	$(PYTHON) doc/windows.py build/sweep
+
 # Draw the datasheet's curves from rf runs and the code sweep
 CURVE_CORNERS := tt ss_hot ff_cold
-curves: deps
+curves: deps layout
 	@mkdir -p build/curves
 	@for corner in $(CURVE_CORNERS); do \
 		echo "rf at $$corner"; \
 		SUIL_CURVES=1 signoff sim signoff/suil.toml rf --corner $$corner --samples 0 --out build/curves/$$corner \
 			> build/curves/$$corner.log 2>&1; \
-		test -f build/curves/$$corner/spec/rf/$$corner/rf_wide_noise.raw \
-			|| { echo "rf gave no wide sweep at $$corner, see build/curves/"; exit 1; }; \
+		grep -q "^cpu_seconds = " build/curves/$$corner/spec/rf/$$corner/command.log \
+			&& test -f build/curves/$$corner/spec/rf/$$corner/rf_wide_noise.raw \
+			|| { echo "rf did not finish at $$corner, see build/curves/"; exit 1; }; \
 	done
 	$(PYTHON) doc/curves.py build/curves doc/datasheet/sweep.csv doc/datasheet --corners tt,ss_hot,ss_cold
 

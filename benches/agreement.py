@@ -1,13 +1,13 @@
 # Model IIP3 against a two-tone transient at the model's best code
 
-from suil.bench import LEVEL_LOW_DBM, Bench, figure, main, say, transient
+from suil.bench import LEVEL_LOW_DBM, Bench, figure, main, say, settled_transient
 from suil.modelrun import model_codes
 
 
 def run():
     bench = Bench("agreement")
     results, best = model_codes(bench)
-    measured = transient(bench, best.code, LEVEL_LOW_DBM)
+    measured = settled_transient(bench, best.code, LEVEL_LOW_DBM)
     error = abs(best.iip3_dbm - measured["iip3"])
     say(f"agreement: code {best.code}, model {best.iip3_dbm:+.2f} dBm, "
         f"two-tone {measured['iip3']:+.2f} dBm")

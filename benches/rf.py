@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from suil.bench import CODES, Bench, code_alters, fixture, figure, main, say, trim
+from suil.bench import CODES, Bench, code_alters, fixture, figure, main, nodesets, say, trim
 from suil.noise import noise_figure_db
 
 F_CENTRE = 2.44e9
@@ -44,7 +44,7 @@ def run():
                    f"tran 2n {IDLE_WINDOW[1]}",
                    f"write rf_idle_{code}.raw i(Vdd) {SOURCE_COIL}"]
     bench.run("rf", "rf small signal over every code",
-              fixture(0) + ".control\n" + "\n".join(blocks) + "\n.endc\n")
+              fixture(0) + nodesets(bench) + ".control\n" + "\n".join(blocks) + "\n.endc\n")
 
     # Reduce gain, match and noise at each code
     gain, s11, nf = {}, {}, {}

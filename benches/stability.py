@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from suil.bench import CODES, PORTS, Bench, code_alters, fixture, figure, main, say
+from suil.bench import CODES, PORTS, Bench, code_alters, fixture, figure, main, nodesets, say
 from suil.stability import rollett, worst
 
 SWEEP = "dec 40 0.1e9 20e9"
@@ -18,7 +18,8 @@ def run():
         blocks.append(f"sp {SWEEP}")
         blocks.append(f"write stability_{code}.raw s_1_1 s_1_2 s_2_1 s_2_2")
     bench.run("stability", "stability over every code",
-              fixture(0, source=PORTS) + ".control\n" + "\n".join(blocks) + "\n.endc\n")
+              fixture(0, source=PORTS) + nodesets(bench) + ".control\n" + "\n".join(blocks)
+              + "\n.endc\n")
 
     # Reduce each code and take the worst
     k_all, delta_all = [], []

@@ -4,26 +4,25 @@ from concurrent.futures import ThreadPoolExecutor
 
 from suil import twotone
 from suil.bench import (CODES, LEVEL_HIGH_DBM, LEVEL_LOW_DBM, Bench, figure, main, say,
-                        transient)
+                        settled_transient)
 from suil.modelrun import model_codes
 
 PROCESSES = 6
-STEP_CODES = 3
-TRANSIENT_LIMIT = 13
+STEP_CODES = 2
+TRANSIENT_LIMIT = 10
 
 
 def search(bench, centre):
-    # Run the model's best code with its neighbours and the aux off, step outward up to three
-    # codes at a time until both neighbours of the best code read lower, and run each new
-    # code's upper level beside it. Running the upper levels ahead costs transients that a
-    # last round would not, but it saves that round on CI's longest path.
+    # Run the model's best code with its neighbours and the aux off in one round, then step
+    # outward until both neighbours of the best code read lower. Each new code's upper level
+    # runs beside it, which costs a transient where the search goes on but saves a round.
     found, off = {}, {}
 
     def evaluate(jobs):
         jobs = [job for job in dict.fromkeys(jobs)
                 if job[0] in CODES and job not in found and job not in off]
         with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), PROCESSES))) as pool:
-            results = dict(zip(jobs, pool.map(lambda job: transient(bench, *job), jobs)))
+            results = dict(zip(jobs, pool.map(lambda job: settled_transient(bench, *job), jobs)))
         for job, result in results.items():
             (off if job[0] == 0 else found)[job] = result
 
@@ -37,7 +36,8 @@ def search(bench, centre):
     evaluate([(code, LEVEL_LOW_DBM) for code in first]
              + [(0, LEVEL_LOW_DBM), (0, LEVEL_HIGH_DBM), (centre, LEVEL_HIGH_DBM)])
     while True:
-        budget = (TRANSIENT_LIMIT - len(found) - len(off)) // 2
+        runs = sum(result["runs"] for result in (*found.values(), *off.values()))
+        budget = (TRANSIENT_LIMIT - runs) // 2
         picks = twotone.next_codes({code: result["iip3"] for code, result in low().items()},
                                    width=STEP_CODES, codes=CODES[1:])
         if not picks or budget <= 0:
@@ -63,6 +63,13 @@ def search(bench, centre):
     return chosen, found, off
 
 
+def slopes(low, high):
+    """IM3 slope of each product between the two levels, in dB per dB."""
+    step = LEVEL_HIGH_DBM - LEVEL_LOW_DBM
+    return {product: (high[f"im3_{product}_dbm"] - low[f"im3_{product}_dbm"]) / step
+            for product in ("lower", "upper")}
+
+
 def run():
     bench = Bench("twotone")
     results, model_best = model_codes(bench)
@@ -71,16 +78,17 @@ def run():
 
     low, high = found[(best, LEVEL_LOW_DBM)], found[(best, LEVEL_HIGH_DBM)]
     off_low, off_high = off[(0, LEVEL_LOW_DBM)], off[(0, LEVEL_HIGH_DBM)]
-    step = LEVEL_HIGH_DBM - LEVEL_LOW_DBM
     figure("code", best)
     figure("model_code", model_best.code)
     figure("iip3_dbm", low["iip3"])
     figure("iip3_off_dbm", off_low["iip3"])
     figure("iip3_gain_db", low["iip3"] - off_low["iip3"])
-    figure("slope", (high["im3_dbm"] - low["im3_dbm"]) / step)
-    figure("slope_off", (off_high["im3_dbm"] - off_low["im3_dbm"]) / step)
+    for product, slope in slopes(low, high).items():
+        figure(f"slope_{product}", slope)
+    for product, slope in slopes(off_low, off_high).items():
+        figure(f"slope_off_{product}", slope)
     figure("iip3_high_dbm", high["iip3"])
-    figure("transients", len(found) + len(off))
+    figure("transients", sum(result["runs"] for result in (*found.values(), *off.values())))
     bench.finish()
 
 

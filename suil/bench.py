@@ -22,12 +22,19 @@ SWEEP_STEP_MV = 1
 
 
 # Two-tone levels per tone, and the settling time before the first window
+# A run whose two windows disagree is run once more with the longer settle. At ss_hot the
+# upper level at code 31 drifted by 1.4 dB in IM3 between windows after 20 ns.
 LEVEL_LOW_DBM = -38.0
 LEVEL_HIGH_DBM = -32.0
 TWO_TONE_SETTLE = 20e-9
+TWO_TONE_SETTLE_LONG = 60e-9
 
 
 class BenchError(Exception):
+    pass
+
+
+class UnsettledError(RuntimeError):
     pass
 
 
@@ -137,6 +144,28 @@ def main(function):
         sys.exit(1)
 
 
+def nodesets(bench, code=0):
+    """Every node of the amplifier at one code's operating point, as .nodeset lines.
+
+    Without them ngspice falls back to gmin stepping at each analysis's operating point, which
+    took three quarters of the rf testbench's time. They only seed the solution."""
+    bench.run("nodeset_op", "operating point for the node sets", fixture(code) + """
+.control
+op
+write nodeset_op.raw all
+.endc
+""")
+    plot = bench.raw("nodeset_op")[0]
+    lines = []
+    for name in plot.variables:
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else None
+        if node and "#" not in node and (node.startswith("xlna.") or node in ("rfin", "rfout")):
+            lines.append(f".nodeset v({node})={float(plot[name].real[0]):.9g}")
+    if not lines:
+        raise BenchError("the operating point holds no node of the amplifier")
+    return "\n".join(lines) + "\n"
+
+
 def tap_voltages(bench):
     # Read the bias nodes and every string tap at the operating point.
     # The taps carry no DC load, so any enabled code gives them all.
@@ -201,15 +230,16 @@ def trim(bench):
     return Trim(code=code, g3=g3)
 
 
-def transient(bench, code, level_dbm):
-    stem = f"twotone_code{code}_{abs(level_dbm):.0f}dbm"
+def transient(bench, code, level_dbm, settle=TWO_TONE_SETTLE):
+    stem = f"twotone_code{code}_{abs(level_dbm):.0f}dbm" + ("" if settle == TWO_TONE_SETTLE
+                                                            else f"_{settle * 1e9:.0f}ns")
     emf = twotone.emf_peak(level_dbm)
     source = (f"Vsrc1 emf1 0 dc 0 sin(0 {emf:.6g} {twotone.F1:g})\n"
               f"Vsrc2 emf emf1 dc 0 sin(0 {emf:.6g} {twotone.F2:g})\n"
               f"Rsrc emf rfin 50")
     bench.run(stem, f"two-tone at code {code}, {level_dbm:g} dBm per tone",
               fixture(code, source=source)
-              + twotone.transient_lines(t_settle=TWO_TONE_SETTLE)
+              + twotone.transient_lines(t_settle=settle)
               + f""".save v(rfout)
 .control
 set filetype=binary
@@ -222,15 +252,25 @@ write {stem}.raw v(rfout)
     plot = bench.raw(stem)[0]
     time, rfout = plot["time"].real, plot["v(rfout)"].real
     phasors = [twotone.spectrum_phasors(time, rfout, start)
-               for start in twotone.window_starts(t_settle=TWO_TONE_SETTLE)]
+               for start in twotone.window_starts(t_settle=settle)]
     windows = [twotone.tone_lines(window) for window in phasors]
     fundamental_db, im3_db = twotone.window_difference(*windows)
     if not twotone.windows_agree(*windows):
-        raise RuntimeError(f"{stem}: windows differ by {fundamental_db:.3f} dB in the tones "
-                           f"and {im3_db:.3f} dB in IM3, so the bias has not settled")
+        raise UnsettledError(f"{stem}: windows differ by {fundamental_db:.3f} dB in the tones "
+                             f"and {im3_db:.3f} dB in IM3, so the bias has not settled")
     lines = windows[-1]
     iip3 = twotone.iip3_from_lines(level_dbm, lines)
-    im3_dbm = float(twotone.amplitude_dbm(lines.im3))
     say(f"code {code:2d} at {level_dbm:g} dBm: gain {20 * math.log10(lines.fundamental / emf):.2f} dB, "
         f"IM3 {lines.im3_dbc:.1f} dBc, IIP3 {iip3:.2f} dBm, windows within {im3_db:.3f} dB")
-    return {"iip3": iip3, "im3_dbm": im3_dbm}
+    return {"iip3": iip3, "im3_dbm": float(twotone.amplitude_dbm(lines.im3)),
+            "im3_lower_dbm": float(twotone.amplitude_dbm(lines.im3_1)),
+            "im3_upper_dbm": float(twotone.amplitude_dbm(lines.im3_2))}
+
+
+def settled_transient(bench, code, level_dbm):
+    """A two-tone transient, run once more with a longer settle if its windows disagree."""
+    try:
+        return dict(transient(bench, code, level_dbm), runs=1)
+    except UnsettledError as error:
+        say(f"{error}; running again with {TWO_TONE_SETTLE_LONG * 1e9:.0f} ns to settle")
+        return dict(transient(bench, code, level_dbm, settle=TWO_TONE_SETTLE_LONG), runs=2)
