@@ -13,7 +13,8 @@ from suil.model import EMF_PEAK, INPUT, NODES, OUTPUT, R_SOURCE, Amplifier  # no
 from suil.volterra import solve_third_order  # noqa: E402
 
 GROUPS = {
-    "M1 and MA drain currents": lambda element: element.name == "main and aux",
+    "M1's drain current": lambda element: element.name == "main",
+    "MA's drain current": lambda element: element.name == "aux",
     "M2": lambda element: element.name == "cascode",
     "On switch of the mixer": lambda element: element.name == "switch",
     "MA's gate charge": lambda element: element.charge and element.name.endswith("by ga"),

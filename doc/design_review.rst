@@ -7,7 +7,10 @@ the plan was fixed before the first circuit (findings 1 to 9). The revised plan 
 in the same way after the first cut (findings 10 to 15), and the first cut's twotone runs at the
 extreme corners added finding 16. The bias changes that the corner work made were reviewed once
 more by a reviewer who was given only the requirements and a description of the changes, by
-reading and hand calculation (findings 17 to 20).
+reading and hand calculation (findings 17 to 20). The built amplifier, with every row on its
+testbench, was reviewed by three more reviewers, each looking for one kind of fault in the model,
+the drawn core or the testbenches (findings 21 to 30). Findings 23, 25, 26 and 27 concern the
+drawn core and are built with its next revision.
 
 The last column says what covers each case and what was measured. Figures marked *rf*,
 *twotone*, *function* and *stability* come from ``signoff sim signoff/suil.toml BENCH`` at the
@@ -194,3 +197,82 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - function, extracted: vaux settles within 413 ns at tt, and within the figures of the
        README at the other corners. The mirror block check's settling is in
        doc/notes/crossings.md.
+   * - 21
+     - The model fits M2 against node voltages with vbc held still, though vbc moves by about 9% of
+       x's swing at 2.44 GHz, so M2's terms, several times the residue, are wrong. The model read
+       -4.43 dBm at ss_cold against -1.63 dBm from the two-tone.
+     - serious
+     - Each core device is swept alone in its own vgs, vds and source voltage, with its body at
+       vss, and driven in the network by every terminal that is not grounded
+       (doc/notes/model-cascode-gate.md).
+     - tests/test_model.py builds an Amplifier from a synthetic characterisation and checks every
+       device's controls against its terminals in the core's schematic, and M1 alone against its
+       closed form. The model's best code equals the two-tone's at every corner but ff_cold,
+       where it is one code off on a curve flat within 0.05 dB (make corners). The model's iip3
+       row is met at every corner in CI. At ss_hot the model reads 1.9 dB low at code 31,
+       listed in signoff/pending.
+   * - 22
+     - No fit is checked. A 0.1% step in the aux device's sweep near 0.51 V at ss_cold moved the
+       model's figure there by 1.8 dB when the gate window was halved.
+     - serious
+     - The step came from ngspice's default reltol of 1e-3, so every model deck runs at 1e-6.
+       Each fit reports its residual and is refused above a bound written beside it.
+     - The model testbench prints each kind of fit's worst residual. tests/test_model.py refuses
+       a 0.1% step in a known exponential. make windows: the worst corner's figure moves by
+       0.05 dB with every window halved and 0.38 dB with them doubled.
+   * - 23
+     - M1, MA and M2 run on the kit's plain MOS model, without gate resistance, non-quasi-static
+       charge or substrate network.
+     - serious
+     - Not built yet: the RF core is moved to the kit's RF devices in the next piece of work.
+     - Not run yet.
+   * - 24
+     - The README's first command fails on a fresh clone, because rf simulates the drawn core
+       before the layout exists.
+     - serious
+     - make draws the layout first.
+     - .ci/run runs make in its clean checkout before make test.
+   * - 25
+     - By hand estimate the metal of the RF core carries more current than the kit allows on
+       Metal1 at x and M1's drains.
+     - serious
+     - Not built yet: a table of every strap and via made by the layout scripts comes with the
+       redrawn core.
+     - Not run yet.
+   * - 26
+     - The main replica's source return puts it 11 to 17 mV above vss, and it is drawn unlike M1.
+     - moderate
+     - Not built yet: the replica is redrawn like M1 with the core.
+     - Not run yet.
+   * - 27
+     - M1's body is tied only at the core's ring.
+     - moderate
+     - Not built yet: a tap row under M1 comes with the redrawn core.
+     - Not run yet.
+   * - 28
+     - The IM3 slope is printed but never judged, and it is taken on the larger product, which
+       can change between the levels.
+     - moderate
+     - twotone prints both products' slopes at the best code and with the aux off, and two rows
+       of the project's own hold the aux-off slopes at 3 within 0.3. The passive floor deck also
+       runs with a known cubic at -90 dBc.
+     - twotone in CI (slope_off_lower and slope_off_upper rows). tests/test_passive_floor.py:
+       the cubic reads within 0.01 dB of its closed form. tt's best code at reltol 1e-6 with a
+       1 ps step: +6.85 against +6.83 dBm (doc/notes/twotone-convergence.md).
+   * - 29
+     - A failed two-tone run is quoted as a figure, and the schematic two-tone crashes.
+     - moderate
+     - A transient whose windows disagree runs once more with 60 ns of settling, doc/sweep.py
+       refuses a log without its final figures, make's targets fail on a failed simulation, and
+       the probed core's x is written under a name of its own.
+     - make corners: the ss_hot search finishes (code 31, +3.53 dBm). tests/test_sweep.py. The
+       model runs with --schematic at tt.
+   * - 30
+     - The function testbench's settling and off current are judged by nothing, the settling
+       error is not checked at the end of each window, and the off current is read while the
+       bypass capacitors still charge.
+     - minor
+     - Rows of the project's own for settle_ns (2 us), settle_error_lsb (0.5 LSB) and
+       supply_off_ua (10 uA), the error read just before each tone window, and the off current
+       read 1.0 to 1.195 us after the ramp (doc/notes/function-off-current.md).
+     - function at every corner in CI.

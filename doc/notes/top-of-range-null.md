@@ -27,10 +27,11 @@ it.
 ## Failures met
 
 - At ss_hot the upper-level transient at code 31 (-32 dBm per tone) failed the testbench's
-  settling check: its two windows differed by 1.41 dB in IM3, against 0.5 dB. At -83 dBc the
+  settling check: its two windows differed by 1.41 dB in IM3, against 0.5 dB. Near -71 dBc the
   product is small, so even a small drift of the bias between the windows shows in it. The
-  testbench therefore printed no
-  figures at ss_hot, and its lower-level figures are taken from its log.
+  testbench now runs such a transient once more with 60 ns of settling, and the ss_hot search
+  finishes: code 31 at +3.53 dBm, +3.55 dBm at the upper level after 60 ns
+  (doc/notes/twotone-convergence.md).
 - The best codes at ss_cold and ss_hot now lie at the end of the range, so the design's budget of
   3 codes from each end is missed there. Moving the string's top up by a few codes would put the
   second null inside the range, but it would also move every code at tt, and it was not tried

@@ -23,3 +23,21 @@ Every setting agrees within 0.1 dB, so the 2 ps step was taken with the tighter 
 The all-passive deck of `tests/test_passive_floor.py` shows IM3 at -234 dBc with these settings,
 far below the -110 dBc that the testbench needs. The passive deck reacts to the step, because a
 10 ps step there gave -66.5 dBc.
+
+## On the extracted core
+The twotone testbench's best code at tt (code 17, -38 dBm per tone, extracted core) was run once
+more at reltol 1e-6 with a 1 ps step limit, outside CI. It read +6.85 dBm against +6.83 dBm at
+the testbench's own settings, with IM3 at -89.7 dBc in both, and took 952 s against about
+350 s in the search.
+
+The passive floor deck now also runs with a known cubic shunt current at its output, whose IM3
+lies near -90 dBc, the level of the best code. It reads IIP3 within 0.01 dB of the closed form
+in both windows (tests/test_passive_floor.py).
+
+## Settling
+A run whose two windows differ by more than 0.5 dB in IM3 is run once more with 60 ns of
+settling in place of 20 ns. At ss_hot the upper level at code 31 (IM3 near -71 dBc) differed
+by 1.41 dB after 20 ns and by 0.23 dB after 60 ns, and read +3.55 dBm. The aux gate's bias
+network (Raux of 24 kohm against roughly 1.2 pF at ga, by hand) has a time constant near 30 ns,
+longer than the 20 ns settle, so the search's lower level at code 31 was also run with 100 ns of
+settling: +3.59 dBm, windows within 0.06 dB, against +3.53 dBm after 20 ns.
