@@ -57,3 +57,13 @@ code itself changed the model's IIP3 by at most 0.011 dB at the best codes of tt
 
 At code 0 MA's gate sits at vss and its current is leakage, whose residual over a span of a
 few picoamperes exceeds any useful bound, so the model leaves MA out there.
+
+## The planted bypass fault
+The planted fault that writes Cbc at a tenth of its 20 pF was chosen on the first cut of the
+model, which read -12.4 dBm at tt with it. With M2 driven by its own gate the model reads
++2.77 dBm at tt (against +6.83 dBm without the fault) and -2.82 dBm at ss_cold, above the -4 dBm
+row at every corner, and the stability testbench still gives a least K of 2.46 at tt. No row
+catches it, so it stays planted and is listed in `signoff/pending` as a miss. A second planted
+fault writes Cc, the aux gate's coupling capacitor, at a tenth of its 1 pF: MA then gets too
+little of the gate swing to cancel M1, and the model reads -4.61 dBm at ss_cold and -4.77 dBm at
+ss_hot, which the model's iip3 row catches.
