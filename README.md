@@ -30,11 +30,12 @@ through the kit's stock OpenROAD flow, whose netlist of kit cells is `circuit/su
 
 A Python model (`suil/model.py`) solves the whole small-signal network to third order by the
 method of nonlinear currents. It takes the admittances of every passive, the mixer and the drawn
-core, the DC sweeps of M1, MA, M2 and the mixer's on switch, and the capacitances of every
-terminal against bias, from runs that its testbench makes at each corner and mismatch sample. It
-gives gain, noise figure and IIP3 at every code, and its best code is where the two-tone search
-starts. The datasheet (`doc/datasheet.md`) is the user guide, with the curves and the account of
-the third-order analysis for this process and band.
+core, the drain currents of M1, MA and M2 each swept alone in its own vgs, vds and source
+voltage, the mixer's on switch, and the capacitances of every terminal against bias, from runs
+that its testbench makes at each corner and mismatch sample. Every fit reports its residual and
+is refused above a stated bound. It gives gain, noise figure and IIP3 at every code, and its best
+code is where the two-tone search starts. The datasheet (`doc/datasheet.md`) is the user guide,
+with the curves and the account of the third-order analysis for this process and band.
 
 The DAC's 31-segment rppd string hangs between two diode-connected replicas of MA at current
 densities about 80 apart, so each step is near 0.15 nUt at every temperature and a code sets
@@ -51,8 +52,8 @@ the drawn leaves as schematics, from `signoff sim signoff/suil.toml BENCH --sche
 wire loads left suil_lna once the leaves were drawn, so the schematic misses the layout's
 capacitance, and its match and its cancellation code differ from the extracted core's. *Model*
 is the Python model on the same corner's characterisation: the core's admittances at every code
-and the charges of x and d come from the extracted core, while the DC sweeps and gate charges of
-M1, MA and M2 come from the schematic's devices alone. The sign-off tool labels every row of
+and the charges of x, d and vbc come from the extracted core, while the DC sweeps and gate
+charges of M1, MA and M2 come from the schematic's devices alone. The sign-off tool labels every row of
 this configuration "met on the schematic", because the DAC, the coils and the top level are
 schematics, although the drawn leaves inside them are extracted.
 
@@ -69,48 +70,49 @@ schematics, although the drawn leaves inside them are extracted.
 | Least Rollett K, 0.1 to 20 GHz, every code (stability), extracted | 4.75 | 6.32 | 5.28 | 4.89 | 4.12 | above 1 |
 | Greatest abs(det S) (stability), extracted | 0.985 | 0.987 | 0.987 | 0.983 | 0.982 | below 1 |
 | Gain after enable and a code step, logic acting (function), extracted | 18.48 dB | 18.52 dB | 17.32 dB | 19.11 dB | 18.10 dB | at least 16 dB |
-| vaux settling after enable or the 31 to 0 step (function), extracted | 413 ns | 1260 ns | 559 ns | 342 ns | 254 ns | budget 2 us |
+| vaux settling after enable or the 31 to 0 step (function), extracted | 413 ns | 1259 ns | 560 ns | 342 ns | 254 ns | 2 us (own row) |
+| vaux error left just before each tone window (function), extracted | 0.0001 LSB | 0.005 LSB | 0.0001 LSB | 0.0002 LSB | 0.002 LSB | 0.5 LSB (own row) |
 | Least VDS over VDsat, tone on (function), extracted | 173 mV | 71 mV | 90 mV | 171 mV | 128 mV | budget 100 mV |
 | same, schematic | 167 mV | 68 mV | 85 mV | 174 mV | 129 mV | |
-| Supply current with en low, upper bound (function), extracted | 0.34 uA | 0.24 uA | 0.42 uA | 0.28 uA | 1.19 uA | budget 10 uA |
+| Supply current with en low, 1.0 to 1.195 us after the ramp (function), extracted | 0.052 uA | 0.028 uA | 0.103 uA | 0.048 uA | 1.05 uA | 10 uA (own row) |
 
 The function figures use a 2.44 GHz tone of -26 dBm, the peak of the two tones at the upper
 level. M1 is the device short of headroom at ss_cold and ss_hot, and the replica feed is at
-98 mV at ss_hot. The supply current with en low is read 150 to 195 ns after the supply ramp,
-while the bypass capacitors are still charging, so it bounds the leakage from above. Under mismatch (8 fixed-seed
-samples at tt, extracted) the gain runs from 18.46 to 18.99 dB and the supply power from 6.35 to
-7.18 mW.
+98 mV at ss_hot. The supply current with en low is read once it has settled, with en held low
+for 1.2 us (`doc/notes/function-off-current.md`). Settling, the error left at the end of each
+settling interval and the off current are rows of the design's own in `signoff/suil.toml`. Under
+mismatch (8 fixed-seed samples at tt, extracted) the gain runs from 18.46 to 18.99 dB and the
+supply power from 6.35 to 7.18 mW.
 
 | Two-tone, 2.40 and 2.48 GHz, -38 dBm per tone, extracted | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Model's best code | 14 | 31 | 31 | 1 | 29 |
+| Model's best code | 17 | 31 | 31 | 4 | 28 |
 | Best code of the search from the model's code | 17 | 31 | 31 | 5 | 28 |
 | IIP3 there | +6.83 dBm | -1.63 dBm | +3.53 dBm | -0.22 dBm | +1.18 dBm |
-| Best code of the earlier search from the DC trim's code | | 8 | 20 | 5 | 21 |
-| IIP3 there | | -3.90 dBm | +2.79 dBm | -0.22 dBm | +1.07 dBm |
 | IIP3 with the aux off (code 0) | -3.79 dBm | -4.67 dBm | -4.76 dBm | -1.45 dBm | -4.18 dBm |
 | Improvement over the aux off, best code | 10.62 dB | 3.04 dB | 8.29 dB | 1.24 dB | 5.36 dB |
-| IIP3 at the best code, -32 dBm per tone | +6.12 dBm | -1.28 dBm | failed the settling check | +0.38 dBm | +0.57 dBm |
-| IM3 slope at the best code and with the aux off | 3.24, 3.00 | 2.88, 2.90 | | 2.80, 2.92 | 3.20, 3.14 |
-| Transients of the search from the model's code | 12 | 5 | 6, then stopped | 13 | 13 |
+| IIP3 at the best code, -32 dBm per tone | +6.12 dBm | -1.28 dBm | +3.55 dBm | +0.38 dBm | +0.57 dBm |
+| IM3 slopes at the best code, lower and upper product | 3.44, 3.03 | 2.86, 2.88 | 0.76, 2.99 | 2.69, 2.80 | 3.53, 3.06 |
+| IM3 slopes with the aux off, lower and upper product | 3.00, 2.97 | 2.90, 2.84 | 2.97, 2.97 | 3.00, 2.89 | 3.14, 3.24 |
+| Transients of the search | 6 | 5 | 6 | 11 | 6 |
 
-The tt column is the twotone testbench in the CI run, whose search starts at the model's best
-code (14) and reached the transistors' best (17) in its second round. The other columns come from
-the same testbench run at each corner outside CI, one corner at a time as `make corners` runs it,
-and from its earlier search, which started from a probe code chosen by the DC trim and stepped one
-code at a time (run on the same circuit before the model landed). At ss_cold and ss_hot the model
-pointed at a second null at the top of the range that the earlier search never reached, and the
-transistors confirm it: ss_cold rises from -3.90 to -1.63 dBm. At ss_hot the upper-level run at
-code 31 failed the testbench's check that two consecutive windows agree (1.41 dB apart in IM3),
-so that search printed no figures and its lower-level figure is read from its log
-(`doc/notes/top-of-range-null.md`). IIP3 at the worst corner's best code (ss_cold, -1.63 dBm)
-now lies 2.4 dB above the -4 dBm that the specification sets at the worst corner, a row that
-the model judges. The specification binds the improvement at tt only (at least 6 dB). The cold
-corners and ff_hot fall short of the design's own budget of 6 dB at every corner, for the
-reason written up in `doc/notes/cold-corner-cancellation.md`, and the best codes at ss_cold and
-ss_hot sit at the top of the range, short of the budget of 3 codes from each end. On the schematic the
-same testbench gives 5.6 dB at tt (code 14, +1.38 dBm against -4.23 dBm), because the layout's
-capacitance is part of the design.
+The tt column is the twotone testbench in the CI run; the others come from the same testbench
+run at each corner outside CI, one corner at a time, as `make corners` runs it (this revision's
+runs, on the same circuit as CI). Each search starts at the model's best code and ran one round
+(two at ff_cold). The IM3 slope of 3 within 0.3 binds with the aux off, in two rows of the
+design's own at tt; at the best code higher orders show, most at ss_hot, whose lower product
+sits on its null. At ss_hot the upper-level run at code 31 disagreed between its two windows
+after the 20 ns settle (1.41 dB in IM3), so the testbench ran it once more with 60 ns and
+finished. The same code's lower level read +3.59 dBm after 100 ns of settling against +3.53 dBm
+after 20 ns (`doc/notes/twotone-convergence.md`). tt's best code read +6.85 dBm when run once at
+reltol 1e-6 with a 1 ps step.
+
+IIP3 at the worst corner's best code (ss_cold, -1.63 dBm) lies 2.4 dB above the -4 dBm that the
+specification sets at the worst corner, a row that the model judges. The specification binds
+the improvement at tt only (at least 6 dB). The cold corners and ff_hot fall short of the
+design's own budget of 6 dB at every corner, for the reason written up in
+`doc/notes/cold-corner-cancellation.md`, and the best codes at ss_cold and ss_hot sit at the top
+of the range, short of the budget of 3 codes from each end.
 
 The block checks at the crossings of the ranges, and the aux gate's mismatch in codes, are in
 `doc/notes/crossings.md`. The design choices and every failure met on the way are written up in
@@ -122,23 +124,25 @@ the residue into quadrature, so M2 was narrowed to 520 um.
 
 | Model, same corners (`make sweep`) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Best code | 14 | 31 | 31 | 1 | 29 |
-| IIP3 at the best code | +0.78 dBm | -4.43 dBm | -0.00 dBm | -4.06 dBm | +5.42 dBm |
-| IIP3 with the aux off | -3.50 dBm | -5.59 dBm | -4.79 dBm | -3.90 dBm | -3.88 dBm |
-| Gain and NF at the best code | 18.80, 2.53 dB | 19.28, 2.04 dB | 18.22, 2.91 dB | 19.22, 2.07 dB | 18.81, 2.89 dB |
+| Best code | 17 | 31 | 31 | 4 | 28 |
+| IIP3 at the best code | +6.83 dBm | -2.20 dBm | +1.69 dBm | -0.24 dBm | +1.50 dBm |
+| IIP3 with the aux off | -4.14 dBm | -4.87 dBm | -4.99 dBm | -1.60 dBm | -4.42 dBm |
+| Gain and NF at the best code | 18.84, 2.53 dB | 19.28, 2.04 dB | 18.22, 2.91 dB | 19.23, 2.07 dB | 18.76, 2.90 dB |
+| Model less two-tone, aux off | -0.35 dB | -0.20 dB | -0.23 dB | -0.15 dB | -0.24 dB |
+| Model less two-tone, at the two-tone's best code | 0.00 dB | -0.57 dB | -1.84 dB | -0.05 dB | +0.32 dB |
 
-At tt and the hot corners the model agrees with the two-tone testbench within 0.5 dB away from
-the null: at tt, code 0 reads -3.50 against -3.79 dBm, and code 7, the earlier search's probe in
-the CI run before the model, -1.45 against -1.94 dBm; at ss_hot code 12 reads -2.41 against
--2.38 dBm. At the model's best code at tt, the agreement testbench in CI ran a two-tone at code
-14 and read +1.99 dBm against the model's +0.78 dBm, 1.2 dB apart. Near the null the model's
-residue is turned from the transistors' (157 against 145 degrees at tt and code 0, from the
-phasors of the CI two-tone), so its null is shallower and three codes low. At the cold corners,
-where M2's term is three times M1's, it reads low even with the aux off (0.9 dB at ss_cold and
-2.5 dB at ff_cold). Its row at the worst corner (at least -4 dBm) therefore misses at ss_cold and
-ff_cold, and stands in `signoff/pending`. Under mismatch (8 samples at tt, CI) the model's IIP3
-runs from -2.23 to +6.01 dBm at each sample's own best code, codes 12 to 16. The first cut of
-the model and how it was mended are in `doc/notes/model-first-cut.md`.
+The model takes each core device's drain current in its own vgs, vds and source voltage, so M2 is
+driven by its gate as well as by x and d (`doc/notes/model-cascode-gate.md`). Its best code is the
+two-tone search's at every corner but ff_cold, where it is one code low on a curve that is flat
+within 0.05 dB from code 3 to 6. It holds the two-tone within 0.6 dB at code 0 and at the best
+code at every corner except ss_hot, where it reads 1.8 dB low at codes 30 and 31 (1.9 dB at code
+31 against the 100 ns run); that corner stands in `signoff/pending`. Its row at every corner (at
+least -4 dBm) is met, worst at ss_cold with -2.20 dBm. With every fit window halved or doubled
+(`make windows`), the worst corner's figure moves by 0.05 and 0.38 dB. Under mismatch (8 samples
+at tt, CI) the model's IIP3 runs from +1.30 to +6.44 dBm at each sample's own best code, codes 14
+to 16 and, for three samples, 30 or 31 on the second null at the top of the range. The agreement
+testbench in CI ran a two-tone at the model's code at tt and read +6.83 dBm at code 17 against the
+model's +6.83 dBm, 0.004 dB apart.
 
 In CI, the control logic's testbench runs every en and code combination and a reset test with
 en low and the code unknown in Icarus: no failure and no unknown output. The stock flow gives 58.1 ns
@@ -159,7 +163,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages, then runs the amplifier's rf, stability and function testbenches at tt and prints their figures |
+| `make` | Installs the Python packages, draws the core, then runs the amplifier's rf, stability and function testbenches at tt side by side and prints their figures |
 | `make test` | Installs the Python packages, runs the pytest tests, draws the core, then runs `signoff run` on every configuration in `signoff/` (this is what CI runs) |
 
 The other targets run outside CI:
@@ -169,7 +173,8 @@ The other targets run outside CI:
 | `make layout` | Draws suil_rf and suil_mirror into `build/layout/` (`LAYOUT_CELLS=suil_rf` for one cell) |
 | `make twotone` | The two-tone testbench at tt alone, into `build/corners/tt` |
 | `make corners` | The two-tone testbench at ss_cold, ss_hot, ff_cold and ff_hot, one corner at a time |
-| `make sweep` | The model at every code and corner, beside the two-tone points of `make twotone` and `make corners`, into `doc/datasheet/sweep.csv` |
+| `make sweep` | The model at every code and corner, beside the two-tone points of `make twotone` and `make corners`, into `doc/datasheet/sweep.csv`; a two-tone log without its final figures is refused |
+| `make windows` | The model again from `make sweep`'s characterisations, with every fit window halved and doubled |
 | `make curves` | The rf testbench at tt, ss_hot and ff_cold, then the datasheet's plots in `doc/datasheet/` |
 | `make logic` | The control logic's Icarus testbench and reset test |
 | `make flow` | The stock OpenROAD flow on the control logic, with its timing and violations |
@@ -220,9 +225,12 @@ be on the path. The Python packages are numpy, scipy, scikit-rf, matplotlib and 
 Both come from `signoff run signoff/suil_rf.toml` and `signoff run signoff/suil_mirror.toml`
 in the CI run. The layout fault in `tests/faults/` leaves one M1 drain column off the x strap,
 and LVS catches it. One circuit fault writes the source coil as 1.5 nH, and the gain row catches
-it. The other writes the cascode gate's bypass 11.55 um wide for 115.5 um, which drops the
-model's IIP3 at tt from +0.78 to -12.4 dBm, and the model's mismatch row catches it. The logic
-fault leaves select bit 0 ungated by en, and the logic testbench catches it.
+it. Another writes the aux gate's coupling capacitor Cc 2.58 um wide for 25.8 um, so MA gets too
+little of the gate swing to cancel M1, and the model's iip3 row catches it (-4.61 dBm at ss_cold
+and -4.77 dBm at ss_hot). A third writes the cascode gate's bypass 11.55 um wide for 115.5 um:
+it moves the model's IIP3 at tt from +6.83 to +2.77 dBm, no row catches it, and it stands in
+`signoff/pending` as a listed miss. The logic fault leaves select bit 0 ungated by en, and the
+logic testbench catches it.
 
 ## Testbenches and CPU time
 

@@ -12,8 +12,7 @@ Each figure below names the run that made it and says whether it comes from the 
 (the drawn RF core and bias mirrors, extracted, inside the schematic top level), the schematic,
 or the model. *CI* is `.ci/run` on a fresh clone (`signoff run signoff/suil.toml`). *Corners*
 is the two-tone testbench run at each extreme corner outside CI, one corner at a time as `make
-corners` runs it, together with its earlier search from the DC trim's code on the same circuit.
-*Sweep* is `make sweep`.
+corners` runs it. *Sweep* is `make sweep`.
 
 ## Pins
 
@@ -45,8 +44,8 @@ Hold en low while vdd ramps. With en low the bias and DAC currents are off and t
 selects leaf 0, so MA is off whatever the code pins hold. Raise en, then set the code. vaux
 settles within 2 us of en or of a code step. Choose the code by measuring IM3 at a few codes
 around the typical best code and taking the one where both products are lowest. The best code
-depends on the corner (table below), and the model's code is only a starting point: it lies
-three codes from the transistors' best at tt and within four codes at the other corners.
+depends on the corner (table below). The model's code is a good starting point: it is the
+transistors' best at four corners and one code from it at ff_cold.
 
 ## Performance
 
@@ -63,7 +62,7 @@ temperature extremes, tt at 1.2 V and 27 C), each at the code that the row names
 | Greatest abs(det S), same span | 0.982 | 0.985 | 0.987 | below 1 | extracted, CI |
 | Two-tone IIP3, best code, -38 dBm per tone | -1.63 dBm (ss_cold, code 31) | +6.83 dBm (code 17) | +6.83 dBm (tt) | stretch 0 dBm at tt | extracted, CI (tt) and corners |
 | Two-tone IIP3 over the aux off | 1.24 dB (ff_cold) | 10.62 dB | 10.62 dB (tt) | at least 6 dB at tt | extracted, CI (tt) and corners |
-| Model IIP3, best code | -4.43 dBm (ss_cold, not met) | +0.78 dBm (code 14) | +5.42 dBm | at least -4 dBm at the worst corner | model, sweep |
+| Model IIP3, best code | -2.20 dBm (ss_cold, code 31) | +6.83 dBm (code 17) | +6.83 dBm (tt) | at least -4 dBm at the worst corner | model, sweep and CI |
 | Model IIP3 under mismatch, 8 samples at tt, each at its own best code | -2.23 dBm | | +6.01 dBm | at least -4 dBm | model, CI |
 | Model against the two-tone, tt, model's best code | | 1.21 dB | | at most 3 dB | model and extracted, agreement testbench, CI |
 | Gain after enable and a code step, logic acting | 17.32 dB (ss_hot) | 18.48 dB | 19.11 dB | at least 16 dB | extracted, function testbench, CI |
@@ -78,8 +77,8 @@ temperature extremes, tt at 1.2 V and 27 C), each at the code that the row names
 The noise figure is from .noise, which ngspice runs with every device and resistor noisy at the
 corner's temperature and the source referred to 290 K. The two-tone IIP3 is the lower of the
 two IM3 products' figures, from a transient at -38 dBm per tone with both tones' fundamentals and
-products on one 12.5 ns window. The supply current with en low is read 150 to 195 ns after the
-supply ramp, while the bypass capacitors still charge, so it is an upper bound.
+products on one 12.5 ns window. The supply current with en low is read 1.0 to 1.195 us after the
+supply ramp, once it has settled.
 
 ## Curves
 
@@ -95,8 +94,8 @@ Noise figure at the trimmed code, extracted core, .noise, same runs.
 ![IIP3 against code](datasheet/iip3_code.png)
 
 IIP3 against code at tt, ss_hot and ss_cold: the lines are the model (`make sweep`), the points
-are the two-tone testbench on the extracted core at the codes its search ran (CI at tt, the
-earlier search elsewhere). The table behind the plot is `datasheet/sweep.csv`, written by
+are the two-tone testbench on the extracted core at the codes its search ran (CI at tt, make
+corners elsewhere). The table behind the plot is `datasheet/sweep.csv`, written by
 `doc/sweep.py`.
 
 ![RF core layout](layout/suil_rf.png)
@@ -106,28 +105,20 @@ strap, M2 as its own array, and node x as one strap that stays off M1's gates.
 
 ## Best codes at each corner
 
-| Corner | Two-tone best code | IIP3 there | Earlier search's best | Model best code | Model IIP3 there |
+| Corner | Two-tone best code | IIP3 there | Aux off | Model best code | Model IIP3 there |
 |---|---|---|---|---|---|
-| tt | 17 | +6.83 dBm | 17 | 14 | +0.78 dBm |
-| ss_cold | 31 | -1.63 dBm | 8, -3.90 dBm | 31 | -4.43 dBm |
-| ss_hot | 31 | +3.53 dBm | 20, +2.79 dBm | 31 (17 is within 0.43 dB) | -0.00 dBm |
-| ff_cold | 5 | -0.22 dBm | 5, -0.22 dBm | 1 | -4.06 dBm |
-| ff_hot | 28 | +1.18 dBm | 21, +1.07 dBm | 29 (19 is within 1.2 dB) | +5.42 dBm |
+| tt | 17 | +6.83 dBm | -3.79 dBm | 17 | +6.83 dBm |
+| ss_cold | 31 | -1.63 dBm | -4.67 dBm | 31 | -2.20 dBm |
+| ss_hot | 31 | +3.53 dBm | -4.76 dBm | 31 | +1.69 dBm |
+| ff_cold | 5 | -0.22 dBm | -1.45 dBm | 4 | -0.24 dBm |
+| ff_hot | 28 | +1.18 dBm | -4.18 dBm | 28 | +1.50 dBm |
 
-Two-tone codes come from CI at tt and from the two-tone testbench run from the model's code at
-the other corners, beside its earlier search from the DC trim's code; model codes come from
-`make sweep`. At ss_cold and ss_hot the model pointed at a second null at the top of the range,
-which the transistors confirm and the earlier search never reached, so the best codes there sit
-at the end of the range (`notes/top-of-range-null.md`). The model
-chooses among codes 1 to 31, so at ff_cold its code 1 reads below its own aux-off figure. At the
-cold corners the two-tone curve is nearly flat, so the code matters little there. Away from the
-null, at tt and the hot corners, the model holds the two-tone within 0.5 dB (tt code 0: -3.50
-against -3.79 dBm; code 7, the earlier search's probe in the CI run before the model: -1.45
-against -1.94 dBm; ss_hot code 12: -2.41 against -2.38 dBm).
-At the cold corners it reads low even with the aux off (ss_cold -5.59 against -4.67 dBm,
-ff_cold -3.90 against -1.45 dBm). Near the null its residue is turned
-by about 15 degrees, so it finds a shallower null two to three codes low at tt, and at ss_hot
-and ff_hot it also rises again towards code 31, where no two-tone was run.
+Two-tone codes come from CI at tt and from make corners elsewhere, each search starting at the
+model's code; model codes come from `make sweep`. At ss_cold and ss_hot the best code is a second
+null at the top of the range (`notes/top-of-range-null.md`). At ff_cold codes 3 to 6 lie within
+0.05 dB of each other, so the code matters little there. The model holds the two-tone within
+0.6 dB with the aux off and at the best code at every corner except ss_hot, where it reads
+1.8 dB low near code 31 (`notes/model-cascode-gate.md`).
 
 ## The third-order analysis for this process and band
 
@@ -160,36 +151,37 @@ five things changed.
 
 | Source, with its interactions | Code 0 | Code 17 |
 |---|---|---|
-| M1 and MA drain currents (vgs, vds and cross terms) | 0.50 at 113 degrees | 0.42 at 78 degrees |
-| M2, through node x's capacitance | 0.11 at -76 degrees | 0.09 at -61 degrees |
+| M1's drain current (vgs, vds, source and cross terms) | 0.48 at 119 degrees | 0.48 at 119 degrees |
+| MA's drain current | 0 | 0.26 at -11 degrees |
+| M2, driven by its gate, x and d | 0.04 at -15 degrees | 0.06 at 15 degrees |
 | On switch of the mixer | 0.09 at 31 degrees | 0.09 at 31 degrees |
-| MA's gate charge | 0.00 | 0.15 at -98 degrees |
-| Other charges (M1's gate, x, d, rfout) | 0.07 at 101 degrees | 0.07 at 102 degrees |
-| All together | 0.30 at 157 degrees | 0.09 at -100 degrees |
+| MA's gate charge | 0 | 0.14 at -98 degrees |
+| Other charges (M1's gate, x, d, vbc, rfout) | 0.06 at 105 degrees | 0.06 at 106 degrees |
+| All together | 0.35 at 142 degrees | 0.02 at 154 degrees |
 
 The unit is the IM3 phasor at rfout over F1^2 conj(F2), the product of the tones' phasors, in
-1/V^2; it depends on neither the time origin nor the level. The two-tone testbench gives 0.32 at
-145 degrees at code 0 and 0.02 to 0.03 at code 17 (CI). Taken alone, M2's term is the largest of
-all (0.50 at -111 degrees), because its distortion escapes through node x's capacitance, which
-grows with the 520 um cascode, but its second-order interaction with M1 takes most of it back.
-A3's phase is therefore set by M1's own term with its products through x and the source, turned
-by the mixer's and the charges' terms, and not by Ls. MA's drain term and its gate charge
-together have to line up against that sum, which they do at tt and the hot corners but not at
-the cold ones, where the aux device gains 1.2 to 3.0 dB over the aux off. The same effect, a
-phase between the paths that moves with bias, is the subject of "Third-order distortion
-cancellation considering phase difference in a 60 GHz band CMOS low-noise amplifier" (Seo,
-Minami, Okada and Matsuzawa, introduction and simulation sections), which corrects it with a
-transmission line at 60 GHz.
+1/V^2; it depends on neither the time origin nor the level. The two-tone testbench gave 0.32 at
+145 degrees at code 0 and 0.02 to 0.03 at code 17 (CI of the previous revision, same circuit).
+Taken alone, M2's term is nearly as large as M1's (0.34 at -113 degrees), because its
+distortion escapes through node x's capacitance, which grows with the 520 um cascode, but its
+second-order interaction with M1 takes most of it back. A3's phase is therefore set by M1's own
+term with its products through x and the source, turned by the mixer's and the charges' terms,
+and not by Ls. MA's drain term and its gate charge together have to line up against that sum,
+which they do at tt and the hot corners but not at the cold ones, where the aux device gains
+1.2 to 3.0 dB over the aux off. The same effect, a phase between the paths that moves with bias,
+is the subject of "Third-order distortion cancellation considering phase difference in a 60 GHz
+band CMOS low-noise amplifier" (Seo, Minami, Okada and Matsuzawa, introduction and simulation
+sections), which corrects it with a transmission line at 60 GHz.
 
 ## Open items
 
 These stand in `signoff/pending` and CI prints them:
 
-- The model's IIP3 row at the worst corner: the model reads -4.43 dBm at ss_cold and -4.06 dBm at
-  ff_cold, where the two-tone testbench on the extracted core gives -1.63 and -0.22 dBm. The model
-  is low at the cold corners (see `notes/model-first-cut.md`).
+- The model reads 1.8 dB below the two-tone at ss_hot's best code (`notes/model-cascode-gate.md`).
 - The best codes at ss_cold and ss_hot lie at the top of the range, short of the design's 3 codes
   from each end (`notes/top-of-range-null.md`).
 - Headroom at ss_cold and ss_hot (71 and 90 mV against the design's 100 mV) and the aux device's
   small gain over the aux off at the cold corners (`notes/headroom-at-the-extremes.md`,
   `notes/cold-corner-cancellation.md`).
+- The planted fault that writes the cascode gate's bypass at a tenth is caught by no row, and
+  stands as a listed miss.
