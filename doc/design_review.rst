@@ -81,10 +81,9 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
        target.
      - twotone runs the model at its corner, then in one round the model's best code with its
        neighbours, the aux off at both levels and the model's code at the upper level, then steps
-       outward up to three codes a round, each at both levels, until both neighbours of the best
-       code read lower, with 13 transients as its limit and up to six ngspice processes at once,
-       because by then the other testbenches have finished. On the extracted core each transient
-       takes about 280 s, so CI's wall time is set by this search (README).
+       outward up to two codes a round, each at both levels, until both neighbours of the best
+       code read lower, with 10 transients as its limit and up to six ngspice processes at once.
+       In CI it ran the one round of six transients, which sets CI's wall time (README).
    * - 7
      - At ss, -40 C and 1.08 V a 5/0.13 um transmission gate near 0.55 V conducts about 35 uS, so
        the tree cannot settle within 1 us behind a large bypass.
@@ -136,22 +135,20 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - serious
      - The model will enter the gate charges of M1 and MA as jw-weighted sources.
      - The model fits the capacitance of every terminal against each gate's voltage on M1 and MA,
-       and against x and d on the drawn core, and enters each as a jw-weighted charge. At tt and
-       code 17 MA's gate charge moves IM3 by a third as much as all of M1's and MA's drain currents
-       (datasheet). agreement, tt: 1.2 dB at the model's code 14. Checked away from the null too:
-       code 0 within 0.3 dB and code 7 within 0.5 dB of the two-tone (README).
+       and against x, d and vbc on the drawn core, and enters each as a jw-weighted charge. At tt
+       and code 17 MA's gate charge moves IM3 by about half as much as MA's drain current
+       (datasheet). agreement, tt: 0.004 dB at the model's code 17 (CI). Checked away from the
+       null too: code 0 within 0.35 dB of the two-tone at every corner (README).
    * - 14
      - A two-tone that trusts the model's code to one step can miss the best code by two or
        three codes.
      - serious
      - twotone steps outward from its predicted code until both neighbours of the best code read
        lower, with a transient count as its limit.
-     - twotone starts at the model's best code, steps up to three codes a round and prints its
-       search and whether both neighbours were run. At tt the model's code is 14 and the
-       transistors' best is 17, which the search reached in its second round (CI). Run from the
-       model's code at the other corners (make corners), the search ended within four codes of
-       it: at ss_cold and ss_hot on a second null at code 31 that the earlier search never
-       reached, and at ff_cold on code 5 from the model's code 1 (doc/notes/top-of-range-null.md).
+     - twotone starts at the model's best code, steps up to two codes a round and prints its
+       search and whether both neighbours were run. With the corrected model (finding 21) the
+       search's best code is the model's at tt (17, one round of six transients in CI), ss_cold,
+       ss_hot and ff_hot, and one code above it at ff_cold (5 from 4, two rounds), make corners.
    * - 15
      - M1 and M2 cannot share one diffusion, and a strap over M1's gate fingers couples x to gm
        with a Miller factor near 1.5.

@@ -226,8 +226,8 @@ Both come from `signoff run signoff/suil_rf.toml` and `signoff run signoff/suil_
 in the CI run. The layout fault in `tests/faults/` leaves one M1 drain column off the x strap,
 and LVS catches it. One circuit fault writes the source coil as 1.5 nH, and the gain row catches
 it. Another writes the aux gate's coupling capacitor Cc 2.58 um wide for 25.8 um, so MA gets too
-little of the gate swing to cancel M1, and the model's iip3 row catches it (-4.61 dBm at ss_cold
-and -4.77 dBm at ss_hot). A third writes the cascode gate's bypass 11.55 um wide for 115.5 um:
+little of the gate swing to cancel M1, and the model's iip3 row catches it at three of the five
+corners (worst -4.77 dBm at ss_hot, CI). A third writes the cascode gate's bypass 11.55 um wide for 115.5 um:
 it moves the model's IIP3 at tt from +6.83 to +2.77 dBm, no row catches it, and it stands in
 `signoff/pending` as a listed miss. The logic fault leaves select bit 0 ungated by en, and the
 logic testbench catches it.

@@ -63,13 +63,14 @@ temperature extremes, tt at 1.2 V and 27 C), each at the code that the row names
 | Two-tone IIP3, best code, -38 dBm per tone | -1.63 dBm (ss_cold, code 31) | +6.83 dBm (code 17) | +6.83 dBm (tt) | stretch 0 dBm at tt | extracted, CI (tt) and corners |
 | Two-tone IIP3 over the aux off | 1.24 dB (ff_cold) | 10.62 dB | 10.62 dB (tt) | at least 6 dB at tt | extracted, CI (tt) and corners |
 | Model IIP3, best code | -2.20 dBm (ss_cold, code 31) | +6.83 dBm (code 17) | +6.83 dBm (tt) | at least -4 dBm at the worst corner | model, sweep and CI |
-| Model IIP3 under mismatch, 8 samples at tt, each at its own best code | -2.23 dBm | | +6.01 dBm | at least -4 dBm | model, CI |
-| Model against the two-tone, tt, model's best code | | 1.21 dB | | at most 3 dB | model and extracted, agreement testbench, CI |
+| Model IIP3 under mismatch, 8 samples at tt, each at its own best code | +1.30 dBm | | +6.44 dBm | at least -4 dBm | model, CI |
+| Model against the two-tone, tt, model's best code (17) | | 0.004 dB | | at most 3 dB | model and extracted, agreement testbench, CI |
 | Gain after enable and a code step, logic acting | 17.32 dB (ss_hot) | 18.48 dB | 19.11 dB | at least 16 dB | extracted, function testbench, CI |
 | Gain under mismatch, 8 samples at tt | 18.46 dB | | 18.99 dB | at least 16 dB | extracted, CI |
 | Supply power under mismatch, 8 samples at tt | 6.35 mW | | 7.18 mW | at most 10 mW | extracted, CI |
-| vaux settling after en or the 31 to 0 step | 254 ns | 413 ns | 1260 ns (ss_cold) | 2 us (design) | extracted, function testbench, CI |
-| Supply current with en low, less iref, upper bound | 0.24 uA | 0.34 uA | 1.19 uA (ff_hot) | 10 uA (design) | extracted, function testbench, CI |
+| vaux settling after en or the 31 to 0 step | 254 ns | 413 ns | 1259 ns (ss_cold) | 2 us (design) | extracted, function testbench, CI |
+| vaux error left before each tone window | | 0.0001 LSB | 0.005 LSB (ss_cold) | 0.5 LSB (design) | extracted, function testbench, CI |
+| Supply current with en low, less iref | 0.028 uA | 0.052 uA | 1.05 uA (ff_hot) | 10 uA (design) | extracted, function testbench, CI |
 | Control logic: failed checks, unknown outputs after reset | | 0, 0 | | 0, 0 | RTL in Icarus, logic testbench, CI |
 | Control logic: setup and hold slack, slow and fast, 5% derate | | 58.1 ns, 40.2 ns | | at least 0 | flow testbench, CI |
 | Control logic: routing and DRC violations | | 0 | | 0 | flow testbench, CI |
@@ -141,7 +142,8 @@ five things changed.
 3. **The loaded tank.** An unloaded tank of Q 10 turns the phase of the output-side terms by up
    to 40 degrees between 2.32 and 2.56 GHz, so the lower and upper products null at different
    codes. Rq loads it to a Q near 3, and both products now null within two codes of each other
-   (the lower one at code 18 and the upper one at code 16 at tt, two-tone in CI).
+   (the lower one at code 18 and the upper one at code 16 at tt, two-tone in the previous
+   revision's CI, on the same circuit).
 4. **Ls below its planned window.** With the input Q set by Lg, the 50 ohm real part needs only
    0.15 nH, under the 0.45 to 0.7 nH that the published choice of A3's phase asks for. Ls is now
    too small to set that phase.
