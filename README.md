@@ -234,28 +234,31 @@ logic testbench catches it.
 
 ## Testbenches and CPU time
 
-Measured in `.ci/run` in a fresh clone with an empty HOME on 8 cores, with the drawn leaves
-extracted. Every ngspice run uses one thread. The CPU figures are those that each command
-testbench prints for its own ngspice runs, so they grow when the cores are shared.
+Measured in one run of `.ci/run` on commit 7d32f45, in a fresh clone with an empty HOME on
+8 cores, with the drawn leaves extracted. Every ngspice run uses one thread. The CPU figures are
+those that each command testbench prints for its own ngspice runs, so they grow when the cores
+are shared; the wall times of function, flow, twotone and agreement are read from the times of
+their logs in `build/signoff/suil/spec`.
 
 | Work | Runs | CPU each | In all |
 |---|---|---|---|
-| rf (trim sweep, AC and .noise at all 32 codes, two idle transients) | 13 | 110 to 311 s | 2264 s of CPU |
-| stability (S-parameters at all 32 codes) | 5 | 40 to 135 s | 430 s of CPU |
-| function (4.34 us transient of the whole circuit from a supply ramp) | 5 | not printed by the deck | |
-| model (operating points, admittances, DC sweeps, capacitances and noise, then the model) | 13 | 28 to 33 s | 388 s of CPU |
-| agreement (the model, then one two-tone transient) | 1 | 444 s | 444 s of CPU |
-| twotone (the model, then 12 transients of 45 ns in two rounds of up to 6 at once) | 1 | 4605 s | 4605 s of CPU, the longest path |
-| logic (Icarus testbench and reset test) and flow (stock OpenROAD flow, 2 cores) | 2 | | 62 s of wall time for the flow |
-| planted faults (gain at every corner, model IIP3 under mismatch, logic) | 3 | | 412 s of wall time, run side by side |
+| rf (trim sweep, AC and .noise at all 32 codes, two idle transients) | 13 | 62 to 228 s | 1356 s of CPU |
+| stability (S-parameters at all 32 codes) | 5 | 27 to 116 s | 249 s of CPU |
+| function (5.34 us transient of the whole circuit from a supply ramp) | 5 | not printed by the deck | 249 to 272 s of wall time each |
+| model (operating points, admittances, DC sweeps, capacitances and noise, then the model) | 13 | 43 to 53 s | 625 s of CPU |
+| agreement (the model, then one two-tone transient) | 1 | 450 s | 673 s of wall time |
+| twotone (the model, then 6 transients in one round about the model's best code) | 1 | 2492 s | 710 s of wall time, the longest path |
+| logic (Icarus testbench and reset test) and flow (stock OpenROAD flow, 2 cores) | 2 | | 66 s of wall time for the flow |
+| planted faults (whole-circuit gain at tt, model IIP3 at every corner twice, logic) | 4 | | 138 s of wall time, run side by side |
 | suil_rf and suil_mirror (DRC, LVS, extraction, own rows, layout fault) | 2 | | under 30 s of wall time |
-| pytest (134 tests) | 1 | | 1.8 s |
+| pytest (179 tests) | 1 | | 2.1 s |
 
-The sign-off of the amplifier took 1213 s of wall time in its specification check, and all of
-`.ci/run` took 27 min 39 s of wall time, ending in SIGNOFF OPEN for the amplifier (its only open
-item is the model's IIP3 row at the worst corner, which stands in `signoff/pending`) and SIGNOFF
-PASS for both drawn blocks. A second run of `.ci/run` on the final commit, whose changes after
-that run are in documents, make targets outside CI and the pending list's reasons, ended the
-same way but took 33 min 16 s (1471 s in the specification check and 494 s in the faults), so
-CI's wall time varies by about 5 minutes from run to run and can pass the 30 minutes it aims at. Each two-tone transient takes 250 to 320 s on the extracted core, so
-the two rounds of the search set CI's wall time.
+The amplifier's specification check took 793 s of wall time and its faults 138 s. All of
+`.ci/run` took 18 min 49 s of wall time (1129 s from the README's first command to the end of
+`make test`), ending in SIGNOFF OPEN for the amplifier (its only open item is the planted
+cascode-bypass fault that no row catches, a listed miss in `signoff/pending`) and SIGNOFF PASS
+for both drawn blocks. The rest of the time, about three minutes, is `make`'s rf, stability
+and function runs at tt and the drawing of the layouts; this is 1129 s less the times that
+signoff printed, not a separate measurement. Earlier revisions took 27 to 33 minutes, when the
+two-tone search ran two rounds of transients.
+
