@@ -206,8 +206,9 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
        device's controls against its terminals in the core's schematic, and M1 alone against its
        closed form. The model's best code equals the two-tone's at every corner but ff_cold,
        where it is one code off on a curve flat within 0.05 dB (make corners). The model's iip3
-       row is met at every corner in CI. At ss_hot the model reads 1.9 dB low at code 31,
-       listed in signoff/pending.
+       row is met at every corner in CI. At ss_hot the model reads 1.9 dB low at code 31; three
+       recorded attempts (charges at the code, fit windows, a charge sweep of the source node)
+       moved it by 0.32 dB at most, and it is listed in signoff/pending.
    * - 22
      - No fit is checked. A 0.1% step in the aux device's sweep near 0.51 V at ss_cold moved the
        model's figure there by 1.8 dB when the gate window was halved.

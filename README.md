@@ -136,7 +136,8 @@ driven by its gate as well as by x and d (`doc/notes/model-cascode-gate.md`). It
 two-tone search's at every corner but ff_cold, where it is one code low on a curve that is flat
 within 0.05 dB from code 3 to 6. It holds the two-tone within 0.6 dB at code 0 and at the best
 code at every corner except ss_hot, where it reads 1.8 dB low at codes 30 and 31 (1.9 dB at code
-31 against the 100 ns run); that corner stands in `signoff/pending`. Its row at every corner (at
+31 against the 100 ns run); three recorded attempts at that gap moved it by 0.32 dB at most
+(`doc/notes/model-cascode-gate.md`), and it stands in `signoff/pending`. Its row at every corner (at
 least -4 dBm) is met, worst at ss_cold with -2.20 dBm. With every fit window halved or doubled
 (`make windows`), the worst corner's figure moves by 0.05 and 0.38 dB. Under mismatch (8 samples
 at tt, CI) the model's IIP3 runs from +1.30 to +6.44 dBm at each sample's own best code, codes 14

@@ -67,3 +67,29 @@ catches it, so it stays planted and is listed in `signoff/pending` as a miss. A 
 fault writes Cc, the aux gate's coupling capacitor, at a tenth of its 1 pF: MA then gets too
 little of the gate swing to cancel M1, and the model reads -4.61 dBm at ss_cold and -4.77 dBm at
 ss_hot, which the model's iip3 row catches.
+
+## The gap at ss_hot
+At ss_hot the model reads +1.69 dBm at code 31 where the two-tone gives +3.53 dBm (+3.59 dBm
+with 100 ns of settling), and it reads 1.2 to 1.9 dB low from code 20 up; at the other four
+corners it holds within 0.6 dB. The two-tone at code 31 reads +3.53 dBm at -38 dBm per tone and
++3.55 dBm at -32 dBm, so the transistors' figure is a third-order one and the gap is the
+model's. Three attempts, each run on the characterisation of the extracted core at ss_hot:
+
+1. The x, d and vbc charges taken at the code in place of code 0: 0.011 dB or less.
+2. Every fit window halved and doubled: +1.69 dBm moved to +2.01 dBm at most (table above).
+3. The source node's own charge sweep, which the model lacks: s swept alone at every code with
+   both gates carried along (so the body terms of the gate charges and the junctions at s move
+   while vgs holds), entered in the network as charges controlled by s. The model's IIP3 moved
+   by 0.01 dB or less at ss_hot (code 31 +1.69 dBm, code 19 +1.67 dBm) and at tt (code 17
+   +6.83 dBm); the fits of those charges left residuals below 3e-5 of their span. The 32 extra
+   copies of the drawn core in the capacitance deck took that deck from 26 s to 1500 s, and
+   since the charges changed nothing they were not kept (scratch run outside CI, model testbench
+   at tt and ss_hot).
+
+Turning off groups of terms in the model at ss_hot's code 31 shows where the figure is set: the
+switch's current (+1.69 to -0.54 dBm without it), MA's gate charge (-1.13 dBm without it), M1
+(-5.66 dBm), MA (-4.42 dBm) and M2 (-1.09 dBm) each move it by 2 to 7 dB, so a gap of 1.9 dB
+needs an error of only a few percent in any one of them. The charges are each fitted against one
+voltage, so their cross terms (a gate charge against both vgs and vds) are not in the model; a
+fit of each device's charges in its own three voltages, as its current is fitted, is the next
+step and was not tried here. The gap stays listed in `signoff/pending`.
