@@ -260,6 +260,9 @@ The amplifier's specification check took 793 s of wall time and its faults 138 s
 cascode-bypass fault that no row catches, a listed miss in `signoff/pending`) and SIGNOFF PASS
 for both drawn blocks. The rest of the time, about three minutes, is `make`'s rf, stability
 and function runs at tt and the drawing of the layouts; this is 1129 s less the times that
-signoff printed, not a separate measurement. Earlier revisions took 27 to 33 minutes, when the
-two-tone search ran two rounds of transients.
+signoff printed, not a separate measurement. A second run of `.ci/run`, on commit 4f18656 whose
+changes after 7d32f45 are in documents and the pending list's text, ended the same way in
+22 min 13 s (903 s in the specification check, 213 s in the faults), so the wall time varies by
+about 3 minutes from run to run. Earlier revisions took 27 to 33 minutes, when the two-tone
+search ran two rounds of transients.
 
