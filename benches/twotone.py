@@ -12,6 +12,11 @@ STEP_CODES = 2
 TRANSIENT_LIMIT = 10
 
 
+def transient_count(found, off):
+    """Transients run so far, counting each rerun with the longer settle."""
+    return sum(result["runs"] for result in (*found.values(), *off.values()))
+
+
 def search(bench, centre):
     # Run the model's best code with its neighbours and the aux off in one round, then step
     # outward until both neighbours of the best code read lower. Each new code's upper level
@@ -36,8 +41,7 @@ def search(bench, centre):
     evaluate([(code, LEVEL_LOW_DBM) for code in first]
              + [(0, LEVEL_LOW_DBM), (0, LEVEL_HIGH_DBM), (centre, LEVEL_HIGH_DBM)])
     while True:
-        runs = sum(result["runs"] for result in (*found.values(), *off.values()))
-        budget = (TRANSIENT_LIMIT - runs) // 2
+        budget = (TRANSIENT_LIMIT - transient_count(found, off)) // 2
         picks = twotone.next_codes({code: result["iip3"] for code, result in low().items()},
                                    width=STEP_CODES, codes=CODES[1:])
         if not picks or budget <= 0:
@@ -88,7 +92,7 @@ def run():
     for product, slope in slopes(off_low, off_high).items():
         figure(f"slope_off_{product}", slope)
     figure("iip3_high_dbm", high["iip3"])
-    figure("transients", sum(result["runs"] for result in (*found.values(), *off.values())))
+    figure("transients", transient_count(found, off))
     bench.finish()
 
 

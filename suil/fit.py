@@ -19,12 +19,6 @@ class Fit:
     bound: float
     points: int
 
-    def __getitem__(self, key):
-        return self.terms[key]
-
-    def items(self):
-        return self.terms.items()
-
 
 def _checked(*arrays):
     arrays = [np.asarray(array, dtype=float).ravel() for array in arrays]
@@ -81,11 +75,6 @@ def taylor_fit(name, variables, value, centre, half_width, degrees, bound):
     return Fit(name, terms, residual, bound, int(keep.sum()))
 
 
-def taylor_surface(u, w, value, centre, half_width, degrees=(5, 3), bound=1e-3, name="surface"):
-    """Terms K[a, b] of value ~ sum K (u - u0)^a (w - w0)^b about centre."""
-    return taylor_fit(name, (u, w), value, centre, half_width, degrees, bound)
-
-
 def taylor_curve(v, value, centre, half_width, degree=4, bound=1e-3, name="curve"):
     """Terms k[(a,)] of value ~ sum k (v - v0)^a about centre."""
     return taylor_fit(name, (v,), value, (centre,), (half_width,), (degree,), bound)
@@ -93,8 +82,7 @@ def taylor_curve(v, value, centre, half_width, degree=4, bound=1e-3, name="curve
 
 def charge_terms(capacitance):
     """Charge polynomial terms of degree 2 and 3 from the Taylor terms of its capacitance."""
-    terms = capacitance.terms if isinstance(capacitance, Fit) else dict(enumerate(capacitance))
-    terms = {key[0] if isinstance(key, tuple) else key: value for key, value in terms.items()}
+    terms = {power: value for (power,), value in capacitance.terms.items()}
     if not all(power in terms for power in (1, 2)):
         raise FitError("a capacitance curve needs terms to second order")
     return {(2,): terms[1] / 2, (3,): terms[2] / 3}

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from suil.characterise import AC_GROUNDS, GRID, CharacteriseError, core_devices, load, save
-from suil.fit import FitError, charge_terms, taylor_curve, taylor_fit, taylor_surface
+from suil.fit import FitError, charge_terms, taylor_curve, taylor_fit
 from suil.model import Amplifier, CodeResult, ModelError, best_code
 from suil.netlist import NetlistError, probed
 from suil.volterra import (IM3, Network, Nonlinearity, VolterraError, iip3_dbm,
@@ -146,7 +146,7 @@ def test_surface_fit_recovers_known_polynomial():
              (2, 1): 0.019, (0, 2): -0.0015}
     current = 5e-3 + sum(k * du ** a * dw ** b for (a, b), k in known.items())
     current = current + rng.normal(0, 1e-9, current.shape)
-    found = taylor_surface(u, w, current, (0.8, 0.6), (0.04, 0.05))
+    found = taylor_fit("surface", (u, w), current, (0.8, 0.6), (0.04, 0.05), (5, 3), 1e-3).terms
     for key, value in known.items():
         print(f"term {key}: {found[key]:.5g} for {value:.5g}")
         assert found[key] == pytest.approx(value, rel=0.02, abs=2e-5)
