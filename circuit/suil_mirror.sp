@@ -41,9 +41,11 @@ XPclamp pbias bias_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * own VGS of 0.8 V. The feed is therefore sized for 231 uA rather than 208 uA.
 XPfeed vbm pbias vdd vdd sg13_lv_pmos w=2748u l=1u ng=229
 
-* Main replica, 2 of the 48 M1 fingers
-XMreplica1 vbm vbm vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-XMreplica2 vbm vbm vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+* Main replica, one of M1's 24 RF units
+* It is drawn as M1's unit, between two dummy units whose every terminal is at vss.
+XMreplica vbm vbm vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 rfmode=1
+XMreplica_dummy_west vss vss vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 rfmode=1
+XMreplica_dummy_east vss vss vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 rfmode=1
 XNvbm_clamp vbm bias_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * DAC string ends, two aux replicas at densities about 100 apart

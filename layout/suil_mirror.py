@@ -1,6 +1,6 @@
 # SUIL bias mirror layout
 # This script draws build/layout/suil_mirror.gds (-rd output=...) and, with -rd png=..., makes the
-# committed picture of the cell as well.
+# committed picture of the cell as well. With -rd density=... it writes the current-density table.
 
 import math
 import os
@@ -25,8 +25,7 @@ DEVICES = {
     "Ppass": ("pmos", 1.0, 0.13, 1, "nbias", "bias_en_b", "iref"),
     "Nclamp": ("nmos", 1.0, 0.13, 1, "nbias", "bias_en_b", "vss"),
     "Pclamp": ("pmos", 2.0, 0.13, 1, "pbias", "bias_en", "vdd"),
-    "Mreplica1": ("nmos", 1.2, 0.13, 1, "vbm", "vbm", "vss"),
-    "Mreplica2": ("nmos", 1.2, 0.13, 1, "vbm", "vbm", "vss"),
+    "Mreplica": ("rfnmos", 1.2, 0.13, 2, "vbm", "vbm", "vss"),
     "Nvbm_clamp": ("nmos", 1.0, 0.13, 1, "vbm", "bias_en_b", "vss"),
     "Mbase": ("nmos", 5.0, 0.13, 80, "vbase", "vbase", "vss"),
     "Mtop": ("nmos", 5.0, 0.13, 8, "vtop", "vtop", "vss"),
@@ -41,6 +40,27 @@ PORTS = ["iref", "vbm", "vbc", "vtop", "vbase", "bias_en", "bias_en_b", "vdd", "
 BUS = ["vss", "vtop", "vbase", "vdd", "iref", "nbias", "pbias", "ref_mid", "sink_mid", "vbc",
        "vclamp_upper", "vclamp_lower", "vclamp_switch", "vbm", "bias_en", "bias_en_b"]
 
+# DC currents at ff_hot (ff, 1.32 V, 85 C), in mA
+# From the op of benches/blocks/mirror_currents.sp, which loads the mirror as the ratio testbench
+# does: PYTHONPATH=. python3 benches/blocks/run.py currents ff_hot. Pbase and Ptop differ from
+# Mbase and Mtop by the 2 uA that the DAC string carries from vtop to vbase.
+CURRENTS = {
+    "Nref_bottom": 0.0500, "Nref_top": 0.0500, "Nsink_bottom": 0.0204, "Nsink_top": 0.0204,
+    "Pdiode": 0.0204, "Pfeed": 0.2394, "Pbase": 0.0043, "Ptop": 0.0488,
+    "Npass": 0.0, "Ppass": 0.0, "Nclamp": 0.0, "Pclamp": 0.0, "Nvbm_clamp": 0.0,
+    "Mreplica": 0.2394, "Mbase": 0.0063, "Mtop": 0.0468, "Rdrop": 0.0904,
+    "Nvclamp_top": 0.0904, "Nvclamp_mid": 0.0904, "Nvclamp_bottom": 0.0904,
+    "Nvclamp_switch": 0.0904,
+}
+
+# Kit DC current limits and resistances
+# SG13G2 Process Specification (Rev. 1.2): section 2.15 for the limits, and sections 2.13 and 2.14
+# for the typical and maximum sheet resistance (ohm per square) and resistance of one via (ohm).
+LIMIT_PER_UM = {"metal1": 1.0, "metal2": 2.0, "metal3": 2.0}
+LIMIT_PER_CUT = 0.4
+SHEET_OHMS = {"metal1": (0.110, 0.135), "metal3": (0.088, 0.103)}
+VIA_OHMS = {"via1": (9.0, 20.0), "via2": (9.0, 20.0)}
+
 # Drawing rules, in um
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.26
@@ -54,12 +74,21 @@ ROW_GAP = 0.7
 BLOCK_GAP = 1.5
 TAP_SPACE = 2.4
 TAP_REACH = 36.0
+PIN_Y = TAP_WIDTH + 1.0
+CONTACT_PITCH = 0.34
+CONTACT_SPACE = 0.18
+CONTACT_ENCLOSURE = 0.07
+METAL_SPACE = 0.26
+ROUTE_WIDTH = 0.4
+REPLICA_GAP = 1.0
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
     "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "metal3_pin": (30, 2),
     "metal3_text": (30, 25), "nwell": (31, 0),
 }
+LAYER_NAMES = {"metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3", "via1": "Via1",
+               "via2": "Via2"}
 
 
 def fail(message):
@@ -78,15 +107,20 @@ def dbu(value):
 # Check the inputs before anything is drawn
 output = globals().get("output")
 png = globals().get("png")
+density = globals().get("density")
 if not output:
     fail("give the GDS to write with -rd output=build/layout/suil_mirror.gds")
 if not output.endswith(".gds"):
     fail(f"output must end in .gds, not '{output}'")
 if png and not png.endswith(".png"):
     fail(f"png must end in .png, not '{png}'")
+if density and not density.endswith(".md"):
+    fail(f"density must end in .md, not '{density}'")
 for name, (kind, width, length, fingers, *nets) in DEVICES.items():
-    if kind not in ("nmos", "pmos", "rppd"):
-        fail(f"{name}: kind '{kind}' is not nmos, pmos or rppd")
+    if kind not in ("nmos", "pmos", "rppd", "rfnmos"):
+        fail(f"{name}: kind '{kind}' is not nmos, pmos, rppd or rfnmos")
+    if name not in CURRENTS:
+        fail(f"{name}: CURRENTS gives no DC current at ff_hot")
     if fingers < 1 or int(fingers) != fingers or (kind == "rppd" and fingers != 1):
         fail(f"{name}: finger count {fingers} is not a positive whole number (1 for rppd)")
     if kind == "rppd" and (width < 0.5 or length < 0.5):
@@ -104,6 +138,11 @@ for name, (kind, width, length, fingers, *nets) in DEVICES.items():
 for net in PORTS:
     if net not in BUS:
         fail(f"port '{net}' has no column in BUS")
+for name in CURRENTS:
+    if name not in DEVICES:
+        fail(f"CURRENTS names '{name}', which is not in DEVICES")
+if DEVICES["Mbase"][3] % 2:
+    fail("Mbase is drawn in two equal halves, so its finger count must be even")
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -113,8 +152,9 @@ layer = {key: layout.layer(*number) for key, number in LAYERS.items()}
 
 
 def box(key, x1, y1, x2, y2):
-    top.shapes(layer[key]).insert(db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)),
-                                         dbu(max(x1, x2)), dbu(max(y1, y2))))
+    shape = db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2)))
+    top.shapes(layer[key]).insert(shape)
+    return shape
 
 
 def boxes(cell, key):
@@ -138,7 +178,11 @@ def pcell(name, **parameters):
 
 
 def via1(x, y):
-    box("via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+    return box("via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def via2(x, y):
+    return box("via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
 def via_stack(x, y, top_layer):
@@ -147,7 +191,7 @@ def via_stack(x, y, top_layer):
     box("metal1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     box("metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     if top_layer == "metal3":
-        box("via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        via2(x, y)
         box("metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
@@ -210,6 +254,22 @@ def resistor_unit(name):
             "name": name}
 
 
+def strip_currents(unit):
+    """DC current at ff_hot from each contact row's track into the unit, in mA."""
+    if unit["name"] == "dummy":
+        return [0.0] * len(unit["strips"])
+    kind, _, _, fingers, drain, _, source = DEVICES[unit["name"]]
+    if kind == "rppd":
+        return [CURRENTS[unit["name"]], -CURRENTS[unit["name"]]]
+    finger = CURRENTS[unit["name"]] / fingers
+    entry = drain if kind == "nmos" else source
+    flows = []
+    for index, net in enumerate(unit["strips"]):
+        neighbours = (index > 0) + (index < unit["ng"])
+        flows.append(neighbours * finger * (1 if net == entry else -1))
+    return flows
+
+
 def unit_cell(unit):
     if unit["kind"] == "rppd":
         return pcell("rppd", w=f"{unit['w']:g}u", l=f"{unit['l']:g}u", b="0")
@@ -257,7 +317,7 @@ def place_unit(unit, x, y):
     return {"strips": strips, "polys": polys, "width": activ[2] - activ[0]}
 
 
-def draw_row(units, x, y, pitch=None, breaks=(), last=()):
+def draw_row(units, x, y, pitch=None, breaks=(), last=(), label="row"):
     """Draw one row of units on (x, y) and return its tracks, its right edge and its well taps.
 
     Source and drain tracks run over the diffusion where they fit, otherwise below it. Gate
@@ -288,6 +348,7 @@ def draw_row(units, x, y, pitch=None, breaks=(), last=()):
     gate_y = {net: y + tallest + 0.31 + TRACK_PITCH * index for index, net in enumerate(gate_nets)}
     tracks = {("sd", net): [] for net in sd_nets}
     tracks.update({("gate", net): [] for net in gate_nets})
+    flows = {net: [] for net in sd_nets}
 
     cursor = x
     taps = []
@@ -299,14 +360,16 @@ def draw_row(units, x, y, pitch=None, breaks=(), last=()):
         cursor += pitch if pitch else shape["width"] + UNIT_GAP
 
         # Drop each contact row onto its own track
-        for strip, net in zip(shape["strips"], unit["strips"]):
+        for strip, net, current in zip(shape["strips"], unit["strips"], strip_currents(unit)):
             middle = (strip[0] + strip[2]) / 2
             track = sd_y[net]
+            drop = None
             if not inside:
-                box("metal1", middle - 0.08, strip[1] + 0.01, middle + 0.08, track)
+                drop = box("metal1", middle - 0.08, strip[1] + 0.01, middle + 0.08, track)
             box("metal1", middle - 0.13, track - 0.145, middle + 0.13, track + 0.145)
-            via1(middle, track)
+            cut = via1(middle, track)
             tracks[("sd", net)].append(middle)
+            flows[net].append({"x": middle, "current": current, "via": cut, "drop": drop})
         if not shape["polys"]:
             continue
 
@@ -341,8 +404,9 @@ def draw_row(units, x, y, pitch=None, breaks=(), last=()):
     placed = []
     for (group, net), positions in tracks.items():
         level = sd_y[net] if group == "sd" else gate_y[net]
-        placed.append({"net": net, "y": level, "left": min(positions) - 0.2})
-    return {"tracks": placed, "right": cursor - UNIT_GAP, "taps": taps}
+        placed.append({"net": net, "y": level, "left": min(positions) - 0.2,
+                       "strips": flows[net] if group == "sd" else []})
+    return {"tracks": placed, "right": cursor - UNIT_GAP, "taps": taps, "label": label}
 
 
 def row_height(units):
@@ -365,10 +429,63 @@ def ptap_strip(x1, x2, y):
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(dbu(x1), dbu(y))))
 
 
+def contact_margin(length):
+    """Gap from either end of a ptap1 to its first contact, as the PCell centres its array."""
+    count = math.floor((length - 2 * CONTACT_ENCLOSURE + CONTACT_SPACE) / CONTACT_PITCH + 1e-6)
+    return CONTACT_ENCLOSURE + (length - count * CONTACT_PITCH + CONTACT_SPACE
+                                - 2 * CONTACT_ENCLOSURE) / 2
+
+
+def microns(shape):
+    return [shape.left * 0.001, shape.bottom * 0.001, shape.right * 0.001, shape.top * 0.001]
+
+
+def moved(item, x, y):
+    return [item[0] + x, item[1] + y, item[2] + x, item[3] + y]
+
+
+def frames(cell, key):
+    """Outer and inner edges of every ring that a PCell draws on one layer, largest first."""
+    found = []
+    for polygon in db.Region(cell.begin_shapes_rec(layer[key])).merged().each():
+        if polygon.holes() == 1:
+            inner = db.Polygon(list(polygon.each_point_hole(0))).bbox()
+            found.append((microns(polygon.bbox()), microns(inner)))
+    return sorted(found, key=lambda ring: ring[0][0] - ring[0][2])
+
+
+def inside_of(item, outer):
+    return (item[0] >= outer[0] - 1e-6 and item[1] >= outer[1] - 1e-6
+            and item[2] <= outer[2] + 1e-6 and item[3] <= outer[3] + 1e-6)
+
+
+# Read the RF unit that the main replica and its dummies are drawn with
+_, finger, replica_length, replica_fingers, *_ = DEVICES["Mreplica"]
+replica_cell = pcell("rfnmos", w=f"{snap(finger * replica_fingers):g}u", l=f"{replica_length:g}u",
+                     ng=str(replica_fingers))
+replica_frame = microns(replica_cell.bbox())
+rings = frames(replica_cell, "metal1")
+channel = sorted(boxes(replica_cell, "metal2"), key=lambda item: item[1])
+channel_cuts = boxes(replica_cell, "via1")
+if len(rings) != 2:
+    fail(f"the rfnmos PCell drew {len(rings)} Metal1 rings, not a guard ring and a gate ring")
+(guard_outer, guard_inner), (gate_outer, gate_inner) = rings
+if replica_fingers != 2 or len(channel) != 3:
+    fail(f"the replica's wiring is drawn for two fingers under three Metal2 strips, and the PCell "
+         f"drew {len(channel)} strips for {replica_fingers} fingers")
+ring_width = guard_inner[0] - guard_outer[0]
+if abs(guard_outer[2] - guard_inner[2] - ring_width) > 1e-6:
+    fail("the rfnmos guard ring differs in width from side to side, so neighbours cannot share it")
+
+# Share the guard ring between neighbouring units
+replica_pitch = guard_inner[2] - guard_outer[0]
+replica_y = snap(TAP_WIDTH + 0.5)
+replica_top = replica_y + replica_frame[3] - replica_frame[1]
+
 print("suil_mirror: placing the arrays")
 rows = []
 tapped = []
-cursor_y = TAP_WIDTH + BLOCK_GAP
+cursor_y = replica_top + BLOCK_GAP
 left_x = TAP_WIDTH + BLOCK_GAP + 3.0
 
 # Lay out the PMOS array first, because the blocks below align to its east edge
@@ -394,21 +511,21 @@ for number in range(1, inner_taps // 2 + 1):
     breaks |= {index, units_per_row - index}
 array_right = left_x + row_width(pmos_units[0], pmos_pitch, breaks)
 
-# Place the replicas, switches, clamps and the vbc drop on the south edge, which faces suil_rf
-# Mbase and Mtop set the ends of the string that the aux device is matched to, so they share
-# one orientation and each sits between dummies. The row ends under the east edge of the array,
-# next to the bus, and vtop and vbase take the outer tracks, away from vbm, nbias and the enables.
+# Place the switches, clamps, DAC replicas and the vbc drop on the south edge, which faces suil_rf
+# Mbase and Mtop set the ends of the string that the aux device is matched to. Mbase is split
+# in two halves on either side of Mtop, so the two share a centroid and one orientation, with
+# dummies at the ends. The row ends under the east edge of the array, next to the bus, and vtop
+# and vbase take the outer tracks, away from vbm, nbias and the enables.
 aux_dummy = mos_unit(None, dummy_of="Mbase", rail="vss")
-south = [mos_unit("Mreplica1"), mos_unit("Mreplica2"), mos_unit("Nvbm_clamp"),
-         mos_unit("Npass"), mos_unit("Nclamp"),
-         aux_dummy, mos_unit("Mbase", DEVICES["Mbase"][3]), aux_dummy,
-         mos_unit("Mtop", DEVICES["Mtop"][3]), aux_dummy,
+base_half = mos_unit("Mbase", DEVICES["Mbase"][3] // 2)
+south = [mos_unit("Nvbm_clamp"), mos_unit("Npass"), mos_unit("Nclamp"),
+         aux_dummy, base_half, mos_unit("Mtop", DEVICES["Mtop"][3]), base_half, aux_dummy,
          resistor_unit("Rdrop")]
 south += [mos_unit(name, DEVICES[name][3])
           for name in ("Nvclamp_top", "Nvclamp_mid", "Nvclamp_bottom", "Nvclamp_switch")]
 below, above = row_height(south)
 south_x = snap(max(left_x, array_right - row_width(south)))
-rows.append(draw_row(south, south_x, cursor_y + below, last=("vtop", "vbase")))
+rows.append(draw_row(south, south_x, cursor_y + below, last=("vtop", "vbase"), label="south row"))
 cursor_y += below + above + BLOCK_GAP
 tapped.append(cursor_y)
 cursor_y += TAP_WIDTH + BLOCK_GAP
@@ -424,15 +541,17 @@ top_span = (len(top_grid[0]) + 2) * top_pitch
 bottom_span = (len(bottom_grid[0]) + 2) * bottom_pitch
 span = max(top_span, bottom_span)
 legs_x = max(left_x, array_right + UNIT_GAP - span)
-for grid, names, pitch, width in ((top_grid[:1], tops, top_pitch, top_span),
-                                  (bottom_grid, bottoms, bottom_pitch, bottom_span),
-                                  (top_grid[1:], tops, top_pitch, top_span)):
+leg_rows = ((top_grid[:1], tops, top_pitch, top_span),
+            (bottom_grid, bottoms, bottom_pitch, bottom_span),
+            (top_grid[1:], tops, top_pitch, top_span))
+for number, (grid, names, pitch, width) in enumerate(leg_rows):
     units = [mos_unit(slot) if slot else mos_unit(None, dummy_of=names[0], rail="vss")
              for slot in grid[0]]
     end = mos_unit(None, dummy_of=names[0], rail="vss")
     units = [end] + units + [end]
     below, above = row_height(units)
-    rows.append(draw_row(units, snap(legs_x + (span - width) / 2), snap(cursor_y + below), pitch))
+    rows.append(draw_row(units, snap(legs_x + (span - width) / 2), snap(cursor_y + below), pitch,
+                         label=f"NMOS leg row {number + 1}"))
     cursor_y += below + above + ROW_GAP
 cursor_y += BLOCK_GAP - ROW_GAP
 tapped.append(cursor_y)
@@ -449,12 +568,13 @@ if row_width(switches) > last_segment:
     fail(f"the PMOS switches need {row_width(switches):.2f} um, more than the "
          f"{last_segment:.2f} um between the last well tap and the east end of the array")
 below, above = row_height(switches)
-pmos_rows.append(draw_row(switches, snap(array_right - row_width(switches)), cursor_y + below))
+pmos_rows.append(draw_row(switches, snap(array_right - row_width(switches)), cursor_y + below,
+                          label="PMOS switch row"))
 cursor_y += below + above + ROW_GAP
-for units in pmos_units:
+for number, units in enumerate(pmos_units):
     below, above = row_height(units)
     pmos_rows.append(draw_row(units, left_x, snap(cursor_y + below), pmos_pitch, breaks,
-                              last=("vbm", "pbias")))
+                              last=("vbm", "pbias"), label=f"PMOS row {number + 1}"))
     cursor_y += below + above + ROW_GAP
 well_top = cursor_y - ROW_GAP + 1.0
 rows += pmos_rows
@@ -466,6 +586,10 @@ bus_x = {net: snap(well_tap_right + TAP_WIDTH + 2.0 + BUS_PITCH * index)
          for index, net in enumerate(BUS)}
 ring_right = snap(max(bus_x.values()) + BUS_WIDTH / 2 + BLOCK_GAP + TAP_WIDTH)
 ring_top = snap(well_top + BLOCK_GAP + TAP_WIDTH)
+
+# Stretch the ring until the end contacts of its sides keep their space to those of its strips
+while contact_margin(ring_top - 2 * TAP_WIDTH) + contact_margin(TAP_WIDTH) < CONTACT_SPACE:
+    ring_top = snap(ring_top + 0.05)
 
 # Tie the n-well to vdd at both sides and inside the array
 well_tap_left = snap(left_x - 2.5)
@@ -482,19 +606,77 @@ for row in pmos_rows:
                 if tap_x > track["left"]:
                     via1(tap_x + TAP_WIDTH / 2, track["y"])
 
+# Place the main replica between its two dummies, just west of the bus at the south end
+print("suil_mirror: drawing the main replica")
+trio_width = replica_frame[2] - replica_frame[0] + 2 * replica_pitch
+trio_left = snap(bus_x["vss"] - BUS_WIDTH / 2 - REPLICA_GAP - trio_width)
+origin_y = replica_y - replica_frame[1]
+origins = [trio_left - replica_frame[0] + index * replica_pitch for index in range(3)]
+for x in origins:
+    top.insert(db.CellInstArray(replica_cell.cell_index(), db.Trans(dbu(x), dbu(origin_y))))
+replica_x = origins[1]
+replica_strips = [moved(item, replica_x, origin_y) for item in channel]
+sources, drain = replica_strips[0::2], replica_strips[1]
+
+# Tie the guard rings to the substrate ring by metal
+# LVS takes a terminal that reaches vss only through the substrate as open.
+box("metal1", origins[0] + guard_outer[0], TAP_WIDTH / 2, origins[2] + guard_outer[2],
+    origin_y + guard_outer[1] + ring_width / 2)
+
+# Tie every strip and the gate ring of each dummy to its guard ring
+for x in (origins[0], origins[2]):
+    bar_left, bar_right = x + guard_outer[0] + 0.01, x + guard_inner[0] - 0.01
+    gate_x = x + (gate_outer[0] + gate_inner[0]) / 2
+    dummy_strips = [moved(item, x, origin_y) for item in channel]
+    box("metal2", bar_left, dummy_strips[0][1], bar_right, dummy_strips[-1][3])
+    for strip in dummy_strips:
+        middle = (strip[1] + strip[3]) / 2
+        box("metal2", bar_left, strip[1], strip[0], strip[3])
+        via1((bar_left + bar_right) / 2, middle)
+        via1(gate_x, middle)
+
+# Stack Via2 on the source strips' own Via1 pairs and return the source on a wide Metal3 strap
+# The strap turns down the west side of the vss column to the pin, so no other current shares it.
+source_cuts = [moved(cut, replica_x, origin_y) for cut in channel_cuts
+               if any(inside_of(moved(cut, replica_x, origin_y), strip) for strip in sources)]
+for cut in source_cuts:
+    box("via2", *cut)
+strap_right = bus_x["vss"] + BUS_WIDTH / 2
+strap = box("metal3", sources[0][0], sources[0][1], strap_right, sources[-1][3])
+strap_width = microns(strap)[3] - microns(strap)[1]
+leg = box("metal3", strap_right - strap_width, PIN_Y - 0.5, strap_right, sources[-1][3])
+
+# Join the drain to the gate ring and run it over the east dummy to the vbm column
+# The drain leaves above the upper source strip, clear of the dummy's own Metal2.
+jog_left = snap(max(strip[2] for strip in sources) + 0.21)
+jog_right = replica_x + gate_outer[2]
+route_bottom = snap(sources[-1][3] + METAL_SPACE)
+route_top = route_bottom + ROUTE_WIDTH
+box("metal2", drain[2], drain[1], jog_right, drain[3])
+box("metal2", jog_left, drain[1], jog_right, route_top)
+gate_x = replica_x + (gate_inner[2] + gate_outer[2]) / 2
+for level in (drain[3] + 0.2, drain[3] + 0.61):
+    via1(gate_x, level)
+route = box("metal2", jog_left, route_bottom, bus_x["vbm"] + BUS_WIDTH / 2, route_top)
+route_y = (route_bottom + route_top) / 2
+box("metal2", bus_x["vbm"] - BUS_WIDTH / 2, route_y - 0.35, bus_x["vbm"] + BUS_WIDTH / 2,
+    route_y + 0.35)
+route_cuts = [via2(bus_x["vbm"], route_y + offset) for offset in (-0.205, 0.205)]
+
 print("suil_mirror: routing the tracks to the bus")
 for row in rows:
     for track in row["tracks"]:
         x = bus_x[track["net"]]
         half = TRACK_WIDTH / 2
-        box("metal2", track["left"], track["y"] - half, x + 0.25, track["y"] + half)
-        box("via2", x - VIA / 2, track["y"] - VIA / 2, x + VIA / 2, track["y"] + VIA / 2)
+        track["wire"] = box("metal2", track["left"], track["y"] - half, x + 0.25, track["y"] + half)
+        track["cut"] = via2(x, track["y"])
 
 # Run each column only as far as its tracks, and the ports down to their labels
 levels = {net: [] for net in BUS}
 for row in rows:
     for track in row["tracks"]:
         levels[track["net"]].append(track["y"])
+columns = {}
 for net, x in bus_x.items():
     if net == "vss":
         bottom, top_end = 0.5, ring_top - 0.5
@@ -503,7 +685,7 @@ for net, x in bus_x.items():
         top_end = max(levels[net]) + 0.2
     else:
         fail(f"bus column '{net}' reaches no track")
-    box("metal3", x - BUS_WIDTH / 2, bottom, x + BUS_WIDTH / 2, top_end)
+    columns[net] = box("metal3", x - BUS_WIDTH / 2, bottom, x + BUS_WIDTH / 2, top_end)
 
 # Draw the substrate ring and strips at vss
 print("suil_mirror: drawing the substrate ring")
@@ -523,11 +705,151 @@ for level in [TAP_WIDTH / 2, ring_top - TAP_WIDTH / 2] + [y + TAP_WIDTH / 2 for 
 # Label the ports on metal3 at the south end of the bus
 for net in PORTS:
     x = bus_x[net]
-    y = TAP_WIDTH + 1.0
+    y = PIN_Y
     top.shapes(layer["metal3_pin"]).insert(db.Box(dbu(x - BUS_WIDTH / 2), dbu(y - 0.5),
                                                   dbu(x + BUS_WIDTH / 2), dbu(y + 0.5)))
     for key in ("metal3_pin", "metal3_text"):
         top.shapes(layer[key]).insert(db.Text(net, db.Trans(dbu(x), dbu(y))))
+
+# Add up the bias current in every strap, track and via array
+print("suil_mirror: checking the current density at ff_hot")
+entries = []
+
+
+def cuts_in(key, item):
+    found = 0
+    shapes = top.begin_shapes_rec_overlapping(layer[key], db.Box(dbu(item[0]), dbu(item[1]),
+                                                                 dbu(item[2]), dbu(item[3])))
+    while not shapes.at_end():
+        found += 1
+        shapes.next()
+    return found
+
+
+def add_wire(item, key, current, width):
+    entries.append({"item": item, "layer": LAYER_NAMES[key], "size": f"{width:.2f}",
+                    "current": current, "limit": width * LIMIT_PER_UM[key]})
+
+
+def add_cuts(item, key, current, cuts):
+    size = f"{cuts} cut{'s' * (cuts > 1)}"
+    entries.append({"item": item, "layer": LAYER_NAMES[key], "size": size, "current": current,
+                    "limit": cuts * LIMIT_PER_CUT})
+
+
+def largest_running(points):
+    """Largest current in any segment of a wire, from its taps in order along it."""
+    largest, running = 0.0, 0.0
+    for position in sorted({position for position, _ in points}):
+        running += sum(current for where, current in points if where == position)
+        largest = max(largest, abs(running))
+    return largest, running
+
+
+# Sum each track towards the bus, and each column towards its pin
+inflows = {net: [] for net in BUS}
+for row in rows:
+    for track in row["tracks"]:
+        taps = [(strip["x"], -strip["current"]) for strip in track["strips"]]
+        current, total = largest_running(taps)
+        if current < 1e-9:
+            continue
+        name = f"{row['label']}, {track['net']} track"
+        inflows[track["net"]].append((track["y"], total))
+        add_wire(name, "metal2", current, microns(track["wire"])[3] - microns(track["wire"])[1])
+        if abs(total) > 1e-9:
+            add_cuts(f"{name}, Via2 to the bus", "via2", abs(total),
+                     cuts_in("via2", microns(track["cut"])))
+        heaviest = max(track["strips"], key=lambda strip: abs(strip["current"]))
+        add_cuts(f"{name}, Via1 of its heaviest contact row", "via1", abs(heaviest["current"]),
+                 cuts_in("via1", microns(heaviest["via"])))
+        if heaviest["drop"]:
+            item = microns(heaviest["drop"])
+            add_wire(f"{name}, Metal1 drop of its heaviest contact row", "metal1",
+                     abs(heaviest["current"]), item[2] - item[0])
+replica_current = CURRENTS["Mreplica"]
+inflows["vbm"].append((route_y, -replica_current))
+for net in BUS:
+    if net in PORTS:
+        inflows[net].append((PIN_Y, -sum(current for _, current in inflows[net])))
+    current, total = largest_running(inflows[net])
+    if abs(total) > 5e-4:
+        fail(f"the branch currents at ff_hot leave {total * 1e3:.1f} uA on net {net}, which has no "
+             f"port; correct CURRENTS")
+    if current > 1e-9:
+        add_wire(f"bus column {net}", "metal3", current,
+                 microns(columns[net])[2] - microns(columns[net])[0])
+
+# Follow the main replica from its strips to the vss pin and the vbm column
+source_via1 = sum(cuts_in("via1", strip) for strip in sources)
+source_via2 = sum(cuts_in("via2", strip) for strip in sources)
+add_wire("main replica, drain strip of the PCell", "metal2", replica_current,
+         drain[3] - drain[1])
+add_cuts("main replica, Via1 pair of the PCell's drain strip", "via1", replica_current,
+         cuts_in("via1", drain))
+add_wire("main replica, each source strip of the PCell", "metal2",
+         replica_current / len(sources), min(strip[3] - strip[1] for strip in sources))
+add_cuts("main replica, Via1 pair of each source strip", "via1", replica_current / len(sources),
+         min(cuts_in("via1", strip) for strip in sources))
+add_cuts("main replica, Via2 on the source strips", "via2", replica_current, source_via2)
+add_wire("main replica, source strap to the vss pin", "metal3", replica_current, strap_width)
+add_wire("main replica, drain route to the vbm column", "metal2", replica_current,
+         microns(route)[3] - microns(route)[1])
+add_cuts("main replica, Via2 pair at the vbm column", "via2", replica_current,
+         sum(cuts_in("via2", microns(cut)) for cut in route_cuts))
+
+# Estimate the replica's source drop above the vss pin
+# Each source strip's Metal1 is fed along its length and drained at its two Via1, which puts
+# its middle I Rs L / 8 W above them. Via2 stands on Via1, so no Metal2 run is in the path.
+metal1_strips = [item for item in boxes(replica_cell, "metal1") if inside_of(item, gate_inner)]
+metal1_width = min(item[3] - item[1] for item in metal1_strips)
+strip_cuts = [cut[0] for cut in source_cuts if inside_of(cut, sources[0])]
+via_span = max(strip_cuts) - min(strip_cuts)
+leg_item = microns(leg)
+run_along = ((leg_item[0] + leg_item[2]) / 2
+             - sum(strip[0] + strip[2] for strip in sources) / (2 * len(sources)))
+run_down = (sources[0][1] + sources[-1][3]) / 2 - PIN_Y
+drops = []
+for corner in (0, 1):
+    millivolts = (replica_current / len(sources) * SHEET_OHMS["metal1"][corner] * via_span
+                  / (8 * metal1_width))
+    millivolts += replica_current * (VIA_OHMS["via1"][corner] / source_via1
+                                     + VIA_OHMS["via2"][corner] / source_via2)
+    millivolts += replica_current * SHEET_OHMS["metal3"][corner] * (
+        run_along / strap_width + run_down / (leg_item[2] - leg_item[0]))
+    drops.append(millivolts)
+entries.append({"item": f"main replica, source drop above the vss pin: {drops[0]:.2f} mV typical, "
+                        f"{drops[1]:.2f} mV at the kit's maximum sheet and via resistance",
+                "layer": "Metal1, Via1, Via2, Metal3",
+                "size": f"{source_via1} Via1 and {source_via2} Via2 cuts, {strap_width:.2f}",
+                "current": replica_current, "limit": None})
+print(f"suil_mirror: main replica source {drops[0]:.2f} mV above vss ({drops[1]:.2f} mV at the "
+      f"maximum resistances)")
+
+# Write the table, then refuse a layout with any entry over its limit
+if density:
+    lines = ["| Item | Layer | Width (um) or cuts | Current at ff_hot (mA) | Limit (mA) |",
+             "|---|---|---|---|---|"]
+    for entry in entries:
+        limit = "" if entry["limit"] is None else f"{entry['limit']:.3f}"
+        lines.append(f"| {entry['item']} | {entry['layer']} | {entry['size']} | "
+                     f"{entry['current']:.4f} | {limit} |")
+    folder = os.path.dirname(density)
+    if folder:
+        os.makedirs(folder, exist_ok=True)
+    with open(density + ".part", "w") as table:
+        table.write("\n".join(lines) + "\n")
+    os.replace(density + ".part", density)
+    print(f"suil_mirror: wrote {density}, {len(entries)} items")
+judged = [entry for entry in entries if entry["limit"] is not None]
+over = [entry for entry in judged if entry["current"] > entry["limit"]]
+if over:
+    fail(f"{len(over)} items carry more than the kit's DC limit at ff_hot: "
+         + "; ".join(f"{entry['item']} ({entry['layer']}, {entry['current']:.3f} mA against "
+                     f"{entry['limit']:.3f} mA)" for entry in over))
+worst = max(judged, key=lambda entry: entry["current"] / entry["limit"])
+print(f"suil_mirror: {len(judged)} items within the kit's DC limits, the closest at "
+      f"{100 * worst['current'] / worst['limit']:.0f}% ({worst['item']})")
 
 # Write the GDS whole, so a failed run leaves the last one in place
 folder = os.path.dirname(output)

@@ -24,10 +24,10 @@ XRgate1 vbm gate1 0 rppd w=1u l=38.6u b=0
 Vdrain1 drain1 0 0.5
 XM1 drain1 gate1 0 0 sg13_lv_nmos w=57.6u l=0.13u ng=48
 
-* Add M1 under M2
+* Add M1 under M2, each as one device of its units together
 XRgate2 vbm gate2 0 rppd w=1u l=38.6u b=0
 XM1s x gate2 0 0 sg13_lv_nmos w=57.6u l=0.13u ng=48
-XM2s vrf vbc x 0 sg13_lv_nmos w=640u l=0.13u ng=256
+XM2s vrf vbc x 0 sg13_lv_nmos w=520u l=0.13u ng=52
 
 * Delay each settling signal by 2 us
 * Each signal is compared with itself 2 us later, which is exact wherever it settles within
@@ -52,15 +52,14 @@ Bevtop evtop 0 V=abs(v(vtop_now)-v(vtop_past))/max(v(vtop_now),0.1)*100
 * A plain .save all here makes the measures warn about their own nodes.
 .save v(vdd) i(vdd) i(vdrain1) v(vbm) v(vbc) v(x) v(vbase) v(vtop) v(evbm) v(evbc) v(evtop)
 .save @n.xm1s.nsg13_lv_nmos[vdss]
-.save @n.xmir.xmreplica1.nsg13_lv_nmos[ids] @n.xmir.xmreplica2.nsg13_lv_nmos[ids]
+.save @n.xmir.xmreplica.nsg13_lv_nmos[ids]
 
 .tran 1n 4.1u
 
 * Measure enabled figures at the end
 .meas tran m1_current_ma FIND par('-i(vdrain1)*1e3') AT=4.1u
-.meas tran replica1 FIND @n.xmir.xmreplica1.nsg13_lv_nmos[ids] AT=4.1u
-.meas tran replica2 FIND @n.xmir.xmreplica2.nsg13_lv_nmos[ids] AT=4.1u
-.meas tran replica_current_ua param='(replica1+replica2)*1e6'
+.meas tran replica FIND @n.xmir.xmreplica.nsg13_lv_nmos[ids] AT=4.1u
+.meas tran replica_current_ua param='replica*1e6'
 .meas tran vbc_drop_mv FIND par('(v(vdd)-v(vbc))*1e3') AT=4.1u
 .meas tran x_v FIND v(x) AT=4.1u
 .meas tran vdsat FIND @n.xm1s.nsg13_lv_nmos[vdss] AT=4.1u
