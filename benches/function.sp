@@ -44,7 +44,7 @@ XSm1 sm1_d sm1_g sm1_s 0 sg13_lv_nmos w=1.2u l=0.13u ng=1
 Esm2_d sm2_d 0 xlna.d 0 1
 Esm2_g sm2_g 0 xlna.vbc 0 1
 Esm2_s sm2_s 0 xlna.xrf.x 0 1
-XSm2 sm2_d sm2_g sm2_s 0 sg13_lv_nmos w=2.5u l=0.13u ng=1
+XSm2 sm2_d sm2_g sm2_s 0 sg13_lv_nmos w=10u l=0.13u ng=1
 Esfeed_d sfeed_d 0 xlna.vbm 0 1
 Espbias spbias 0 xlna.xmirror.pbias 0 1
 XSfeed sfeed_d spbias vdd vdd sg13_lv_pmos w=12u l=1u ng=1

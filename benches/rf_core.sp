@@ -8,12 +8,11 @@ Vcascode vbc 0 {vdd-0.01}
 Vsource s 0 0
 Vaux ga 0 0
 
-* Main gate from a replica of two M1 fingers
+* Main gate from a replica of one M1 unit
 * 208 uA is 5 mA divided by 24, the ratio of M1 to the replica. The bench holds it
 * fixed, so the figures follow the core and the corner but not the mirror.
 Iref 0 vbm 208u
-XMreplica1 vbm vbm 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1
-XMreplica2 vbm vbm 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMreplica vbm vbm 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=2 rfmode=1
 Vgate gm vbm 0
 
 .control

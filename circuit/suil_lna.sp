@@ -4,11 +4,12 @@
 
 * Input match
 * Lg and Ls resonate with M1, MA and Cex near 2.44 GHz, and M1's gm Ls over that
-* capacitance makes up the 50 ohm less the two coils' loss. Cex is small so the input Q
-* is near 2.4, which lets M1's compressive g3 outweigh the expansive mixer switch.
+* capacitance makes up the 50 ohm less the two coils' loss. The input Q is near 2.1, high
+* enough for M1's compressive g3 to outweigh the expansive mixer switch. The RF units' larger
+* gate capacitance let Lg come down from 15.5 nH, which cut Lg's share of the noise.
 XCin rfin lgin cap_cmim w=51.5u l=51.5u
-XLg lgin gm suil_coil l=15.5n
-XCex gm s cap_cmim w=5.5u l=5.5u
+XLg lgin gm suil_coil l=13.5n
+XCex gm s cap_cmim w=4u l=4u
 XLs s vss suil_coil l=0.15n
 
 * Main gate bias
@@ -29,12 +30,12 @@ XCvaux vaux vss cap_cmim w=14.1u l=14.1u
 XCbc vbc vss cap_cmim w=115.5u l=115.5u
 
 * Output tank and coupling
-* Ld of 3 nH is loaded to a tank Q near 3 by Rq (about 290 ohm), which holds the tank's phase
-* within 15 degrees from 2.32 to 2.56 GHz. A sharper tank turns the mixer's IM3 against M1's
-* by up to 40 degrees between the lower and upper products, so no code cancels both.
+* Ld of 3 nH is loaded to a tank Q near 3.3 by Rq (about 360 ohm) and the mixer, which holds
+* the tank's phase within about 18 degrees from 2.32 to 2.56 GHz. A much sharper tank turns the
+* mixer's IM3 against M1's between the lower and upper products, so no code cancels both.
 XLd vdd d suil_coil l=3n
-XRq d vdd vss rppd w=4u l=4.2u b=0
-XCt d vss cap_cmim w=23.3u l=23.3u
+XRq d vdd vss rppd w=4u l=5.2u b=0
+XCt d vss cap_cmim w=24.5u l=24.5u
 XCout d rfout cap_cmim w=44.7u l=44.7u
 
 * Blocks

@@ -9,10 +9,9 @@ Vcascode vbc 0 {vdd-0.01}
 Vsource s 0 0
 Vaux ga 0 0
 
-* Main gate from a replica of two M1 fingers at 208 uA
+* Main gate from a replica of one M1 unit at 208 uA
 Iref 0 vbm 208u
-XMreplica1 vbm vbm 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1
-XMreplica2 vbm vbm 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMreplica vbm vbm 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=2 rfmode=1
 Vgate gm vbm 0
 
 .control

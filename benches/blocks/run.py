@@ -15,6 +15,7 @@ from suil.spice import SpiceError, kit_header, run_ngspice, write_spiceinit
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 CHECKS = {"dac": "blocks/dac_check.sp", "mirror": "blocks/mirror_check.sp",
+          "currents": "blocks/mirror_currents.sp",
           "core": "blocks/core_check.sp", "aux": "blocks/aux_check.sp"}
 NULL_SWEEP = (-20e-3, 20e-3, 41)
 NULL_GATES = (0.0, 0.48, 97)
