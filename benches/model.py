@@ -13,6 +13,7 @@ def run():
     figure("gain_db", best.gain_db)
     figure("nf_db", best.nf_db)
     figure("iip3_off_dbm", results[0].iip3_dbm)
+    figure("iip3_gain_db", best.iip3_dbm - results[0].iip3_dbm)
     figure("margin_low_codes", best.code - AUX_CODES[0])
     figure("margin_high_codes", AUX_CODES[-1] - best.code)
     bench.finish()

@@ -11,15 +11,16 @@ SWEEP = "dec 40 0.1e9 20e9"
 def run():
     bench = Bench("stability")
 
-    # Sweep S-parameters at each code in one deck
+    # Sweep S-parameters at each code in one deck, with KLU for its faster operating points
     blocks = []
     for code in CODES:
         blocks += code_alters(code, bench.vdd)
         blocks.append(f"sp {SWEEP}")
         blocks.append(f"write stability_{code}.raw s_1_1 s_1_2 s_2_1 s_2_2")
+        blocks.append("destroy all")
     bench.run("stability", "stability over every code",
-              fixture(0, source=PORTS) + nodesets(bench) + ".control\n" + "\n".join(blocks)
-              + "\n.endc\n")
+              fixture(0, source=PORTS) + nodesets(bench) + ".option klu\n.control\n"
+              + "\n".join(blocks) + "\n.endc\n")
 
     # Reduce each code and take the worst
     k_all, delta_all = [], []

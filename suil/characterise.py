@@ -1,14 +1,18 @@
 # Sweeps that feed the amplifier model
 
 import json
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from suil.bench import CODES, ROOT, TAPS, fixture, say
-from suil.netlist import NetlistError, instances, probed
+from suil.netlist import NetlistError, instances, parameters, probed
 
 # Network frequencies: every mix that the model solves, and 2.44 GHz, lies on this grid
+# One sweep keeps one operating point to each AC run, which costs the drawn core far more than
+# the points themselves.
 GRID = (80e6, 4.96e9, 123)
 
 RF_NODES = ("rfin", "lgin", "gm", "s", "vbm", "ga", "vaux", "vbc", "d", "rfout")
@@ -50,9 +54,26 @@ F_NOISE = 2.44e9
 # 0.1% off, which left steps in the aux device's current that moved its fitted g3 by half.
 OPTIONS = ".option reltol=1e-6 vntol=1e-9"
 
+# Solve the operating point and AC decks with KLU, which ran the drawn core's AC three times as
+# fast as the default solver to the same figures within 1e-11. The noise deck keeps the default,
+# because KLU breaks .noise.
+KLU = ".option klu"
+
 
 class CharacteriseError(Exception):
     pass
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, such as 2.4u."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise CharacteriseError(f"{text!r} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
 
 
 def grid():
@@ -240,19 +261,71 @@ def _intervals(centres, half, step):
     return [(low, high, step) for low, high in merged]
 
 
-def core_devices():
-    """M1, MA and M2 as written in the core's schematic, by their role."""
-    found = {instance.name.lower(): instance
-             for instance in instances((ROOT / "circuit" / f"{CORE}.sp").read_text(), CORE)}
-    roles = {"main": "xm1", "aux": "xma", "cascode": "xm2"}
-    missing = [name for name in roles.values() if name not in found]
-    if missing:
-        raise CharacteriseError(f"{CORE} has no device {', '.join(missing)}")
-    devices = {role: found[name] for role, name in roles.items()}
-    for role, device in devices.items():
-        if len(device.nodes) != 4 or device.nodes[3] not in AC_GROUNDS:
-            raise CharacteriseError(f"{CORE}: {device.name} must have drain, gate, source and a "
+@dataclass(frozen=True)
+class Device:
+    """A core device as its identical units in parallel."""
+    names: tuple
+    nodes: tuple
+    cell: str
+    parameters: str
+
+    @property
+    def units(self):
+        return len(self.names)
+
+    def combined(self):
+        """Parameters of one instance as wide as every unit together, with as many fingers.
+
+        Its DC current is the units' sum, and the kit's mismatch scales with the total gate
+        area, so one draw on it has the spread of the units' sum. Charges and noise differ
+        with the finger count, so they are taken from one unit and scaled."""
+        if self.units == 1:
+            return self.parameters
+        values = parameters(self.parameters)
+        for key in ("w", "ng"):
+            if key not in values:
+                raise CharacteriseError(f"{self.names[0]} has no {key}=, so its units cannot be "
+                                        f"combined")
+        width = spice_number(values["w"]) * self.units
+        fingers = int(spice_number(values["ng"])) * self.units
+        words = []
+        for word in self.parameters.split():
+            key = word.split("=", 1)[0].lower()
+            if key == "w":
+                word = f"w={width * 1e6:.6g}u"
+            elif key == "ng":
+                word = f"ng={fingers}"
+            words.append(word)
+        return " ".join(words)
+
+
+ROLES = {"main": "xm1", "aux": "xma", "cascode": "xm2"}
+
+
+def core_devices(text=None):
+    """M1, MA and M2 as written in the core's schematic, by their role.
+
+    A device is either one instance (XM1) or units named after it (XM1_1, XM1_2 and on), which
+    must share their nodes, cell and parameters."""
+    if text is None:
+        text = (ROOT / "circuit" / f"{CORE}.sp").read_text()
+    found = instances(text, CORE)
+    devices = {}
+    for role, stem in ROLES.items():
+        units = [instance for instance in found
+                 if instance.name.lower() == stem or instance.name.lower().startswith(stem + "_")]
+        if not units:
+            raise CharacteriseError(f"{CORE} has no device {stem} or units {stem}_N")
+        first = units[0]
+        for unit in units[1:]:
+            if (unit.nodes, unit.cell, unit.parameters) != (first.nodes, first.cell, first.parameters):
+                raise CharacteriseError(f"{CORE}: {unit.name} differs from {first.name} in its "
+                                        f"nodes, cell or parameters")
+        if len(first.nodes) != 4 or first.nodes[3] not in AC_GROUNDS:
+            raise CharacteriseError(f"{CORE}: {first.name} must have drain, gate, source and a "
                                     f"body at {' or '.join(AC_GROUNDS)}")
+        devices[role] = Device(tuple(unit.name for unit in units), first.nodes, first.cell,
+                               first.parameters)
     return devices
 
 
@@ -283,7 +356,7 @@ def device_sweeps(bench, points):
     for role, device in devices.items():
         drain, gate, source = device.nodes[:3]
         prefix = f"sw_{role}"
-        parts += [f"X{prefix} {prefix}_d {prefix}_g {prefix}_s 0 {device.cell} {device.parameters}",
+        parts += [f"X{prefix} {prefix}_d {prefix}_g {prefix}_s 0 {device.cell} {device.combined()}",
                   f"V{prefix}_s {prefix}_s 0 dc 0",
                   f"V{prefix}_gs {prefix}_g {prefix}_s dc 0",
                   f"V{prefix}_ds {prefix}_d {prefix}_s dc 0"]
@@ -334,7 +407,7 @@ def device_sweeps(bench, points):
     return found
 
 
-def _run(bench, stem, title, parts, blocks):
+def _run(bench, stem, title, parts, blocks, klu=True):
     """One isolated model deck, solved to the model's tolerance.
 
     ngspice keeps every plot of a run in memory, and hundreds of AC runs of the drawn core took
@@ -344,7 +417,8 @@ def _run(bench, stem, title, parts, blocks):
         lines.append(block)
         if block.startswith("write "):
             lines.append("destroy all")
-    return bench.run(stem, title, "\n".join([OPTIONS] + list(parts)) + "\n.control\n"
+    options = [OPTIONS, KLU] if klu else [OPTIONS]
+    return bench.run(stem, title, "\n".join(options + list(parts)) + "\n.control\n"
                      + "\n".join(lines) + "\n.endc\n", lna=False)
 
 
@@ -363,48 +437,53 @@ def charges(bench, points):
     def steps(low, high, step=CHARGE_STEP, span=CHARGE_SPAN):
         return np.arange(low - span, high + span + step / 2, step)
 
+    # Sweep one unit of M1 and MA and scale its capacitance by their unit counts
     main, aux = devices["main"], devices["aux"]
-    plans = {"gm": (main.nodes, main.cell, main.parameters, reference,
+    plans = {"gm": (main.nodes, main.cell, main.parameters, main.units, reference,
                     steps(reference["gm"], reference["gm"])),
-             "ga": (aux.nodes, aux.cell, aux.parameters, reference,
+             "ga": (aux.nodes, aux.cell, aux.parameters, aux.units, reference,
                     steps(min(ga_values), max(ga_values))),
-             "x": (core_ports, f"{CORE}_probe", "", reference,
+             "x": (core_ports, f"{CORE}_probe", "", 1, reference,
                    steps(min(x_values), max(x_values))),
-             "d": (core_ports, f"{CORE}_probe", "", reference,
+             "d": (core_ports, f"{CORE}_probe", "", 1, reference,
                    steps(reference["d"], reference["d"], 2 * CHARGE_STEP, 3 * CHARGE_SPAN)),
-             "vbc": (core_ports, f"{CORE}_probe", "", reference,
+             "vbc": (core_ports, f"{CORE}_probe", "", 1, reference,
                      steps(reference["vbc"], reference["vbc"])),
-             "rfout": (mixer_ports, f"{MIXER}_probe", "", {}, steps(0.0, 0.0))}
-    # One copy for each swept terminal, altered step by step
-    parts, blocks, copies = [core_text, mixer_text_], [], {}
-    for node, (ports, cell, parameters, bias, values) in plans.items():
+             "rfout": (mixer_ports, f"{MIXER}_probe", "", 1, {}, steps(0.0, 0.0))}
+
+    # Run each swept terminal in a deck of its own, one copy altered step by step
+    # Every copy in one deck would solve every other copy's operating point at each step too.
+    copies = {}
+    for node, (ports, cell, settings, scale, bias, values) in plans.items():
         prefix = f"q{node}"
-        text, sources = _element(prefix, ports, cell, parameters, dict(bias, **{node: values[0]}))
-        parts.append(text)
+        text, sources = _element(prefix, ports, cell, settings, dict(bias, **{node: values[0]}))
         by_port = {terminal: name for name, terminal in sources}
-        copies[node] = (values, by_port)
+        copies[node] = (values, by_port, scale)
         saved = " ".join(f"i({name})" for name in by_port.values())
-        blocks.append(f"alter {by_port[node]} acmag = 1")
+        blocks = [f"alter {by_port[node]} acmag = 1"]
         for index, value in enumerate(values):
             blocks += [f"alter {by_port[node]} dc = {value:.9g}",
                        f"ac lin 1 {F_CHARGE:g} {F_CHARGE:g}",
                        f"write model_charge_{node}_{index}.raw {saved}"]
-    _run(bench, "model_charge", "model capacitance against bias", parts, blocks)
+        parts = [core_text] if cell == f"{CORE}_probe" else [mixer_text_] if cell == f"{MIXER}_probe" else []
+        _run(bench, f"model_charge_{node}", f"model capacitance against {node}", parts + [text], blocks)
 
     # Take each terminal's capacitance to the swept one: current into a terminal is -i(V)
     omega = 2 * np.pi * F_CHARGE
     found = {}
-    for node, (values, by_port) in copies.items():
+    for node, (values, by_port, scale) in copies.items():
         plots = [bench.raw(f"model_charge_{node}_{index}")[0] for index in range(len(values))]
         found[node] = {"v": np.asarray(values, dtype=float),
-                       "c": {terminal: np.array([float(np.imag(-plot[f"i({name.lower()})"][0]))
-                                                 / omega for plot in plots])
+                       "c": {terminal: scale * np.array([float(np.imag(-plot[f"i({name.lower()})"][0]))
+                                                         / omega for plot in plots])
                              for terminal, name in by_port.items()}}
     return found
 
 
 def noise(bench, points):
-    """Drain current noise of M1, MA and M2 at each code's operating point, by .noise."""
+    """Drain current noise of M1, MA and M2 at each code's operating point, by .noise.
+
+    One unit of each is run, and its noise power is scaled by the device's unit count."""
     roles = core_devices()
     devices = {"xm1": roles["main"], "xma": roles["aux"], "xm2": roles["cascode"]}
     terminals = {name: device.nodes[:3] for name, device in devices.items()}
@@ -422,13 +501,13 @@ def noise(bench, points):
                       f"H{prefix} {prefix}_out 0 V{prefix}_m 1"]
             blocks += [f"noise v({prefix}_out) V{prefix}_g lin 1 {F_NOISE:g} {F_NOISE:g}",
                        f"write model_noise_{prefix}.raw onoise_spectrum"]
-    _run(bench, "model_noise", "model drain noise", parts, blocks)
+    _run(bench, "model_noise", "model drain noise", parts, blocks, klu=False)
     found = {}
     for code in CODES:
         found[code] = {}
         for name in terminals:
             plot = bench.raw(f"model_noise_n{code}{name}")[0]
-            found[code][name] = float(abs(plot["onoise_spectrum"][0])) ** 2
+            found[code][name] = devices[name].units * float(abs(plot["onoise_spectrum"][0])) ** 2
     return found
 
 

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from suil.characterise import AC_GROUNDS, GRID, CharacteriseError, core_devices, load, save
+from suil.characterise import AC_GROUNDS, CharacteriseError, core_devices, grid, load, save
 from suil.fit import FitError, charge_terms, taylor_curve, taylor_fit
 from suil.model import Amplifier, CodeResult, ModelError, best_code
 from suil.netlist import NetlistError, probed
@@ -250,7 +250,7 @@ def device_grid(centre, spans, function):
 
 def synthetic(main=None):
     """A characterisation whose only nonlinear device at code 0 is M1, in its vgs alone."""
-    frequency = np.linspace(*GRID)
+    frequency = grid()
     count = len(frequency)
     point = {"d": 1.0, "gm": 0.8, "ga": 0.0, "vbc": 1.1, "s": 0.0, "x": 0.5, "vaux": 0.0}
     points = {code: dict(point, ga=0.3 + 0.005 * code if code else 0.0) for code in range(32)}
@@ -292,7 +292,7 @@ def test_every_device_is_controlled_by_its_terminals():
     for role, device in core_devices().items():
         terminals = {node for node in device.nodes if node not in AC_GROUNDS}
         controls = {node for pair in found[role].controls for node in pair if node is not None}
-        print(f"{role} ({device.name}): terminals {sorted(terminals)}, controls {sorted(controls)}")
+        print(f"{role} ({device.names[0]}, {device.units} units): terminals {sorted(terminals)}, controls {sorted(controls)}")
         assert terminals <= controls, f"{role} leaves out {sorted(terminals - controls)}"
         assert {found[role].a, found[role].b} <= terminals
     switch = found["switch"]
@@ -338,3 +338,43 @@ def test_fit_refuses_a_step():
     stepped = current * np.where(vgs > 0.411, 1.001, 1.0)
     with pytest.raises(FitError, match="residual"):
         taylor_fit("stepped", (vgs,), stepped, (0.4,), (0.04,), (9,), 4e-5)
+
+
+UNITS_CORE = """.subckt suil_rf d gm ga vbc s vss
+XM1_1 x gm s vss sg13_lv_nmos w=2.4u l=0.13u ng=2 rfmode=1
+XM1_2 x gm s vss sg13_lv_nmos w=2.4u l=0.13u ng=2 rfmode=1
+XMA x ga s vss sg13_lv_nmos w=100u l=0.13u ng=20
+XM2_1 d vbc x vss sg13_lv_nmos w=40u l=0.13u ng=16 rfmode=1
+.ends suil_rf
+"""
+
+
+def test_devices_gather_their_units():
+    # Count units by name, one instance standing for a whole device too
+    devices = core_devices(UNITS_CORE)
+    print({role: device.units for role, device in devices.items()})
+    assert (devices["main"].units, devices["aux"].units, devices["cascode"].units) == (2, 1, 1)
+    assert devices["main"].combined() == "w=4.8u l=0.13u ng=4 rfmode=1"
+    assert devices["aux"].combined() == "w=100u l=0.13u ng=20"
+
+
+def test_unlike_units_are_refused():
+    # A unit of another size, or wired elsewhere, must fail
+    for old, new in (("XM1_2 x gm s vss sg13_lv_nmos w=2.4u", "XM1_2 x gm s vss sg13_lv_nmos w=2.6u"),
+                     ("XM1_2 x gm s", "XM1_2 x ga s")):
+        with pytest.raises(CharacteriseError, match="differs"):
+            core_devices(UNITS_CORE.replace(old, new))
+    with pytest.raises(CharacteriseError, match="no device xma"):
+        core_devices(UNITS_CORE.replace("XMA x ga", "XMB x ga"))
+
+
+def test_spice_numbers_and_combined_units():
+    # Read scale suffixes, refuse a garbled number and a unit with no width
+    from suil.characterise import spice_number
+    assert spice_number("2.4u") == pytest.approx(2.4e-6)
+    assert spice_number("10meg") == pytest.approx(1e7)
+    assert spice_number("48") == 48
+    with pytest.raises(CharacteriseError):
+        spice_number("2.4uu")
+    with pytest.raises(CharacteriseError, match="no w="):
+        core_devices(UNITS_CORE.replace("w=2.4u ", "")).get("main").combined()
