@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps amplifier twotone corners sweep windows curves test pytest signoff crossings aux-mismatch layout clean
+.PHONY: all deps amplifier twotone corners sweep windows curves test pytest signoff crossings aux-mismatch layout density clean
 
 all: amplifier
 
@@ -91,6 +91,17 @@ layout:
 		echo "drawing $$cell"; \
 		$(KLAYOUT) -rd output=build/layout/$$cell.gds -r layout/$$cell.py || exit 1; \
 	done
+
+# Write the current density of both drawn cells into doc/notes/current-density.md
+density: deps
+	@mkdir -p build/density
+	@for cell in suil_rf suil_mirror; do \
+		echo "density of $$cell"; \
+		$(KLAYOUT) -rd output=build/density/$$cell.gds -rd density=build/density/$$cell.md \
+			-r layout/$$cell.py > build/density/$$cell.log 2>&1 \
+			|| { cat build/density/$$cell.log; exit 1; }; \
+	done
+	$(PYTHON) doc/density.py build/density doc/notes/current-density.md
 
 # Run what CI runs
 test: deps pytest layout signoff

@@ -9,8 +9,8 @@ extreme corners added finding 16. The bias changes that the corner work made wer
 more by a reviewer who was given only the requirements and a description of the changes, by
 reading and hand calculation (findings 17 to 20). The built amplifier, with every row on its
 testbench, was reviewed by three more reviewers, each looking for one kind of fault in the model,
-the drawn core or the testbenches (findings 21 to 30). Findings 23, 25, 26 and 27 concern the
-drawn core and are built with its next revision.
+the drawn core or the testbenches (findings 21 to 30). Findings 23, 25, 26 and 27 are built
+with the core's redrawing on the kit's RF devices.
 
 The last column says what covers each case and what was measured. Figures marked *rf*,
 *twotone*, *function* and *stability* come from ``signoff sim signoff/suil.toml BENCH`` at the
@@ -222,8 +222,13 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - M1, MA and M2 run on the kit's plain MOS model, without gate resistance, non-quasi-static
        charge or substrate network.
      - serious
-     - Not built yet: the RF core is moved to the kit's RF devices in the next piece of work.
-     - Not run yet.
+     - M1, MA and M2 are 24, 10 and 13 units of the kit's rfnmos PCell, rfmode=1 in the
+       schematic. The extraction writes every finger as a device with rfmode=1. Splitting each
+       device into units took M1's gate resistance on the kit's model from 41.8 to 3.5 ohm, and
+       Lg came down from 15.5 to 13.5 nH (doc/notes/rf-device-noise.md).
+     - rf at tt, extracted: NF 2.32 dB, S11 -12.3 dB, gain 18.87 dB; stability at tt: K 6.09.
+       The same core with each unit as one device (the kit's own reading of a PCell) gives NF
+       2.35 dB, S11 -11.8 dB and K 5.95 (scratch run). Every corner in CI.
    * - 24
      - The README's first command fails on a fresh clone, because rf simulates the drawn core
        before the layout exists.
@@ -234,19 +239,24 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - By hand estimate the metal of the RF core carries more current than the kit allows on
        Metal1 at x and M1's drains.
      - serious
-     - Not built yet: a table of every strap and via made by the layout scripts comes with the
-       redrawn core.
-     - Not run yet.
+     - Both layout scripts list every strap and via array that carries bias current, with its
+       current at ff_hot, code 31, and the kit's limit, and fail when one is over. The x and s
+       straps are Metal3 buses between units, and M2's strips carry vias at their outer ends.
+     - make density writes doc/notes/current-density.md. The closest item of suil_rf is M2's
+       0.28 um Metal1 strip at 0.229 mA against 0.28 mA.
    * - 26
      - The main replica's source return puts it 11 to 17 mV above vss, and it is drawn unlike M1.
      - moderate
-     - Not built yet: the replica is redrawn like M1 with the core.
-     - Not run yet.
+     - The replica is one rfnmos unit exactly like M1's, between two dummy units, with its own
+       Metal3 source strap and a Via2 on each of its source vias. Mbase is split around Mtop.
+     - Its drop is 1.20 mV typical and 2.54 mV at the largest sheet and via resistance
+       (doc/notes/mirror-replica-layout.md). m1_ratio 95.3 to 105.0 over the corners (CI).
    * - 27
      - M1's body is tied only at the core's ring.
      - moderate
-     - Not built yet: a tap row under M1 comes with the redrawn core.
-     - Not run yet.
+     - Every unit sits in its own guard ring, and the rings abut into one tap row under and
+       over every unit of each row, joined to the substrate ring at both ends of the row.
+     - DRC and LVS of suil_rf in CI, and every extracted row.
    * - 28
      - The IM3 slope is printed but never judged, and it is taken on the larger product, which
        can change between the levels.

@@ -23,8 +23,11 @@ radio can trim the cancellation point after power-up. The input is a 50 ohm port
 ```
 
 The RF core (M1, MA and M2) and the bias mirrors are drawn with the kit's PCells and signed
-off as drawn blocks. Every row of the specification simulates their extracted netlists inside
-suil_lna. The DAC and the coils stay schematic, with estimated wire loads on the DAC's and the
+off as drawn blocks. M1, MA and M2 are the kit's RF devices (rfmode=1), 24, 10 and 13 units of
+its rfnmos PCell, each with its gate contacted at both ends and its own guard ring, and the main
+replica in the mirror is one more of M1's units. Every row of the specification simulates their
+extracted netlists inside suil_lna, in which every finger of an RF device is a device of the
+kit's RF model. The DAC and the coils stay schematic, with estimated wire loads on the DAC's and the
 control's nets. The control logic is written in SystemVerilog (`logic/suil_ctrl.sv`) and goes
 through the kit's stock OpenROAD flow, whose netlist of kit cells is `circuit/suil_ctrl.sp`.
 
@@ -220,12 +223,15 @@ be on the path. The Python packages are numpy, scipy, scikit-rf, matplotlib and 
 
 | Cell | Size | DRC, LVS | Own row | Extracted wiring |
 |---|---|---|---|---|
-| suil_rf | 83.3 by 17.1 um | clean | core gm at least 22.2 mS with the aux off | 99 fF on x, of it 59 fF from d, and 30 fF on s |
-| suil_mirror | 119.9 by 144.4 um | clean | M1 current over iref, 88 to 112 | 552 fF on vbm, 193 fF on vtop, 156 fF on vbase |
+| suil_rf | 160.3 by 28.5 um | clean | core gm at least 22.2 mS with the aux off | 227 fF on x, of it 83 fF from d, 129 fF on s and 69 fF on gm |
+| suil_mirror | 119.9 by 148.3 um | clean | M1 current over iref, 88 to 112 | 532 fF on vbm, 205 fF on vtop, 164 fF on vbase |
 
 Both come from `signoff run signoff/suil_rf.toml` and `signoff run signoff/suil_mirror.toml`
-in the CI run. The layout fault in `tests/faults/` leaves one M1 drain column off the x strap,
-and LVS catches it. One circuit fault writes the source coil as 1.5 nH, and the gain row catches
+in the CI run, and the wiring from `signoff extract` (doc/notes/extracted-core.md). Every strap
+and via array that carries bias current in either cell lies within the kit's DC limit at ff_hot
+(`make density`, doc/notes/current-density.md), and the main replica's source sits 1.2 mV above
+vss by the geometry's sheet and via resistances. The layout fault in `tests/faults/` stops the
+core's bus loop one gap short, so the last unit of each row floats, and LVS catches it. One circuit fault writes the source coil as 1.5 nH, and the gain row catches
 it. Another writes the aux gate's coupling capacitor Cc 2.58 um wide for 25.8 um, so MA gets too
 little of the gate swing to cancel M1, and the model's iip3 row catches it at three of the five
 corners (worst -4.77 dBm at ss_hot, CI). A third writes the cascode gate's bypass 11.55 um wide for 115.5 um:

@@ -25,3 +25,31 @@ of headroom at ss_cold.
 
 The scans used the transient and reduction of the twotone testbench in a scratch script, at
 -38 dBm per tone, with the extracted netlist that `signoff sim` writes.
+
+# The core redrawn on RF units
+
+## What changed
+M1, MA and M2 are now units of the kit's rfnmos PCell (24, 10 and 13 units), abutted on their
+shared guard rings in two rows, every other unit mirrored, so that each gap between two units
+holds one Metal2 bus of a single net. The input row holds M1 and MA, with buses down to the s
+plate and up to the x strap, both on Metal3. The cascode row holds M2 above the x strap, with
+buses down to x and up to the d strap. The gates are contacted on their gate rings through
+stacked vias to Metal4 lines. The guard rings form a continuous tap row under and over every
+unit and join the substrate ring at the ends of both rows. M2's strips stay on Metal1 with
+Via1 only at their outer ends, because the PCell's Metal2 over every strip put 158 fF from d to
+x, against 83 fF without it.
+
+## Capacitance added
+From `signoff extract signoff/suil_rf.toml` on this revision's layout, against the same
+extraction of the previous script (the plain nmos core), in fF:
+
+| Net | Plain core | RF units | Largest parts now |
+|---|---|---|---|
+| x | 99 | 227 | d 83, vbc 53, s 49, vss 28, gm 9 |
+| s | 30 | 129 | x 49, vss 33, gm 24, ga 23 |
+| gm | 9.5 | 69 | vss 36, s 24, x 9 |
+| d | 88 | 117 | x 83, vss 23, vbc 11 |
+
+Most of it is the PCells' own gate and guard rings around every unit. The coupling from gm to
+x, which M1's gain multiplies, grew from 1.8 to 9.3 fF. Cex went from 5.5 to 4 um and Lg from
+15.5 to 13.5 nH to match the larger input capacitance (doc/notes/rf-device-noise.md).

@@ -35,3 +35,22 @@ project with the transient and reduction of the twotone testbench.
 A lower density in M1 takes away part of its compressive g3, and a wider M2 adds capacitance at
 x and d. Both turn the third-order residue with the aux off towards quadrature, where the aux
 device cannot reach it. M1's headroom at ss_cold stays listed in `signoff/pending`.
+
+## On the RF units
+With the core redrawn as units of the kit's RF device, the function testbench on the extracted
+core (signoff run signoff/suil.toml, this revision) gives, in mV of VDS over VDsat with the
+tone on:
+
+| Corner | M1 | M2 | Replica feed |
+|---|---|---|---|
+| tt | 237 | 135 | 282 |
+| ss_cold | 107 | 202 | 117 |
+| ss_hot | 125 | 159 | 98 |
+| ff_cold | 344 | 142 | 458 |
+| ff_hot | 359 | 95 | 452 |
+
+M1 now meets the budget at ss_cold (107 against 71 mV before). The cascode's fingers went from
+2.5 to 10 um and its units to the RF model, which moves node x, but no run isolated the cause.
+M2 at ff_hot falls short instead. Rq went from 4.2 to 5.2 um to win back
+the cancellation at tt on the RF devices, and the higher tank Q swings d further at the
+highest supply. The replica feed at ss_hot is unchanged. Both stay in `signoff/pending`.
