@@ -50,24 +50,21 @@ node x sits high at 1.08 V and lower at 1.32 V.
 
 Each figure names its run and says which netlist it comes from. *Extracted* is the drawn RF
 core and mirror, extracted, inside the schematic top level, from `.ci/run` in a fresh clone
-(`signoff run signoff/suil.toml`), which is what CI signs. *Schematic* is the same top level with
-the drawn leaves as schematics, from `signoff sim signoff/suil.toml BENCH --schematic`. Their
-wire loads left suil_lna once the leaves were drawn, so the schematic misses the layout's
-capacitance, and its match and its cancellation code differ from the extracted core's. *Model*
-is the Python model on the same corner's characterisation: the core's admittances at every code
-and the charges of x, d and vbc come from the extracted core, while the DC sweeps and gate
-charges of M1, MA and M2 come from the schematic's devices alone. The sign-off tool labels every row of
+(`signoff run signoff/suil.toml`), which is what CI signs. In the extracted netlist every finger
+of M1, MA and M2 is a device of the kit's RF model (rfmode=1), with its gate resistance and
+substrate network. *Model* is the Python model on the same corner's characterisation: the core's
+admittances at every code and the charges of x, d and vbc come from the extracted core, while the
+DC sweeps, gate charges and drain noise of M1, MA and M2 come from one RF unit of each, alone on
+the same model, scaled by its count of units. The schematic figures of earlier revisions, on the
+kit's plain MOS model, were not rerun and are dropped. The sign-off tool labels every row of
 this configuration "met on the schematic", because the DAC, the coils and the top level are
 schematics, although the drawn leaves inside them are extracted.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | Gain, EMF to rfout, 2.44 GHz, worst code (rf), extracted | 18.74 dB | 18.87 dB | 17.72 dB | 19.22 dB | 18.28 dB | at least 16 dB |
-| same, schematic | 18.46 dB | 18.77 dB | 17.64 dB | 18.70 dB | 17.75 dB | |
 | NF, source referred to 290 K, worst code (rf), extracted | 2.55 dB | 2.08 dB | 2.98 dB | 2.09 dB | 2.96 dB | at most 5 dB |
-| same, schematic | 2.59 dB | 2.11 dB | 3.02 dB | 2.11 dB | 3.01 dB | |
 | Worst S11, 2.40 to 2.48 GHz, worst code (rf), extracted | -13.8 dB | -14.9 dB | -14.2 dB | -12.4 dB | -11.7 dB | at most -8 dB |
-| same, schematic | -7.0 dB | -7.6 dB | -6.9 dB | -6.8 dB | -6.1 dB | |
 | Supply power, code 31 (rf), extracted | 6.78 mW | 5.36 mW | 5.64 mW | 8.02 mW | 8.31 mW | at most 10 mW at tt |
 | M1 current, aux off (rf), extracted | 5.17 mA | 4.57 mA | 4.79 mA | 5.53 mA | 5.71 mA | |
 | Least Rollett K, 0.1 to 20 GHz, every code (stability), extracted | 4.75 | 6.32 | 5.28 | 4.89 | 4.12 | above 1 |
@@ -76,7 +73,6 @@ schematics, although the drawn leaves inside them are extracted.
 | vaux settling after enable or the 31 to 0 step (function), extracted | 413 ns | 1259 ns | 560 ns | 342 ns | 254 ns | 2 us (own row) |
 | vaux error left just before each tone window (function), extracted | 0.0001 LSB | 0.005 LSB | 0.0001 LSB | 0.0002 LSB | 0.002 LSB | 0.5 LSB (own row) |
 | Least VDS over VDsat, tone on (function), extracted | 173 mV | 71 mV | 90 mV | 171 mV | 128 mV | budget 100 mV |
-| same, schematic | 167 mV | 68 mV | 85 mV | 174 mV | 129 mV | |
 | Supply current with en low, 1.0 to 1.195 us after the ramp (function), extracted | 0.052 uA | 0.028 uA | 0.103 uA | 0.048 uA | 1.05 uA | 10 uA (own row) |
 
 The function figures use a 2.44 GHz tone of -26 dBm, the peak of the two tones at the upper

@@ -9,10 +9,11 @@ cap_cmim coupling capacitor. The coils are lumped models with a Q of 10 and lie 
 core.
 
 Each figure below names the run that made it and says whether it comes from the extracted core
-(the drawn RF core and bias mirrors, extracted, inside the schematic top level), the schematic,
-or the model. *CI* is `.ci/run` on a fresh clone (`signoff run signoff/suil.toml`). *Corners*
-is the two-tone testbench run at each extreme corner outside CI, one corner at a time as `make
-corners` runs it. *Sweep* is `make sweep`.
+(the drawn RF core and bias mirrors, extracted, inside the schematic top level) or the model. In
+the extracted core every finger of M1, MA and M2 is a device of the kit's RF model (rfmode=1).
+*CI* is `.ci/run` on a fresh clone (`signoff run signoff/suil.toml`). *Corners* is the two-tone
+testbench run at each extreme corner outside CI, as `make corners` runs it. *Sweep* is `make
+sweep`.
 
 ## Pins
 
@@ -76,7 +77,10 @@ temperature extremes, tt at 1.2 V and 27 C), each at the code that the row names
 | Control logic: routing and DRC violations | | 0 | | 0 | flow testbench, CI |
 
 The noise figure is from .noise, which ngspice runs with every device and resistor noisy at the
-corner's temperature and the source referred to 290 K. The two-tone IIP3 is the lower of the
+corner's temperature and the source referred to 290 K. On the kit's RF model each device
+adds a gate resistance of about 40 ohm besides its fingers' own and a body network, so M1, MA and
+M2 are split into 24, 10 and 13 units, each gate contacted at both ends; how the noise divides
+among the sources is in `notes/rf-device-noise.md`. The two-tone IIP3 is the lower of the
 two IM3 products' figures, from a transient at -38 dBm per tone with both tones' fundamentals and
 products on one 12.5 ns window. The supply current with en low is read 1.0 to 1.195 us after the
 supply ramp, once it has settled.
@@ -101,8 +105,11 @@ corners elsewhere). The table behind the plot is `datasheet/sweep.csv`, written 
 
 ![RF core layout](layout/suil_rf.png)
 
-The drawn RF core, 83.3 by 17.1 um: M1 in the middle, MA's fingers at the ends of M1's source
-strap, M2 as its own array, and node x as one strap that stays off M1's gates.
+The drawn RF core, 160.3 by 28.5 um, from `make layout`: the input row below holds M1's 24
+units and MA's 10, the cascode row above holds M2's 13, each unit one rfnmos PCell with its gate
+contacted at both ends and its own guard ring, abutted on the shared rings. The source plate
+(Metal3) runs under the input row, node x between the rows and the drain strap above the cascode
+row; the gates leave on Metal4 lines.
 
 ## Best codes at each corner
 
