@@ -228,7 +228,8 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
        Lg came down from 15.5 to 13.5 nH (doc/notes/rf-device-noise.md).
      - rf at tt, extracted: NF 2.32 dB, S11 -12.3 dB, gain 18.87 dB; stability at tt: K 6.09.
        The same core with each unit as one device (the kit's own reading of a PCell) gives NF
-       2.35 dB, S11 -11.8 dB and K 5.95 (scratch run). Every corner in CI.
+       2.35 dB, S11 -11.8 dB and K 5.95 (scratch run). CI over the five corners, extracted:
+       NF 1.88 to 2.75 dB, S11 -11.6 dB at worst, K 5.27 at least.
    * - 24
      - The README's first command fails on a fresh clone, because rf simulates the drawn core
        before the layout exists.

@@ -62,87 +62,94 @@ schematics, although the drawn leaves inside them are extracted.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Gain, EMF to rfout, 2.44 GHz, worst code (rf), extracted | 18.74 dB | 18.87 dB | 17.72 dB | 19.22 dB | 18.28 dB | at least 16 dB |
-| NF, source referred to 290 K, worst code (rf), extracted | 2.55 dB | 2.08 dB | 2.98 dB | 2.09 dB | 2.96 dB | at most 5 dB |
-| Worst S11, 2.40 to 2.48 GHz, worst code (rf), extracted | -13.8 dB | -14.9 dB | -14.2 dB | -12.4 dB | -11.7 dB | at most -8 dB |
-| Supply power, code 31 (rf), extracted | 6.78 mW | 5.36 mW | 5.64 mW | 8.02 mW | 8.31 mW | at most 10 mW at tt |
-| M1 current, aux off (rf), extracted | 5.17 mA | 4.57 mA | 4.79 mA | 5.53 mA | 5.71 mA | |
-| Least Rollett K, 0.1 to 20 GHz, every code (stability), extracted | 4.75 | 6.32 | 5.28 | 4.89 | 4.12 | above 1 |
-| Greatest abs(det S) (stability), extracted | 0.985 | 0.987 | 0.987 | 0.983 | 0.982 | below 1 |
-| Gain after enable and a code step, logic acting (function), extracted | 18.48 dB | 18.52 dB | 17.32 dB | 19.11 dB | 18.10 dB | at least 16 dB |
-| vaux settling after enable or the 31 to 0 step (function), extracted | 413 ns | 1259 ns | 560 ns | 342 ns | 254 ns | 2 us (own row) |
-| vaux error left just before each tone window (function), extracted | 0.0001 LSB | 0.005 LSB | 0.0001 LSB | 0.0002 LSB | 0.002 LSB | 0.5 LSB (own row) |
-| Least VDS over VDsat, tone on (function), extracted | 173 mV | 71 mV | 90 mV | 171 mV | 128 mV | budget 100 mV |
-| Supply current with en low, 1.0 to 1.195 us after the ramp (function), extracted | 0.052 uA | 0.028 uA | 0.103 uA | 0.048 uA | 1.05 uA | 10 uA (own row) |
+| Gain, EMF to rfout, 2.44 GHz, worst code (rf), extracted | 18.87 dB | 19.05 dB | 17.92 dB | 19.21 dB | 18.31 dB | at least 16 dB |
+| NF, source referred to 290 K, worst code (rf), extracted | 2.32 dB | 1.90 dB | 2.75 dB | 1.88 dB | 2.69 dB | at most 5 dB, stretch 3.5 dB at tt |
+| Worst S11, 2.40 to 2.48 GHz, worst code (rf), extracted | -12.3 dB | -11.6 dB | -12.9 dB | -12.1 dB | -12.1 dB | at most -8 dB |
+| Supply power, code 31 (rf), extracted | 6.86 mW | 5.40 mW | 5.69 mW | 8.05 mW | 8.40 mW | at most 10 mW at tt |
+| M1 current, aux off (rf), extracted | 5.23 mA | 4.61 mA | 4.82 mA | 5.54 mA | 5.75 mA | |
+| Least Rollett K, 0.1 to 20 GHz, every code (stability), extracted | 6.09 | 8.16 | 6.74 | 6.35 | 5.27 | above 1 |
+| Greatest abs(det S) (stability), extracted | 0.985 | 0.988 | 0.987 | 0.984 | 0.983 | below 1 |
+| Gain after enable and a code step, logic acting (function), extracted | 18.78 dB | 18.95 dB | 17.69 dB | 19.21 dB | 18.22 dB | at least 16 dB |
+| vaux settling after enable or the 31 to 0 step (function), extracted | 415 ns | 1270 ns | 563 ns | 343 ns | 254 ns | 2 us (own row) |
+| vaux error left just before each tone window (function), extracted | 0.0001 LSB | 0.006 LSB | 0.0001 LSB | 0.0002 LSB | 0.002 LSB | 0.5 LSB (own row) |
+| Least VDS over VDsat, tone on (function), extracted | 135 mV | 107 mV | 98 mV | 142 mV | 95 mV | budget 100 mV |
+| Supply current with en low, 1.0 to 1.195 us after the ramp (function), extracted | 0.054 uA | 0.030 uA | 0.105 uA | 0.049 uA | 1.06 uA | 10 uA (own row) |
 
 The function figures use a 2.44 GHz tone of -26 dBm, the peak of the two tones at the upper
-level. M1 is the device short of headroom at ss_cold and ss_hot, and the replica feed is at
-98 mV at ss_hot. The supply current with en low is read once it has settled, with en held low
-for 1.2 us (`doc/notes/function-off-current.md`). Settling, the error left at the end of each
-settling interval and the off current are rows of the design's own in `signoff/suil.toml`. Under
-mismatch (8 fixed-seed samples at tt, extracted) the gain runs from 18.46 to 18.99 dB and the
-supply power from 6.35 to 7.18 mW.
+level. The replica feed is the node short of headroom at ss_hot (98 mV) and M2 at ff_hot
+(95 mV), whose tank swings d further now that its Q is higher (`doc/notes/headroom-at-the-extremes.md`);
+M1 keeps 107 mV at ss_cold. The supply current with en low is read once it has settled, with en
+held low for 1.2 us (`doc/notes/function-off-current.md`). Settling, the error left at the end
+of each settling interval and the off current are rows of the design's own in
+`signoff/suil.toml`. Under mismatch (8 fixed-seed samples at tt, extracted) the gain runs from
+18.53 to 19.06 dB and the supply power from 6.29 to 7.14 mW. The noise figure at tt was 2.59 dB
+on the kit's plain MOS model and rose to 3.79 dB when the same devices went onto its RF model,
+before the split into units won it back (`doc/notes/rf-device-noise.md`).
 
 | Two-tone, 2.40 and 2.48 GHz, -38 dBm per tone, extracted | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Model's best code | 17 | 31 | 31 | 4 | 28 |
-| Best code of the search from the model's code | 17 | 31 | 31 | 5 | 28 |
-| IIP3 there | +6.83 dBm | -1.63 dBm | +3.53 dBm | -0.22 dBm | +1.18 dBm |
-| IIP3 with the aux off (code 0) | -3.79 dBm | -4.67 dBm | -4.76 dBm | -1.45 dBm | -4.18 dBm |
-| Improvement over the aux off, best code | 10.62 dB | 3.04 dB | 8.29 dB | 1.24 dB | 5.36 dB |
-| IIP3 at the best code, -32 dBm per tone | +6.12 dBm | -1.28 dBm | +3.55 dBm | +0.38 dBm | +0.57 dBm |
-| IM3 slopes at the best code, lower and upper product | 3.44, 3.03 | 2.86, 2.88 | 0.76, 2.99 | 2.69, 2.80 | 3.53, 3.06 |
-| IM3 slopes with the aux off, lower and upper product | 3.00, 2.97 | 2.90, 2.84 | 2.97, 2.97 | 3.00, 2.89 | 3.14, 3.24 |
-| Transients of the search | 6 | 5 | 6 | 11 | 6 |
+| Model's best code | 15 | 31 | 16 | 2 | 28 |
+| Best code of the search from the model's code | 13 | 31 | 16 | 1 | 29 |
+| IIP3 there | +5.14 dBm | -1.49 dBm | +0.62 dBm | +0.92 dBm | +6.06 dBm |
+| IIP3 with the aux off (code 0) | -2.03 dBm | -3.02 dBm | -2.99 dBm | +0.34 dBm | -2.34 dBm |
+| Improvement over the aux off, best code | 7.17 dB | 1.52 dB | 3.61 dB | 0.58 dB | 8.40 dB |
+| IIP3 at the best code, -32 dBm per tone | +3.81 dBm | -1.63 dBm | +0.19 dBm | +0.84 dBm | -1.51 dBm |
+| IM3 slopes at the best code, lower and upper product | 2.42, 3.55 | 3.05, 3.05 | 2.92, 3.14 | 2.78, 3.02 | 6.09, 5.52 |
+| IM3 slopes with the aux off, lower and upper product | 2.92, 2.94 | 2.81, 2.82 | 2.94, 3.00 | 2.89, 2.94 | 3.20, 3.52 |
+| Transients of the search | 10 | 5 | 6 | 7 | 11 |
 
 The tt column is the twotone testbench in the CI run; the others come from the same testbench
-run at each corner outside CI, one corner at a time, as `make corners` runs it (this revision's
-runs, on the same circuit as CI). Each search starts at the model's best code and ran one round
-(two at ff_cold). The IM3 slope of 3 within 0.3 binds with the aux off, in two rows of the
-design's own at tt; at the best code higher orders show, most at ss_hot, whose lower product
-sits on its null. At ss_hot the upper-level run at code 31 disagreed between its two windows
-after the 20 ns settle (1.41 dB in IM3), so the testbench ran it once more with 60 ns and
-finished. The same code's lower level read +3.59 dBm after 100 ns of settling against +3.53 dBm
-after 20 ns (`doc/notes/twotone-convergence.md`). tt's best code read +6.85 dBm when run once at
-reltol 1e-6 with a 1 ps step.
+run at each corner outside CI with the command that `make corners` runs, two corners at a time
+(this revision's runs, on the same circuit as CI). Each search starts at the model's best code.
+The search ran one round at ss_cold, ss_hot and ff_cold, and two at tt and ff_hot. At ff_cold
+the best code is code 1, the bottom of the aux range, and codes 1 to 3 lie within 0.07 dB of
+each other. The IM3 slope of 3 within 0.3 binds with the aux off, in two rows of the design's
+own at tt. At ff_hot the best code's products sit on their null at -38 dBm, so the upper level
+reads 7.6 dB lower and the slopes reach 5.5 to 6.1: the cancellation there holds over a narrow
+range of input level only. At tt the lower level's +5.14 dBm falls to +3.81 dBm at the upper.
 
-IIP3 at the worst corner's best code (ss_cold, -1.63 dBm) lies 2.4 dB above the -4 dBm that the
+IIP3 at the worst corner's best code (ss_cold, -1.49 dBm) lies 2.5 dB above the -4 dBm that the
 specification sets at the worst corner, a row that the model judges. The specification binds
-the improvement at tt only (at least 6 dB). The cold corners and ff_hot fall short of the
+the improvement at tt only (at least 6 dB). The cold corners and ss_hot fall short of the
 design's own budget of 6 dB at every corner, for the reason written up in
-`doc/notes/cold-corner-cancellation.md`, and the best codes at ss_cold and ss_hot sit at the top
-of the range, short of the budget of 3 codes from each end.
+`doc/notes/cold-corner-cancellation.md`, and the best codes at ss_cold, ff_cold and ff_hot sit
+within 3 codes of an end of the range, short of the design's budget.
 
 The block checks at the crossings of the ranges, and the aux gate's mismatch in codes, are in
 `doc/notes/crossings.md`. The design choices and every failure met on the way are written up in
 `doc/notes/`. In short, the kit's lv NMOS has its g3 zero crossing at gm/ID of 7.8, so M1 runs
 at gm/ID near 5.5. The mixer's on switch is expansive, the same sign as the aux device, so the
-input Q was raised to about 2.4 to let M1 outweigh it and the output tank was loaded to a Q near 3
-so that both IM3 products null at one code. The drawn cascode's drain-to-source coupling turned
+input Q was raised to let M1 outweigh it (about 2.1 on the RF devices, with Lg 13.5 nH) and
+the output tank was loaded to a Q near 3.3 so that both IM3 products null at one code. The drawn cascode's drain-to-source coupling turned
 the residue into quadrature, so M2 was narrowed to 520 um.
 
 | Model, same corners (`make sweep`) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Best code | 17 | 31 | 31 | 4 | 28 |
-| IIP3 at the best code | +6.83 dBm | -2.20 dBm | +1.69 dBm | -0.24 dBm | +1.50 dBm |
-| IIP3 with the aux off | -4.14 dBm | -4.87 dBm | -4.99 dBm | -1.60 dBm | -4.42 dBm |
-| Gain and NF at the best code | 18.84, 2.53 dB | 19.28, 2.04 dB | 18.22, 2.91 dB | 19.23, 2.07 dB | 18.76, 2.90 dB |
-| Model less two-tone, aux off | -0.35 dB | -0.20 dB | -0.23 dB | -0.15 dB | -0.24 dB |
-| Model less two-tone, at the two-tone's best code | 0.00 dB | -0.57 dB | -1.84 dB | -0.05 dB | +0.32 dB |
+| Best code | 15 | 31 | 16 | 2 | 28 |
+| IIP3 at the best code | +6.57 dBm | -1.00 dBm | +1.45 dBm | +2.06 dBm | +8.59 dBm |
+| IIP3 with the aux off | -2.72 dBm | -2.96 dBm | -3.38 dBm | -0.28 dBm | -2.83 dBm |
+| Gain and NF at the best code | 18.94, 2.33 dB | 19.35, 1.88 dB | 17.99, 2.75 dB | 19.21, 1.88 dB | 18.74, 2.66 dB |
+| Model less two-tone, aux off | -0.69 dB | +0.06 dB | -0.39 dB | -0.62 dB | -0.49 dB |
+| Model less two-tone, at the two-tone's best code | -1.97 dB | +0.49 dB | +0.83 dB | +1.09 dB | +2.46 dB |
 
 The model takes each core device's drain current in its own vgs, vds and source voltage, so M2 is
-driven by its gate as well as by x and d (`doc/notes/model-cascode-gate.md`). Its best code is the
-two-tone search's at every corner but ff_cold, where it is one code low on a curve that is flat
-within 0.05 dB from code 3 to 6. It holds the two-tone within 0.6 dB at code 0 and at the best
-code at every corner except ss_hot, where it reads 1.8 dB low at codes 30 and 31 (1.9 dB at code
-31 against the 100 ns run); three recorded attempts at that gap moved it by 0.32 dB at most
-(`doc/notes/model-cascode-gate.md`), and it stands in `signoff/pending`. Its row at every corner (at
-least -4 dBm) is met, worst at ss_cold with -2.20 dBm. With every fit window halved or doubled
-(`make windows`), the worst corner's figure moves by 0.05 and 0.38 dB. Under mismatch (8 samples
-at tt, CI) the model's IIP3 runs from +1.30 to +6.44 dBm at each sample's own best code, codes 14
-to 16 and, for three samples, 30 or 31 on the second null at the top of the range. The agreement
-testbench in CI ran a two-tone at the model's code at tt and read +6.83 dBm at code 17 against the
-model's +6.83 dBm, 0.004 dB apart.
+driven by its gate as well as by x and d (`doc/notes/model-cascode-gate.md`), and it takes the
+DC sweeps, gate charges and drain noise of one RF unit of each device, scaled by its count. Its
+best code is the two-tone search's at ss_cold and ss_hot and one code from it at ff_cold and
+ff_hot, but two codes high at tt: there the model puts its null at code 15, where the two-tone
+reads +4.15 dBm against the model's +6.57 dBm, while the two-tone's best is code 13 (+5.14 dBm),
+where the model reads +3.17 dBm. The agreement testbench in CI gives the 2.42 dB at code 15, under
+the specification's 3 dB and over the design's 1 dB; the note `doc/notes/model-rf-devices.md`
+traces the gap to MA's RF model, whose non-quasi-static and body terms the model's quasi-static
+sources leave out, and it stands in `signoff/pending`. With the aux off the model holds the
+two-tone within 0.7 dB at every corner, and at the worst corner's best code (ss_cold) within
+0.5 dB. Its row at every corner (at least -4 dBm) is met, worst at ss_cold with -1.00 dBm. With
+every fit window halved or doubled (`make windows`), the worst corner's figure moves by 0.06 and
+0.35 dB, and tt's by 0.00 and 0.41 dB; at ff_hot a changed window's fit of the cascode at code 0
+is refused (residual 6.3e-5 of its span against the bound of 4e-5), so `make windows` fails
+there. Under mismatch (8 samples at tt, CI) the model's IIP3 runs from +2.97 to +7.05 dBm at each
+sample's own best code, codes 13 to 16 and, for one sample, 29 on the second null at the top of
+the range.
 
 In CI, the control logic's testbench runs every en and code combination and a reset test with
 en low and the code unknown in Icarus: no failure and no unknown output. The stock flow gives 58.1 ns
@@ -219,52 +226,54 @@ be on the path. The Python packages are numpy, scipy, scikit-rf, matplotlib and 
 
 | Cell | Size | DRC, LVS | Own row | Extracted wiring |
 |---|---|---|---|---|
-| suil_rf | 160.3 by 28.5 um | clean | core gm at least 22.2 mS with the aux off | 227 fF on x, of it 83 fF from d, 129 fF on s and 69 fF on gm |
-| suil_mirror | 119.9 by 148.3 um | clean | M1 current over iref, 88 to 112 | 532 fF on vbm, 205 fF on vtop, 164 fF on vbase |
+| suil_rf | 160.3 by 28.5 um | clean | core gm at least 22.2 mS with the aux off: 22.56 mS at worst (ss_hot) | 227 fF on x, of it 83 fF from d, 129 fF on s and 69 fF on gm |
+| suil_mirror | 119.9 by 148.3 um | clean | M1 current over iref, 88 to 112: 95.3 to 105.0 | 532 fF on vbm, 205 fF on vtop, 164 fF on vbase |
 
 Both come from `signoff run signoff/suil_rf.toml` and `signoff run signoff/suil_mirror.toml`
 in the CI run, and the wiring from `signoff extract` (doc/notes/extracted-core.md). Every strap
 and via array that carries bias current in either cell lies within the kit's DC limit at ff_hot
 (`make density`, doc/notes/current-density.md), and the main replica's source sits 1.2 mV above
 vss by the geometry's sheet and via resistances. The layout fault in `tests/faults/` stops the
-core's bus loop one gap short, so the last unit of each row floats, and LVS catches it. One circuit fault writes the source coil as 1.5 nH, and the gain row catches
-it. Another writes the aux gate's coupling capacitor Cc 2.58 um wide for 25.8 um, so MA gets too
-little of the gate swing to cancel M1, and the model's iip3 row catches it at three of the five
-corners (worst -4.77 dBm at ss_hot, CI). A third writes the cascode gate's bypass 11.55 um wide for 115.5 um:
-it moves the model's IIP3 at tt from +6.83 to +2.77 dBm, no row catches it, and it stands in
+core's bus loop one gap short, so the last unit of each row floats, and LVS catches it. One
+circuit fault writes the source coil as 1.5 nH, and the gain row catches it at every corner
+(12.75 to 13.94 dB, CI). Another writes the aux gate's coupling capacitor Cc 2.58 um wide for
+25.8 um, so MA gets too little of the gate swing to cancel M1, and the model's own row of IIP3
+over the aux off at tt catches it (0.36 dB against 6 dB, CI). A third writes the cascode gate's
+bypass 11.55 um wide for 115.5 um: it moves the model's IIP3 at the best code from +6.57 to
++6.93 dBm at tt and from -1.00 to -0.13 dBm at ss_cold, no row catches it, and it stands in
 `signoff/pending` as a listed miss. The logic fault leaves select bit 0 ungated by en, and the
 logic testbench catches it.
 
 ## Testbenches and CPU time
 
-Measured in one run of `.ci/run` on commit 7d32f45, in a fresh clone with an empty HOME on
+Measured in one run of `.ci/run` on commit d60751e, in a fresh clone with an empty HOME on
 8 cores, with the drawn leaves extracted. Every ngspice run uses one thread. The CPU figures are
 those that each command testbench prints for its own ngspice runs, so they grow when the cores
 are shared; the wall times of function, flow, twotone and agreement are read from the times of
-their logs in `build/signoff/suil/spec`.
+their files in `build/signoff/suil/spec`. For 12 of the run's minutes, during the two-tone
+search's first round, a job outside CI (`make windows`, Python alone) took about 2.6 of the 8
+cores, so the wall times below are somewhat longer than CI's own would be.
 
 | Work | Runs | CPU each | In all |
 |---|---|---|---|
-| rf (trim sweep, AC and .noise at all 32 codes, two idle transients) | 13 | 62 to 228 s | 1356 s of CPU |
-| stability (S-parameters at all 32 codes) | 5 | 27 to 116 s | 249 s of CPU |
-| function (5.34 us transient of the whole circuit from a supply ramp) | 5 | not printed by the deck | 249 to 272 s of wall time each |
-| model (operating points, admittances, DC sweeps, capacitances and noise, then the model) | 13 | 43 to 53 s | 625 s of CPU |
-| agreement (the model, then one two-tone transient) | 1 | 450 s | 673 s of wall time |
-| twotone (the model, then 6 transients in one round about the model's best code) | 1 | 2492 s | 710 s of wall time, the longest path |
-| logic (Icarus testbench and reset test) and flow (stock OpenROAD flow, 2 cores) | 2 | | 66 s of wall time for the flow |
-| planted faults (whole-circuit gain at tt, model IIP3 at every corner twice, logic) | 4 | | 138 s of wall time, run side by side |
+| rf (trim sweep, AC and .noise at all 32 codes, two idle transients) | 13 | 98 to 313 s | 2329 s of CPU |
+| stability (S-parameters at all 32 codes) | 5 | 32 to 109 s | 333 s of CPU |
+| function (5.34 us transient of the whole circuit from a supply ramp) | 5 | not printed by the deck | 481 to 573 s of wall time each |
+| model (operating points, admittances, DC sweeps, capacitances and noise, then the model) | 13 | 93 to 114 s | 1335 s of CPU |
+| agreement (the model, then one two-tone transient) | 1 | 763 s | 1413 s of wall time |
+| twotone (the model, then 10 transients in two rounds about the model's best code) | 1 | 6282 s | 2013 s of wall time, the longest path |
+| logic (Icarus testbench and reset test) and flow (stock OpenROAD flow, 2 cores) | 2 | | 73 s of wall time for the flow |
+| planted faults (whole-circuit gain at every corner, model IIP3 at every corner twice, logic) | 4 | | 422 s of wall time, run side by side |
 | suil_rf and suil_mirror (DRC, LVS, extraction, own rows, layout fault) | 2 | | under 30 s of wall time |
-| pytest (179 tests) | 1 | | 2.1 s |
+| pytest (188 tests) | 1 | | 15.6 s |
 
-The amplifier's specification check took 793 s of wall time and its faults 138 s. All of
-`.ci/run` took 18 min 49 s of wall time (1129 s from the README's first command to the end of
+The amplifier's specification check took 2117 s of wall time and its faults 422 s. All of
+`.ci/run` took 46 min 35 s of wall time (2795 s from the README's first command to the end of
 `make test`), ending in SIGNOFF OPEN for the amplifier (its only open item is the planted
 cascode-bypass fault that no row catches, a listed miss in `signoff/pending`) and SIGNOFF PASS
-for both drawn blocks. The rest of the time, about three minutes, is `make`'s rf, stability
-and function runs at tt and the drawing of the layouts; this is 1129 s less the times that
-signoff printed, not a separate measurement. A second run of `.ci/run`, on commit 4f18656 whose
-changes after 7d32f45 are in documents and the pending list's text, ended the same way in
-22 min 13 s (903 s in the specification check, 213 s in the faults), so the wall time varies by
-about 3 minutes from run to run. Earlier revisions took 27 to 33 minutes, when the two-tone
-search ran two rounds of transients.
+for both drawn blocks. That is over CI's aim of 25 minutes, and it stands in `signoff/pending`:
+every finger of the extracted RF devices is a device with non-quasi-static nodes of its own, so
+each two-tone transient takes 10 to 17 minutes, and the search runs a second round while the
+model's null lies two codes high at tt. Revisions on the kit's plain MOS model took 19 to 22
+minutes.
 

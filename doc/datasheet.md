@@ -45,8 +45,9 @@ Hold en low while vdd ramps. With en low the bias and DAC currents are off and t
 selects leaf 0, so MA is off whatever the code pins hold. Raise en, then set the code. vaux
 settles within 2 us of en or of a code step. Choose the code by measuring IM3 at a few codes
 around the typical best code and taking the one where both products are lowest. The best code
-depends on the corner (table below). The model's code is a good starting point: it is the
-transistors' best at four corners and one code from it at ff_cold.
+depends on the corner (table below). The model's code is a starting point: it is the
+transistors' best at ss_cold and ss_hot and one code from it at ff_cold and ff_hot, but two codes
+high at tt, so search at least two codes each side of it.
 
 ## Performance
 
@@ -55,23 +56,23 @@ temperature extremes, tt at 1.2 V and 27 C), each at the code that the row names
 
 | Figure | Min | Typ (tt) | Max | Limit | Source, run |
 |---|---|---|---|---|---|
-| Gain, source EMF to rfout, 2.44 GHz, worst code | 17.72 dB (ss_hot) | 18.74 dB | 19.22 dB | at least 16 dB | extracted, CI |
-| Noise figure, 2.44 GHz, source at 290 K, worst code | 2.08 dB | 2.55 dB | 2.98 dB (ss_hot) | at most 5 dB (stretch 3.5 dB at tt) | extracted, .noise, CI |
-| S11, 2.40 to 2.48 GHz, worst code | -14.9 dB | -13.8 dB | -11.7 dB (ff_hot) | at most -8 dB | extracted, CI |
-| Supply power, code 31 | 5.36 mW | 6.78 mW | 8.31 mW | at most 10 mW at tt | extracted, CI |
-| Least Rollett K, 0.1 to 20 GHz, every code, mixer in place | 4.12 (ff_hot) | 4.75 | 6.32 | above 1 | extracted, CI |
-| Greatest abs(det S), same span | 0.982 | 0.985 | 0.987 | below 1 | extracted, CI |
-| Two-tone IIP3, best code, -38 dBm per tone | -1.63 dBm (ss_cold, code 31) | +6.83 dBm (code 17) | +6.83 dBm (tt) | stretch 0 dBm at tt | extracted, CI (tt) and corners |
-| Two-tone IIP3 over the aux off | 1.24 dB (ff_cold) | 10.62 dB | 10.62 dB (tt) | at least 6 dB at tt | extracted, CI (tt) and corners |
-| Model IIP3, best code | -2.20 dBm (ss_cold, code 31) | +6.83 dBm (code 17) | +6.83 dBm (tt) | at least -4 dBm at the worst corner | model, sweep and CI |
-| Model IIP3 under mismatch, 8 samples at tt, each at its own best code | +1.30 dBm | | +6.44 dBm | at least -4 dBm | model, CI |
-| Model against the two-tone, tt, model's best code (17) | | 0.004 dB | | at most 3 dB | model and extracted, agreement testbench, CI |
-| Gain after enable and a code step, logic acting | 17.32 dB (ss_hot) | 18.48 dB | 19.11 dB | at least 16 dB | extracted, function testbench, CI |
-| Gain under mismatch, 8 samples at tt | 18.46 dB | | 18.99 dB | at least 16 dB | extracted, CI |
-| Supply power under mismatch, 8 samples at tt | 6.35 mW | | 7.18 mW | at most 10 mW | extracted, CI |
-| vaux settling after en or the 31 to 0 step | 254 ns | 413 ns | 1259 ns (ss_cold) | 2 us (design) | extracted, function testbench, CI |
-| vaux error left before each tone window | | 0.0001 LSB | 0.005 LSB (ss_cold) | 0.5 LSB (design) | extracted, function testbench, CI |
-| Supply current with en low, less iref | 0.028 uA | 0.052 uA | 1.05 uA (ff_hot) | 10 uA (design) | extracted, function testbench, CI |
+| Gain, source EMF to rfout, 2.44 GHz, worst code | 17.92 dB (ss_hot) | 18.87 dB | 19.21 dB | at least 16 dB | extracted, CI |
+| Noise figure, 2.44 GHz, source at 290 K, worst code | 1.88 dB | 2.32 dB | 2.75 dB (ss_hot) | at most 5 dB (stretch 3.5 dB at tt) | extracted, .noise, CI |
+| S11, 2.40 to 2.48 GHz, worst code | -12.9 dB | -12.3 dB | -11.6 dB (ss_cold) | at most -8 dB | extracted, CI |
+| Supply power, code 31 | 5.40 mW | 6.86 mW | 8.40 mW | at most 10 mW at tt | extracted, CI |
+| Least Rollett K, 0.1 to 20 GHz, every code, mixer in place | 5.27 (ff_hot) | 6.09 | 8.16 | above 1 | extracted, CI |
+| Greatest abs(det S), same span | 0.983 | 0.985 | 0.988 | below 1 | extracted, CI |
+| Two-tone IIP3, best code, -38 dBm per tone | -1.49 dBm (ss_cold, code 31) | +5.14 dBm (code 13) | +6.06 dBm (ff_hot, code 29) | stretch 0 dBm at tt | extracted, CI (tt) and corners |
+| Two-tone IIP3 over the aux off | 0.58 dB (ff_cold) | 7.17 dB | 8.40 dB (ff_hot) | at least 6 dB at tt | extracted, CI (tt) and corners |
+| Model IIP3, best code | -1.00 dBm (ss_cold, code 31) | +6.57 dBm (code 15) | +8.59 dBm (ff_hot) | at least -4 dBm at the worst corner | model, sweep and CI |
+| Model IIP3 under mismatch, 8 samples at tt, each at its own best code | +2.97 dBm | | +7.05 dBm | at least -4 dBm | model, CI |
+| Model against the two-tone, tt, model's best code (15) | | 2.42 dB | | at most 3 dB | model and extracted, agreement testbench, CI |
+| Gain after enable and a code step, logic acting | 17.69 dB (ss_hot) | 18.78 dB | 19.21 dB | at least 16 dB | extracted, function testbench, CI |
+| Gain under mismatch, 8 samples at tt | 18.53 dB | | 19.06 dB | at least 16 dB | extracted, CI |
+| Supply power under mismatch, 8 samples at tt | 6.29 mW | | 7.14 mW | at most 10 mW | extracted, CI |
+| vaux settling after en or the 31 to 0 step | 254 ns | 415 ns | 1270 ns (ss_cold) | 2 us (design) | extracted, function testbench, CI |
+| vaux error left before each tone window | | 0.0001 LSB | 0.006 LSB (ss_cold) | 0.5 LSB (design) | extracted, function testbench, CI |
+| Supply current with en low, less iref | 0.030 uA | 0.054 uA | 1.06 uA (ff_hot) | 10 uA (design) | extracted, function testbench, CI |
 | Control logic: failed checks, unknown outputs after reset | | 0, 0 | | 0, 0 | RTL in Icarus, logic testbench, CI |
 | Control logic: setup and hold slack, slow and fast, 5% derate | | 58.1 ns, 40.2 ns | | at least 0 | flow testbench, CI |
 | Control logic: routing and DRC violations | | 0 | | 0 | flow testbench, CI |
@@ -99,8 +100,8 @@ Noise figure at the trimmed code, extracted core, .noise, same runs.
 ![IIP3 against code](datasheet/iip3_code.png)
 
 IIP3 against code at tt, ss_hot and ss_cold: the lines are the model (`make sweep`), the points
-are the two-tone testbench on the extracted core at the codes its search ran (CI at tt, make
-corners elsewhere). The table behind the plot is `datasheet/sweep.csv`, written by
+are the two-tone testbench on the extracted core at the codes its search ran (CI at tt, the
+command of `make corners` elsewhere). The table behind the plot is `datasheet/sweep.csv`, written by
 `doc/sweep.py`.
 
 ![RF core layout](layout/suil_rf.png)
@@ -115,18 +116,19 @@ row; the gates leave on Metal4 lines.
 
 | Corner | Two-tone best code | IIP3 there | Aux off | Model best code | Model IIP3 there |
 |---|---|---|---|---|---|
-| tt | 17 | +6.83 dBm | -3.79 dBm | 17 | +6.83 dBm |
-| ss_cold | 31 | -1.63 dBm | -4.67 dBm | 31 | -2.20 dBm |
-| ss_hot | 31 | +3.53 dBm | -4.76 dBm | 31 | +1.69 dBm |
-| ff_cold | 5 | -0.22 dBm | -1.45 dBm | 4 | -0.24 dBm |
-| ff_hot | 28 | +1.18 dBm | -4.18 dBm | 28 | +1.50 dBm |
+| tt | 13 | +5.14 dBm | -2.03 dBm | 15 | +6.57 dBm |
+| ss_cold | 31 | -1.49 dBm | -3.02 dBm | 31 | -1.00 dBm |
+| ss_hot | 16 | +0.62 dBm | -2.99 dBm | 16 | +1.45 dBm |
+| ff_cold | 1 | +0.92 dBm | +0.34 dBm | 2 | +2.06 dBm |
+| ff_hot | 29 | +6.06 dBm | -2.34 dBm | 28 | +8.59 dBm |
 
-Two-tone codes come from CI at tt and from make corners elsewhere, each search starting at the
-model's code; model codes come from `make sweep`. At ss_cold and ss_hot the best code is a second
-null at the top of the range (`notes/top-of-range-null.md`). At ff_cold codes 3 to 6 lie within
-0.05 dB of each other, so the code matters little there. The model holds the two-tone within
-0.6 dB with the aux off and at the best code at every corner except ss_hot, where it reads
-1.8 dB low near code 31 (`notes/model-cascode-gate.md`).
+Two-tone codes come from CI at tt and from the corners' runs elsewhere, each search starting at
+the model's code; model codes come from `make sweep`. At ss_cold the best code is a second null
+at the top of the range (`notes/top-of-range-null.md`), and at ff_cold codes 1 to 3 lie within
+0.07 dB of each other, so the code matters little there. With the aux off the model holds the
+two-tone within 0.7 dB at every corner. At the two-tone's best code it reads 2.0 dB low at tt,
+0.5 and 0.8 dB high at ss_cold and ss_hot, and 1.1 and 2.5 dB high at ff_cold and ff_hot, whose
+nulls are deep and narrow (`notes/model-rf-devices.md`).
 
 ## The third-order analysis for this process and band
 
@@ -142,55 +144,58 @@ five things changed.
    resistor carrying the whole output swing. Its third-order term is expansive, the same sign as
    MA's, so MA cannot cancel it. M1's compressive term must outweigh it first.
 2. **The input Q.** M1's term at rfout grows as the square of the input network's voltage gain,
-   while the switch's does not, so the input Q was raised to about 2.4 (Lg 15.5 nH, Ls 0.15 nH,
-   Ctot near 270 fF). The same gain carries MA's gate current to the drain (finding 13 of the
-   design review): at tt and code 17, MA's gate charge moves IM3 by a third as much as all of
-   M1's and MA's drain currents (table below).
+   while the switch's does not, so the input Q was raised, to about 2.1 on the kit's RF devices
+   (Lg 13.5 nH, Ls 0.15 nH), where Lg's loss and the devices' gate resistance cost noise. The
+   same gain carries MA's gate current to the drain (finding 13 of the design review): at tt and
+   code 15, MA's gate charge moves IM3 by about a third as much as all of M1's and MA's drain
+   currents (table below).
 3. **The loaded tank.** An unloaded tank of Q 10 turns the phase of the output-side terms by up
    to 40 degrees between 2.32 and 2.56 GHz, so the lower and upper products null at different
-   codes. Rq loads it to a Q near 3, and both products now null within two codes of each other
-   (the lower one at code 18 and the upper one at code 16 at tt, two-tone in the previous
-   revision's CI, on the same circuit).
+   codes. Rq loads it to a Q near 3.3, so that both products null near one code.
 4. **Ls below its planned window.** With the input Q set by Lg, the 50 ohm real part needs only
    0.15 nH, under the 0.45 to 0.7 nH that the published choice of A3's phase asks for. Ls is now
    too small to set that phase.
 5. **Where A3's phase now comes from.** The model at tt (`make sweep`'s tt characterisation,
-   broken down by `doc/breakdown.py`) gives A3's pieces at code 0 and at code 17, each as the
-   change when that source and its interactions with the others are taken out:
+   broken down by `doc/breakdown.py`) gives A3's pieces at code 0, at the two-tone's best code 13
+   and at the model's best code 15, each as the change when that source and its interactions with
+   the others are taken out:
 
-| Source, with its interactions | Code 0 | Code 17 |
-|---|---|---|
-| M1's drain current (vgs, vds, source and cross terms) | 0.48 at 119 degrees | 0.48 at 119 degrees |
-| MA's drain current | 0 | 0.26 at -11 degrees |
-| M2, driven by its gate, x and d | 0.04 at -15 degrees | 0.06 at 15 degrees |
-| On switch of the mixer | 0.09 at 31 degrees | 0.09 at 31 degrees |
-| MA's gate charge | 0 | 0.14 at -98 degrees |
-| Other charges (M1's gate, x, d, vbc, rfout) | 0.06 at 105 degrees | 0.06 at 106 degrees |
-| All together | 0.35 at 142 degrees | 0.02 at 154 degrees |
+| Source, with its interactions | Code 0 | Code 13 | Code 15 |
+|---|---|---|---|
+| M1's drain current (vgs, vds, source and cross terms) | 0.31 at 122 degrees | 0.31 at 122 degrees | 0.31 at 122 degrees |
+| MA's drain current | 0 | 0.15 at -8 degrees | 0.18 at -7 degrees |
+| M2, driven by its gate, x and d | 0.04 at 10 degrees | 0.05 at 22 degrees | 0.05 at 24 degrees |
+| On switch of the mixer | 0.10 at 34 degrees | 0.10 at 34 degrees | 0.10 at 34 degrees |
+| MA's gate charge | 0 | 0.10 at -105 degrees | 0.13 at -105 degrees |
+| Other charges (M1's gate, x, d, vbc, rfout) | 0.07 at 103 degrees | 0.07 at 103 degrees | 0.07 at 103 degrees |
+| All together | 0.25 at 136 degrees | 0.06 at 135 degrees | 0.02 at 140 degrees |
 
 The unit is the IM3 phasor at rfout over F1^2 conj(F2), the product of the tones' phasors, in
-1/V^2; it depends on neither the time origin nor the level. The two-tone testbench gave 0.32 at
-145 degrees at code 0 and 0.02 to 0.03 at code 17 (CI of the previous revision, same circuit).
-Taken alone, M2's term is nearly as large as M1's (0.34 at -113 degrees), because its
-distortion escapes through node x's capacitance, which grows with the 520 um cascode, but its
-second-order interaction with M1 takes most of it back. A3's phase is therefore set by M1's own
-term with its products through x and the source, turned by the mixer's and the charges' terms,
-and not by Ls. MA's drain term and its gate charge together have to line up against that sum,
-which they do at tt and the hot corners but not at the cold ones, where the aux device gains
-1.2 to 3.0 dB over the aux off. The same effect, a phase between the paths that moves with bias,
-is the subject of "Third-order distortion cancellation considering phase difference in a 60 GHz
-band CMOS low-noise amplifier" (Seo, Minami, Okada and Matsuzawa, introduction and simulation
-sections), which corrects it with a transmission line at 60 GHz.
+1/V^2; it depends on neither the time origin nor the level. Taken alone at code 15, M2's term is as
+large as M1's (0.26 at -115 degrees against 0.26 at 164 degrees), because its distortion escapes
+through node x's capacitance, which grows with the 520 um cascode, but its second-order
+interaction with M1 takes most of it back. A3's phase is therefore set by M1's own term with its
+products through x and the source, turned by the mixer's and the charges' terms, and not by Ls.
+MA's drain term and its gate charge together have to line up against that sum, which they do at
+tt and ff_hot but less well at ss_hot and not at the cold corners, where the aux device gains
+0.6 to 1.5 dB over the aux off. On the kit's RF devices the two-tone's null lies two codes below
+the model's at tt, where the model's quasi-static sources leave out MA's non-quasi-static and
+body terms (`notes/model-rf-devices.md`). The same effect, a phase between the paths that moves
+with bias, is the subject of "Third-order distortion cancellation considering phase difference in
+a 60 GHz band CMOS low-noise amplifier" (Seo, Minami, Okada and Matsuzawa, introduction and
+simulation sections), which corrects it with a transmission line at 60 GHz.
 
 ## Open items
 
 These stand in `signoff/pending` and CI prints them:
 
-- The model reads 1.8 dB below the two-tone at ss_hot's best code (`notes/model-cascode-gate.md`).
-- The best codes at ss_cold and ss_hot lie at the top of the range, short of the design's 3 codes
-  from each end (`notes/top-of-range-null.md`).
-- Headroom at ss_cold and ss_hot (71 and 90 mV against the design's 100 mV) and the aux device's
-  small gain over the aux off at the cold corners (`notes/headroom-at-the-extremes.md`,
-  `notes/cold-corner-cancellation.md`).
+- The model's null lies two codes above the two-tone's at tt: 2.42 dB apart at the model's code,
+  under the specification's 3 dB and over the design's 1 dB (`notes/model-rf-devices.md`).
+- The best codes at ss_cold, ff_cold and ff_hot lie within 3 codes of an end of the range, short
+  of the design's budget (`notes/top-of-range-null.md`).
+- Headroom at ss_hot and ff_hot (98 and 95 mV against the design's 100 mV) and the aux device's
+  small gain over the aux off at the cold corners and ss_hot
+  (`notes/headroom-at-the-extremes.md`, `notes/cold-corner-cancellation.md`).
 - The planted fault that writes the cascode gate's bypass at a tenth is caught by no row, and
   stands as a listed miss.
+- CI takes 47 minutes on the extracted RF devices, over its aim of 25.

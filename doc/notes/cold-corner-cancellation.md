@@ -43,3 +43,10 @@ are in the README. The improvement budget of 6 dB at the cold corners is listed 
 `signoff/pending` with the best figures. A fix needs either a second, separately trimmed term
 in quadrature or a bias that holds M1's and MA's gate-charge ratio over temperature. Neither was
 tried here.
+
+## On the RF devices
+On the RF-unit core the improvement over the aux off reads 1.52 dB at ss_cold, 0.58 dB at
+ff_cold, 3.61 dB at ss_hot and 8.40 dB at ff_hot (twotone testbench with the command of
+`make corners`, extracted core), and 7.17 dB at tt in CI. The cold corners stay short; the
+phase-resolved scans above were not repeated on this core, so the cause is carried over from
+the plain-model core, not measured again.

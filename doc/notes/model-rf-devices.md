@@ -54,3 +54,22 @@ charge width (dwq) are the terms left to bring into the model.
 The agreement row (3 dB at tt) is met. The two-tone search starts at the model's code, so on
 the RF devices it needs a second round of transients to reach code 13, which costs CI about
 ten minutes.
+
+## At the extreme corners
+The model at every corner (`make sweep`) against the twotone testbench (CI at tt, the command of
+`make corners` at the others), extracted core, -38 dBm per tone:
+
+| Corner | Model less two-tone, aux off | Two-tone's best code | Model less two-tone there |
+|---|---|---|---|
+| tt | -0.69 dB | 13 | -1.97 dB |
+| ss_cold | +0.06 dB | 31 | +0.49 dB |
+| ss_hot | -0.39 dB | 16 | +0.83 dB |
+| ff_cold | -0.62 dB | 1 | +1.09 dB |
+| ff_hot | -0.49 dB | 29 | +2.46 dB |
+
+The worst corner (ss_cold) holds within 0.5 dB. At ff_hot both read a deep null one code apart
+(model code 28, two-tone code 29), and the model's is 2.5 dB deeper. The kit's RF model card
+sets swnqs to 5 with rfmode=1, so each finger's channel charge is non-quasi-static, and it adds
+the body network (rbulk, rwell, rjuns, rjund); the model's sources are quasi-static and take the
+body at vss, which fits the gap's sign at tt (the transistors see less of MA's charge). Bringing
+those terms in is the third attempt, not made yet.

@@ -36,3 +36,10 @@ it.
   3 codes from each end is missed there. Moving the string's top up by a few codes would put the
   second null inside the range, but it would also move every code at tt, and it was not tried
   here. The budget is listed in `signoff/pending`.
+
+## On the RF devices
+With M1, MA and M2 on the kit's RF model and drawn as units, the searches (CI at tt, the command
+of `make corners` at the others, extracted core) end at code 13 (tt), 31 (ss_cold), 16 (ss_hot),
+1 (ff_cold) and 29 (ff_hot). ss_hot's null came back into the range, but ff_cold's best now
+lies at the bottom, on a curve within 0.07 dB from code 1 to 3, and ff_hot's three codes from
+the top. The budget stays listed.
