@@ -139,9 +139,11 @@ best code is the two-tone search's at ss_cold and ss_hot and one code from it at
 ff_hot, but two codes high at tt: there the model puts its null at code 15, where the two-tone
 reads +4.15 dBm against the model's +6.57 dBm, while the two-tone's best is code 13 (+5.14 dBm),
 where the model reads +3.17 dBm. The agreement testbench in CI gives the 2.42 dB at code 15, under
-the specification's 3 dB and over the design's 1 dB; the note `doc/notes/model-rf-devices.md`
-traces the gap to MA's RF model, whose non-quasi-static and body terms the model's quasi-static
-sources leave out, and it stands in `signoff/pending`. With the aux off the model holds the
+the specification's 3 dB and over the design's 1 dB. Two-tone runs with MA's fingers on the
+plain model tie the gap to MA, but a two-tone of one extracted finger of MA at 2.4 GHz is
+quasi-static within 1.4 degrees, so the RF card's non-quasi-static charge, gate resistance and
+body network do not cause it; three recorded attempts are in `doc/notes/model-rf-devices.md`,
+and the gap stands in `signoff/pending`. With the aux off the model holds the
 two-tone within 0.7 dB at every corner, and at the worst corner's best code (ss_cold) within
 0.5 dB. Its row at every corner (at least -4 dBm) is met, worst at ss_cold with -1.00 dBm. With
 every fit window halved or doubled (`make windows`), the worst corner's figure moves by 0.06 and

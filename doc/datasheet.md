@@ -179,8 +179,8 @@ products through x and the source, turned by the mixer's and the charges' terms,
 MA's drain term and its gate charge together have to line up against that sum, which they do at
 tt and ff_hot but less well at ss_hot and not at the cold corners, where the aux device gains
 0.6 to 1.5 dB over the aux off. On the kit's RF devices the two-tone's null lies two codes below
-the model's at tt, where the model's quasi-static sources leave out MA's non-quasi-static and
-body terms (`notes/model-rf-devices.md`). The same effect, a phase between the paths that moves
+the model's at tt; one finger of MA alone is quasi-static at 2.4 GHz on the RF model, so the
+cause lies in how the network carries MA's terms, not yet found (`notes/model-rf-devices.md`). The same effect, a phase between the paths that moves
 with bias, is the subject of "Third-order distortion cancellation considering phase difference in
 a 60 GHz band CMOS low-noise amplifier" (Seo, Minami, Okada and Matsuzawa, introduction and
 simulation sections), which corrects it with a transmission line at 60 GHz.

@@ -41,3 +41,20 @@ by 1.41 dB after 20 ns and by 0.23 dB after 60 ns, and read +3.55 dBm. The aux g
 network (Raux of 24 kohm against roughly 1.2 pF at ga, by hand) has a time constant near 30 ns,
 longer than the 20 ns settle, so the search's lower level at code 31 was also run with 100 ns of
 settling: +3.59 dBm, windows within 0.06 dB, against +3.53 dBm after 20 ns.
+
+## Coarser steps on the RF devices
+To see whether the two-tone transient could run faster on the RF-unit core, CI's deck for code 13
+at -38 dBm per tone (tt, extracted, from the clean-clone run of d60751e) was run alone on one
+thread with its settings changed one at a time (scratch copies, reduced by the testbench's own
+code):
+
+| Setting | Wall time | IIP3 | Windows agree |
+|---|---|---|---|
+| 2 ps step, reltol 1e-5 (the testbench's) | 596 s | +5.14 dBm | yes, 0.02 dB in IM3 |
+| 4 ps step | 342 s | +4.68 dBm | no, 1.60 dB in IM3 |
+| 8 ps step | 210 s | -3.08 dBm | yes, 0.01 dB |
+| 2 ps step, reltol 1e-4 | 522 s | +5.08 dBm | yes, 0.02 dB |
+
+A coarser step makes distortion of its own, at 8 ps enough to hide the null while both windows
+still agree, and a looser reltol saves only 12%. The settings stay as they are; the transient's
+cost comes from the extracted core's device count, not from its step.
