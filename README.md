@@ -120,8 +120,9 @@ The block checks at the crossings of the ranges, and the aux gate's mismatch in 
 `doc/notes/`. In short, the kit's lv NMOS has its g3 zero crossing at gm/ID of 7.8, so M1 runs
 at gm/ID near 5.5. The mixer's on switch is expansive, the same sign as the aux device, so the
 input Q was raised to let M1 outweigh it (about 2.1 on the RF devices, with Lg 13.5 nH) and
-the output tank was loaded to a Q near 3.3 so that both IM3 products null at one code. The drawn cascode's drain-to-source coupling turned
-the residue into quadrature, so M2 was narrowed to 520 um.
+the output tank was loaded to a Q near 3.3 so that both IM3 products null at one code. The
+drawn cascode's drain-to-source coupling turned the residue into quadrature, so M2 was narrowed
+to 520 um.
 
 | Model, same corners (`make sweep`) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
