@@ -275,8 +275,8 @@ The amplifier's specification check took 2117 s of wall time and its faults 422 
 `make test`), ending in SIGNOFF OPEN for the amplifier (its only open item is the planted
 cascode-bypass fault that no row catches, a listed miss in `signoff/pending`) and SIGNOFF PASS
 for both drawn blocks. That is over CI's aim of 25 minutes, and it stands in `signoff/pending`:
-every finger of the extracted RF devices is a device with non-quasi-static nodes of its own, so
-each two-tone transient takes 10 to 17 minutes, and the search runs a second round while the
-model's null lies two codes high at tt. Revisions on the kit's plain MOS model took 19 to 22
+the extraction writes every finger as a device, so each two-tone transient takes 9 to 10 minutes
+alone, about a third of it in the extracted mirror's 465 devices (`doc/notes/twotone-convergence.md`),
+and the search runs a second round while the model's null lies two codes high at tt. Revisions on the kit's plain MOS model took 19 to 22
 minutes.
 

@@ -58,3 +58,10 @@ code):
 A coarser step makes distortion of its own, at 8 ps enough to hide the null while both windows
 still agree, and a looser reltol saves only 12%. The settings stay as they are; the transient's
 cost comes from the extracted core's device count, not from its step.
+
+The same deck with the extracted mirror replaced by its schematic, everything else as extracted,
+ran in 348 s against 541 s for the unchanged deck run beside it, and read +5.14 dBm in both. The
+extraction writes every finger as a device, and the mirror's PMOS feed, base, top and diode come
+out, with their dummies, as 315 fingers of 12 um, so about a third of each transient's time goes to bias devices that
+carry no signal. This comparison is a measurement of cost only: the sign-off simulates the
+extracted mirror, and fewer, wider fingers in its PMOS would be a change to the drawn mirror.
