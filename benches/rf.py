@@ -4,7 +4,8 @@ import os
 
 import numpy as np
 
-from suil.bench import CODES, Bench, code_alters, fixture, figure, main, nodesets, say, trim
+from suil.bench import (CODES, Bench, code_alters, control, fixture, figure, main, nodesets,
+                        say, trim)
 from suil.noise import noise_figure_db
 
 F_CENTRE = 2.44e9
@@ -22,27 +23,25 @@ def run():
     trimmed = trim(bench).code
 
     # Run AC at every code with KLU, which solves each operating point far faster
-    # ngspice keeps every plot of a run in memory, which ran an extracted core out of memory, so
-    # each plot is dropped once written.
     ac_blocks, noise_blocks = [], []
     for code in CODES:
         ac_blocks += code_alters(code, bench.vdd)
         ac_blocks += [f"ac lin {BAND_POINTS} {BAND[0]} {BAND[1]}",
-                      f"write rf_ac_{code}.raw v(emf) v(rfin) v(rfout)", "destroy all"]
+                      f"write rf_ac_{code}.raw v(emf) v(rfin) v(rfout)"]
         noise_blocks += code_alters(code, bench.vdd)
         noise_blocks += [f"noise v(rfout) Vsrc lin 1 {F_CENTRE} {F_CENTRE}",
-                         f"write rf_noise_{code}.raw inoise_spectrum", "destroy all"]
+                         f"write rf_noise_{code}.raw inoise_spectrum"]
 
     # Sweep wide at the trimmed code for the datasheet's curves, only when make curves asks
     # A noise sweep of many points leaves its integrated plot current, so step back to the spectrum.
     if os.environ.get("SUIL_CURVES") == "1":
         ac_blocks += code_alters(trimmed, bench.vdd)
         ac_blocks += [f"ac lin {WIDE_POINTS} {WIDE[0]} {WIDE[1]}",
-                      "write rf_wide_ac.raw v(emf) v(rfin) v(rfout)", "destroy all"]
+                      "write rf_wide_ac.raw v(emf) v(rfin) v(rfout)"]
         noise_blocks += code_alters(trimmed, bench.vdd)
         noise_blocks += [f"noise v(rfout) Vsrc lin {WIDE_POINTS} {WIDE[0]} {WIDE[1]}",
                          "setplot previous",
-                         "write rf_wide_noise.raw inoise_spectrum", "destroy all"]
+                         "write rf_wide_noise.raw inoise_spectrum"]
 
     # Run .noise and the idle transients with the default solver, because KLU breaks .noise and
     # stopped the transients at their first step
@@ -50,12 +49,12 @@ def run():
         noise_blocks += code_alters(code, bench.vdd)
         noise_blocks += [f"save i(Vdd) {SOURCE_COIL}",
                          f"tran 2n {IDLE_WINDOW[1]}",
-                         f"write rf_idle_{code}.raw i(Vdd) {SOURCE_COIL}", "destroy all"]
+                         f"write rf_idle_{code}.raw i(Vdd) {SOURCE_COIL}"]
     seeds = nodesets(bench)
     bench.run("rf_ac", "rf AC over every code",
-              fixture(0) + seeds + ".option klu\n.control\n" + "\n".join(ac_blocks) + "\n.endc\n")
+              fixture(0) + seeds + ".option klu\n" + control(ac_blocks))
     bench.run("rf", "rf noise over every code and idle current",
-              fixture(0) + seeds + ".control\n" + "\n".join(noise_blocks) + "\n.endc\n")
+              fixture(0) + seeds + control(noise_blocks))
 
     # Reduce gain, match and noise at each code
     gain, s11, nf = {}, {}, {}

@@ -2,7 +2,8 @@
 
 import numpy as np
 
-from suil.bench import CODES, PORTS, Bench, code_alters, fixture, figure, main, nodesets, say
+from suil.bench import (CODES, PORTS, Bench, code_alters, control, fixture, figure, main,
+                        nodesets, say)
 from suil.stability import rollett, worst
 
 SWEEP = "dec 40 0.1e9 20e9"
@@ -17,10 +18,8 @@ def run():
         blocks += code_alters(code, bench.vdd)
         blocks.append(f"sp {SWEEP}")
         blocks.append(f"write stability_{code}.raw s_1_1 s_1_2 s_2_1 s_2_2")
-        blocks.append("destroy all")
     bench.run("stability", "stability over every code",
-              fixture(0, source=PORTS) + nodesets(bench) + ".option klu\n.control\n"
-              + "\n".join(blocks) + "\n.endc\n")
+              fixture(0, source=PORTS) + nodesets(bench) + ".option klu\n" + control(blocks))
 
     # Reduce each code and take the worst
     k_all, delta_all = [], []

@@ -99,6 +99,19 @@ class Bench:
         figure("cpu_seconds", used.ru_utime + used.ru_stime)
 
 
+def control(blocks):
+    """A .control section that drops every plot once it is written.
+
+    ngspice keeps every plot of a run in memory, and hundreds of AC runs of the drawn core took
+    7 GB and ran an extracted core out of memory."""
+    lines = []
+    for block in blocks:
+        lines.append(block)
+        if block.startswith("write "):
+            lines.append("destroy all")
+    return ".control\n" + "\n".join(lines) + "\n.endc\n"
+
+
 def code_alters(code, vdd):
     if code not in CODES:
         raise BenchError(f"code {code} is outside 0 to {CODES[-1]}")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from suil.bench import CODES, ROOT, TAPS, fixture, say
+from suil.bench import CODES, ROOT, TAPS, control, fixture, say
 from suil.netlist import NetlistError, instances, parameters, probed
 
 # Network frequencies: every mix that the model solves, and 2.44 GHz, lies on this grid
@@ -408,18 +408,10 @@ def device_sweeps(bench, points):
 
 
 def _run(bench, stem, title, parts, blocks, klu=True):
-    """One isolated model deck, solved to the model's tolerance.
-
-    ngspice keeps every plot of a run in memory, and hundreds of AC runs of the drawn core took
-    7 GB, so each plot is dropped once it is written."""
-    lines = []
-    for block in blocks:
-        lines.append(block)
-        if block.startswith("write "):
-            lines.append("destroy all")
+    """One isolated model deck, solved to the model's tolerance, each plot dropped once written."""
     options = [OPTIONS, KLU] if klu else [OPTIONS]
-    return bench.run(stem, title, "\n".join(options + list(parts)) + "\n.control\n"
-                     + "\n".join(lines) + "\n.endc\n", lna=False)
+    return bench.run(stem, title, "\n".join(options + list(parts)) + "\n" + control(blocks),
+                     lna=False)
 
 
 def charges(bench, points):
@@ -465,8 +457,9 @@ def charges(bench, points):
             blocks += [f"alter {by_port[node]} dc = {value:.9g}",
                        f"ac lin 1 {F_CHARGE:g} {F_CHARGE:g}",
                        f"write model_charge_{node}_{index}.raw {saved}"]
-        parts = [core_text] if cell == f"{CORE}_probe" else [mixer_text_] if cell == f"{MIXER}_probe" else []
-        _run(bench, f"model_charge_{node}", f"model capacitance against {node}", parts + [text], blocks)
+        probe_text = {f"{CORE}_probe": core_text, f"{MIXER}_probe": mixer_text_}.get(cell)
+        parts = [probe_text, text] if probe_text else [text]
+        _run(bench, f"model_charge_{node}", f"model capacitance against {node}", parts, blocks)
 
     # Take each terminal's capacitance to the swept one: current into a terminal is -i(V)
     omega = 2 * np.pi * F_CHARGE

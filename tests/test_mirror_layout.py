@@ -66,13 +66,3 @@ def test_current_over_limit_refused(tmp_path):
     over = [row for row in read_table(tmp_path / "density.md")
             if row[4] is not None and row[3] > row[4]]
     assert over
-
-
-def test_wrong_density_path_keeps_the_layout(tmp_path):
-    output = tmp_path / "mirror.gds"
-    output.write_bytes(b"earlier layout")
-    result = draw(SCRIPT, tmp_path, output=output, density=tmp_path / "density.txt")
-    assert result.returncode != 0
-    assert "density must end in .md" in result.stderr
-    assert output.read_bytes() == b"earlier layout"
-    assert not (tmp_path / "density.txt").exists()

@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+import pytest
+from test_mirror_layout import SCRIPT as MIRROR_SCRIPT
 from test_mirror_layout import draw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,10 +52,14 @@ def test_current_over_limit_refused(tmp_path):
     assert not output.exists()
 
 
-def test_wrong_density_path_keeps_the_layout(tmp_path):
-    output = tmp_path / "rf.gds"
+# Each script names the density table in its own words, and both refuse a path without .md
+@pytest.mark.parametrize("script, message", [(SCRIPT, "density "),
+                                             (MIRROR_SCRIPT, "density must end in .md")])
+def test_wrong_density_path_keeps_the_layout(tmp_path, script, message):
+    output = tmp_path / "layout.gds"
     output.write_bytes(b"earlier layout")
-    result = draw(SCRIPT, tmp_path, output=output, density=tmp_path / "density.txt")
+    result = draw(script, tmp_path, output=output, density=tmp_path / "density.txt")
     assert result.returncode != 0
-    assert "must end in .md" in result.stderr
+    assert message in result.stderr and "must end in .md" in result.stderr
     assert output.read_bytes() == b"earlier layout"
+    assert not (tmp_path / "density.txt").exists()
