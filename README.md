@@ -277,6 +277,10 @@ cascode-bypass fault that no row catches, a listed miss in `signoff/pending`) an
 for both drawn blocks. That is over CI's aim of 25 minutes, and it stands in `signoff/pending`:
 the extraction writes every finger as a device, so each two-tone transient takes 9 to 10 minutes
 alone, about a third of it in the extracted mirror's 465 devices (`doc/notes/twotone-convergence.md`),
-and the search runs a second round while the model's null lies two codes high at tt. Revisions on the kit's plain MOS model took 19 to 22
+and the search runs a second round while the model's null lies two codes high at tt. A second run of `.ci/run` in a fresh clone, on commit
+f623167 (whose changes after d60751e are a shared helper for the decks' control sections, which
+left every deck unchanged, one merged test, and documents), with nothing else on the machine,
+ended the same way with the same figures in every row, in 47 min 40 s (2014 s in the
+specification check, 511 s in the faults). Revisions on the kit's plain MOS model took 19 to 22
 minutes.
 
