@@ -47,9 +47,9 @@ Esm2_s sm2_s 0 xlna.xrf.x 0 1
 XSm2 sm2_d sm2_g sm2_s 0 sg13_lv_nmos w=10u l=0.13u ng=1
 Esfeed_d sfeed_d 0 xlna.vbm 0 1
 Espbias spbias 0 xlna.xmirror.pbias 0 1
-XSfeed sfeed_d spbias vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+XSfeed sfeed_d spbias vdd vdd sg13_lv_pmos w=48u l=1u ng=1
 Estop_d stop_d 0 xlna.vtop 0 1
-XStop stop_d spbias vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+XStop stop_d spbias vdd vdd sg13_lv_pmos w=48u l=1u ng=1
 
 .option method=gear reltol=1e-4
 .save v(rfout) v(emf) v(xlna.vaux) v(xlna.vtop) v(xlna.xdac.tap30) i(Vdd)

@@ -30,16 +30,19 @@ XNvclamp_mid vclamp_upper vclamp_upper vclamp_lower vss sg13_lv_nmos w=10u l=0.5
 XNvclamp_bottom vclamp_lower vclamp_lower vclamp_switch vss sg13_lv_nmos w=10u l=0.5u ng=2
 XNvclamp_switch vclamp_switch bias_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* PMOS diode, 20 fingers at 1 uA each
-* Fingers of 12/1 um keep VDsat near 0.1 V at ss and 85 C, where the replica feed has only
-* 0.23 V of VSD.
-XPdiode pbias pbias vdd vdd sg13_lv_pmos w=240u l=1u ng=20
+* PMOS diode, 5 fingers at 4 uA each
+* 1 uA per 12 um of 1 um length keeps VDsat near 0.1 V at ss and 85 C, where the replica feed
+* has only 0.23 V of VSD. Every PMOS of the mirror is drawn in fingers of 48/1 um at that
+* density: the extraction writes each finger as a device, and fingers of 12 um made the mirror
+* about 40% of each two-tone transient's time for devices that carry no signal.
+XPdiode pbias pbias vdd vdd sg13_lv_pmos w=240u l=1u ng=5
 XPclamp pbias bias_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* Replica feed, 229 fingers
+* Replica feed, 58 fingers
 * At equal current density, M1 at 0.5 V VDS carries 9.7% less than 24 times the replica at its
-* own VGS of 0.8 V. The feed is therefore sized for 231 uA rather than 208 uA.
-XPfeed vbm pbias vdd vdd sg13_lv_pmos w=2748u l=1u ng=229
+* own VGS of 0.8 V. The feed is therefore sized for 231 uA rather than 208 uA: 58 fingers give
+* 232 uA, and an even count keeps the feed symmetric in the common-centroid array.
+XPfeed vbm pbias vdd vdd sg13_lv_pmos w=2784u l=1u ng=58
 
 * Main replica, one of M1's 24 RF units
 * It is drawn as M1's unit, between two dummy units whose every terminal is at vss.
@@ -52,9 +55,10 @@ XNvbm_clamp vbm bias_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * The string between them carries their VGS difference, which in weak inversion is nUt times
 * the log of the density ratio. Each step is then near 0.15 nUt at every temperature, and a code
 * sets nearly the same aux current from -40 to 85 C.
-XPbase vbase pbias vdd vdd sg13_lv_pmos w=48u l=1u ng=4
+* Pbase gives 4 uA and Ptop 48 uA, from one and twelve fingers of the diode's 48 um.
+XPbase vbase pbias vdd vdd sg13_lv_pmos w=48u l=1u ng=1
 XMbase vbase vbase vss vss sg13_lv_nmos w=400u l=0.13u ng=80
-XPtop vtop pbias vdd vdd sg13_lv_pmos w=552u l=1u ng=46
+XPtop vtop pbias vdd vdd sg13_lv_pmos w=576u l=1u ng=12
 XMtop vtop vtop vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 
 .ends suil_mirror

@@ -17,10 +17,10 @@ DEVICES = {
     "Nref_top": ("nmos", 4.0, 1.0, 20, "iref", "iref", "ref_mid"),
     "Nsink_bottom": ("nmos", 2.0, 2.0, 2, "sink_mid", "nbias", "vss"),
     "Nsink_top": ("nmos", 4.0, 1.0, 8, "pbias", "nbias", "sink_mid"),
-    "Pdiode": ("pmos", 12.0, 1.0, 20, "pbias", "pbias", "vdd"),
-    "Pfeed": ("pmos", 12.0, 1.0, 229, "vbm", "pbias", "vdd"),
-    "Pbase": ("pmos", 12.0, 1.0, 4, "vbase", "pbias", "vdd"),
-    "Ptop": ("pmos", 12.0, 1.0, 46, "vtop", "pbias", "vdd"),
+    "Pdiode": ("pmos", 48.0, 1.0, 5, "pbias", "pbias", "vdd"),
+    "Pfeed": ("pmos", 48.0, 1.0, 58, "vbm", "pbias", "vdd"),
+    "Pbase": ("pmos", 48.0, 1.0, 1, "vbase", "pbias", "vdd"),
+    "Ptop": ("pmos", 48.0, 1.0, 12, "vtop", "pbias", "vdd"),
     "Npass": ("nmos", 1.0, 0.13, 1, "nbias", "bias_en", "iref"),
     "Ppass": ("pmos", 1.0, 0.13, 1, "nbias", "bias_en_b", "iref"),
     "Nclamp": ("nmos", 1.0, 0.13, 1, "nbias", "bias_en_b", "vss"),
@@ -35,7 +35,7 @@ DEVICES = {
     "Nvclamp_bottom": ("nmos", 5.0, 0.5, 2, "vclamp_lower", "vclamp_lower", "vclamp_switch"),
     "Nvclamp_switch": ("nmos", 2.0, 0.13, 1, "vclamp_switch", "bias_en", "vss"),
 }
-PMOS_ROWS = 7
+PMOS_ROWS = 2
 PORTS = ["iref", "vbm", "vbc", "vtop", "vbase", "bias_en", "bias_en_b", "vdd", "vss"]
 BUS = ["vss", "vtop", "vbase", "vdd", "iref", "nbias", "pbias", "ref_mid", "sink_mid", "vbc",
        "vclamp_upper", "vclamp_lower", "vclamp_switch", "vbm", "bias_en", "bias_en_b"]
@@ -46,9 +46,9 @@ BUS = ["vss", "vtop", "vbase", "vdd", "iref", "nbias", "pbias", "ref_mid", "sink
 # Mbase and Mtop by the 2 uA that the DAC string carries from vtop to vbase.
 CURRENTS = {
     "Nref_bottom": 0.0500, "Nref_top": 0.0500, "Nsink_bottom": 0.0204, "Nsink_top": 0.0204,
-    "Pdiode": 0.0204, "Pfeed": 0.2394, "Pbase": 0.0043, "Ptop": 0.0488,
+    "Pdiode": 0.0203, "Pfeed": 0.2381, "Pbase": 0.0042, "Ptop": 0.0501,
     "Npass": 0.0, "Ppass": 0.0, "Nclamp": 0.0, "Pclamp": 0.0, "Nvbm_clamp": 0.0,
-    "Mreplica": 0.2394, "Mbase": 0.0063, "Mtop": 0.0468, "Rdrop": 0.0904,
+    "Mreplica": 0.2381, "Mbase": 0.0062, "Mtop": 0.0480, "Rdrop": 0.0904,
     "Nvclamp_top": 0.0904, "Nvclamp_mid": 0.0904, "Nvclamp_bottom": 0.0904,
     "Nvclamp_switch": 0.0904,
 }

@@ -54,9 +54,9 @@ def test_density_table_within_limits(tmp_path):
 def test_current_over_limit_refused(tmp_path):
     # Give the replica more current than its drain strip can carry
     text = SCRIPT.read_text()
-    assert '"Mreplica": 0.2394' in text
+    assert '"Mreplica": 0.2381' in text
     script = tmp_path / "suil_mirror.py"
-    script.write_text(text.replace('"Mreplica": 0.2394', '"Mreplica": 0.9'))
+    script.write_text(text.replace('"Mreplica": 0.2381', '"Mreplica": 0.9'))
     result = draw(script, tmp_path, output=tmp_path / "mirror.gds",
                   density=tmp_path / "density.md")
     assert result.returncode != 0

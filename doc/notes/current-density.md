@@ -36,8 +36,8 @@ come from, and fails when an item exceeds its limit.
 
 | Item | Layer | Width (um) or cuts | Current at ff_hot (mA) | Limit (mA) |
 |---|---|---|---|---|
-| south row, vss track | Metal2 | 0.26 | 0.1435 | 0.520 |
-| south row, vss track, Via2 to the bus | Via2 | 1 cut | 0.1435 | 0.400 |
+| south row, vss track | Metal2 | 0.26 | 0.1446 | 0.520 |
+| south row, vss track, Via2 to the bus | Via2 | 1 cut | 0.1446 | 0.400 |
 | south row, vss track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0904 | 0.400 |
 | south row, vss track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0904 | 0.160 |
 | south row, vdd track | Metal2 | 0.26 | 0.0904 | 0.520 |
@@ -56,12 +56,12 @@ come from, and fails when an item exceeds its limit.
 | south row, vclamp_switch track | Metal2 | 0.26 | 0.0904 | 0.520 |
 | south row, vclamp_switch track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0904 | 0.400 |
 | south row, vclamp_switch track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0904 | 0.160 |
-| south row, vtop track | Metal2 | 0.26 | 0.0468 | 0.520 |
-| south row, vtop track, Via2 to the bus | Via2 | 1 cut | 0.0468 | 0.400 |
-| south row, vtop track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0117 | 0.400 |
-| south row, vtop track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0117 | 0.160 |
-| south row, vbase track | Metal2 | 0.26 | 0.0063 | 0.520 |
-| south row, vbase track, Via2 to the bus | Via2 | 1 cut | 0.0063 | 0.400 |
+| south row, vtop track | Metal2 | 0.26 | 0.0480 | 0.520 |
+| south row, vtop track, Via2 to the bus | Via2 | 1 cut | 0.0480 | 0.400 |
+| south row, vtop track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0120 | 0.400 |
+| south row, vtop track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0120 | 0.160 |
+| south row, vbase track | Metal2 | 0.26 | 0.0062 | 0.520 |
+| south row, vbase track, Via2 to the bus | Via2 | 1 cut | 0.0062 | 0.400 |
 | south row, vbase track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0002 | 0.400 |
 | south row, vbase track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0002 | 0.160 |
 | NMOS leg row 1, ref_mid track | Metal2 | 0.26 | 0.0250 | 0.520 |
@@ -97,117 +97,48 @@ come from, and fails when an item exceeds its limit.
 | NMOS leg row 3, pbias track | Metal2 | 0.26 | 0.0102 | 0.520 |
 | NMOS leg row 3, pbias track, Via2 to the bus | Via2 | 1 cut | 0.0102 | 0.400 |
 | NMOS leg row 3, pbias track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0026 | 0.400 |
-| PMOS row 1, vdd track | Metal2 | 0.26 | 0.0440 | 0.520 |
-| PMOS row 1, vdd track, Via2 to the bus | Via2 | 1 cut | 0.0440 | 0.400 |
-| PMOS row 1, vdd track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 1, vtop track | Metal2 | 0.26 | 0.0064 | 0.520 |
-| PMOS row 1, vtop track, Via2 to the bus | Via2 | 1 cut | 0.0064 | 0.400 |
-| PMOS row 1, vtop track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 1, vbase track | Metal2 | 0.26 | 0.0011 | 0.520 |
-| PMOS row 1, vbase track, Via2 to the bus | Via2 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 1, vbase track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 1, vbm track | Metal2 | 0.26 | 0.0335 | 0.520 |
-| PMOS row 1, vbm track, Via2 to the bus | Via2 | 1 cut | 0.0335 | 0.400 |
-| PMOS row 1, vbm track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0010 | 0.400 |
-| PMOS row 1, pbias track | Metal2 | 0.26 | 0.0031 | 0.520 |
-| PMOS row 1, pbias track, Via2 to the bus | Via2 | 1 cut | 0.0031 | 0.400 |
-| PMOS row 1, pbias track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0010 | 0.400 |
-| PMOS row 2, vdd track | Metal2 | 0.26 | 0.0450 | 0.520 |
-| PMOS row 2, vdd track, Via2 to the bus | Via2 | 1 cut | 0.0450 | 0.400 |
-| PMOS row 2, vdd track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 2, vtop track | Metal2 | 0.26 | 0.0074 | 0.520 |
-| PMOS row 2, vtop track, Via2 to the bus | Via2 | 1 cut | 0.0074 | 0.400 |
-| PMOS row 2, vtop track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 2, vbm track | Metal2 | 0.26 | 0.0345 | 0.520 |
-| PMOS row 2, vbm track, Via2 to the bus | Via2 | 1 cut | 0.0345 | 0.400 |
-| PMOS row 2, vbm track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0010 | 0.400 |
-| PMOS row 2, pbias track | Metal2 | 0.26 | 0.0031 | 0.520 |
-| PMOS row 2, pbias track, Via2 to the bus | Via2 | 1 cut | 0.0031 | 0.400 |
-| PMOS row 2, pbias track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0010 | 0.400 |
-| PMOS row 3, vdd track | Metal2 | 0.26 | 0.0450 | 0.520 |
-| PMOS row 3, vdd track, Via2 to the bus | Via2 | 1 cut | 0.0450 | 0.400 |
-| PMOS row 3, vdd track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 3, vtop track | Metal2 | 0.26 | 0.0074 | 0.520 |
-| PMOS row 3, vtop track, Via2 to the bus | Via2 | 1 cut | 0.0074 | 0.400 |
-| PMOS row 3, vtop track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 3, vbase track | Metal2 | 0.26 | 0.0011 | 0.520 |
-| PMOS row 3, vbase track, Via2 to the bus | Via2 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 3, vbase track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 3, vbm track | Metal2 | 0.26 | 0.0335 | 0.520 |
-| PMOS row 3, vbm track, Via2 to the bus | Via2 | 1 cut | 0.0335 | 0.400 |
-| PMOS row 3, vbm track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0010 | 0.400 |
-| PMOS row 3, pbias track | Metal2 | 0.26 | 0.0031 | 0.520 |
-| PMOS row 3, pbias track, Via2 to the bus | Via2 | 1 cut | 0.0031 | 0.400 |
-| PMOS row 3, pbias track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0010 | 0.400 |
-| PMOS row 4, vdd track | Metal2 | 0.26 | 0.0450 | 0.520 |
-| PMOS row 4, vdd track, Via2 to the bus | Via2 | 1 cut | 0.0450 | 0.400 |
-| PMOS row 4, vdd track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 4, vtop track | Metal2 | 0.26 | 0.0064 | 0.520 |
-| PMOS row 4, vtop track, Via2 to the bus | Via2 | 1 cut | 0.0064 | 0.400 |
-| PMOS row 4, vtop track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 4, vbm track | Metal2 | 0.26 | 0.0366 | 0.520 |
-| PMOS row 4, vbm track, Via2 to the bus | Via2 | 1 cut | 0.0366 | 0.400 |
-| PMOS row 4, vbm track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0010 | 0.400 |
-| PMOS row 4, pbias track | Metal2 | 0.26 | 0.0020 | 0.520 |
-| PMOS row 4, pbias track, Via2 to the bus | Via2 | 1 cut | 0.0020 | 0.400 |
-| PMOS row 4, pbias track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0010 | 0.400 |
-| PMOS row 5, vdd track | Metal2 | 0.26 | 0.0450 | 0.520 |
-| PMOS row 5, vdd track, Via2 to the bus | Via2 | 1 cut | 0.0450 | 0.400 |
-| PMOS row 5, vdd track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 5, vtop track | Metal2 | 0.26 | 0.0074 | 0.520 |
-| PMOS row 5, vtop track, Via2 to the bus | Via2 | 1 cut | 0.0074 | 0.400 |
-| PMOS row 5, vtop track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 5, vbase track | Metal2 | 0.26 | 0.0011 | 0.520 |
-| PMOS row 5, vbase track, Via2 to the bus | Via2 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 5, vbase track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 5, vbm track | Metal2 | 0.26 | 0.0335 | 0.520 |
-| PMOS row 5, vbm track, Via2 to the bus | Via2 | 1 cut | 0.0335 | 0.400 |
-| PMOS row 5, vbm track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0010 | 0.400 |
-| PMOS row 5, pbias track | Metal2 | 0.26 | 0.0031 | 0.520 |
-| PMOS row 5, pbias track, Via2 to the bus | Via2 | 1 cut | 0.0031 | 0.400 |
-| PMOS row 5, pbias track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0010 | 0.400 |
-| PMOS row 6, vdd track | Metal2 | 0.26 | 0.0450 | 0.520 |
-| PMOS row 6, vdd track, Via2 to the bus | Via2 | 1 cut | 0.0450 | 0.400 |
-| PMOS row 6, vdd track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 6, vtop track | Metal2 | 0.26 | 0.0074 | 0.520 |
-| PMOS row 6, vtop track, Via2 to the bus | Via2 | 1 cut | 0.0074 | 0.400 |
-| PMOS row 6, vtop track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 6, vbm track | Metal2 | 0.26 | 0.0345 | 0.520 |
-| PMOS row 6, vbm track, Via2 to the bus | Via2 | 1 cut | 0.0345 | 0.400 |
-| PMOS row 6, vbm track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0010 | 0.400 |
-| PMOS row 6, pbias track | Metal2 | 0.26 | 0.0031 | 0.520 |
-| PMOS row 6, pbias track, Via2 to the bus | Via2 | 1 cut | 0.0031 | 0.400 |
-| PMOS row 6, pbias track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0010 | 0.400 |
-| PMOS row 7, vdd track | Metal2 | 0.26 | 0.0440 | 0.520 |
-| PMOS row 7, vdd track, Via2 to the bus | Via2 | 1 cut | 0.0440 | 0.400 |
-| PMOS row 7, vdd track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 7, vbase track | Metal2 | 0.26 | 0.0011 | 0.520 |
-| PMOS row 7, vbase track, Via2 to the bus | Via2 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 7, vbase track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 7, vtop track | Metal2 | 0.26 | 0.0064 | 0.520 |
-| PMOS row 7, vtop track, Via2 to the bus | Via2 | 1 cut | 0.0064 | 0.400 |
-| PMOS row 7, vtop track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0011 | 0.400 |
-| PMOS row 7, vbm track | Metal2 | 0.26 | 0.0335 | 0.520 |
-| PMOS row 7, vbm track, Via2 to the bus | Via2 | 1 cut | 0.0335 | 0.400 |
-| PMOS row 7, vbm track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0010 | 0.400 |
-| PMOS row 7, pbias track | Metal2 | 0.26 | 0.0031 | 0.520 |
-| PMOS row 7, pbias track, Via2 to the bus | Via2 | 1 cut | 0.0031 | 0.400 |
-| PMOS row 7, pbias track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0010 | 0.400 |
-| bus column vss | Metal3 | 0.40 | 0.2139 | 0.800 |
-| bus column vtop | Metal3 | 0.40 | 0.0488 | 0.800 |
-| bus column vbase | Metal3 | 0.40 | 0.0043 | 0.800 |
-| bus column vdd | Metal3 | 0.40 | 0.4033 | 0.800 |
+| PMOS row 1, vdd track | Metal2 | 0.26 | 0.1605 | 0.520 |
+| PMOS row 1, vdd track, Via2 to the bus | Via2 | 1 cut | 0.1605 | 0.400 |
+| PMOS row 1, vdd track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0042 | 0.400 |
+| PMOS row 1, vtop track | Metal2 | 0.26 | 0.0250 | 0.520 |
+| PMOS row 1, vtop track, Via2 to the bus | Via2 | 1 cut | 0.0250 | 0.400 |
+| PMOS row 1, vtop track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0042 | 0.400 |
+| PMOS row 1, vbase track | Metal2 | 0.26 | 0.0042 | 0.520 |
+| PMOS row 1, vbase track, Via2 to the bus | Via2 | 1 cut | 0.0042 | 0.400 |
+| PMOS row 1, vbase track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0042 | 0.400 |
+| PMOS row 1, vbm track | Metal2 | 0.26 | 0.1190 | 0.520 |
+| PMOS row 1, vbm track, Via2 to the bus | Via2 | 1 cut | 0.1190 | 0.400 |
+| PMOS row 1, vbm track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0041 | 0.400 |
+| PMOS row 1, pbias track | Metal2 | 0.26 | 0.0122 | 0.520 |
+| PMOS row 1, pbias track, Via2 to the bus | Via2 | 1 cut | 0.0122 | 0.400 |
+| PMOS row 1, pbias track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0041 | 0.400 |
+| PMOS row 2, vdd track | Metal2 | 0.26 | 0.1522 | 0.520 |
+| PMOS row 2, vdd track, Via2 to the bus | Via2 | 1 cut | 0.1522 | 0.400 |
+| PMOS row 2, vdd track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0042 | 0.400 |
+| PMOS row 2, vtop track | Metal2 | 0.26 | 0.0250 | 0.520 |
+| PMOS row 2, vtop track, Via2 to the bus | Via2 | 1 cut | 0.0250 | 0.400 |
+| PMOS row 2, vtop track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0042 | 0.400 |
+| PMOS row 2, vbm track | Metal2 | 0.26 | 0.1190 | 0.520 |
+| PMOS row 2, vbm track, Via2 to the bus | Via2 | 1 cut | 0.1190 | 0.400 |
+| PMOS row 2, vbm track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0041 | 0.400 |
+| PMOS row 2, pbias track | Metal2 | 0.26 | 0.0081 | 0.520 |
+| PMOS row 2, pbias track, Via2 to the bus | Via2 | 1 cut | 0.0081 | 0.400 |
+| PMOS row 2, pbias track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0041 | 0.400 |
+| bus column vss | Metal3 | 0.40 | 0.2150 | 0.800 |
+| bus column vtop | Metal3 | 0.40 | 0.0501 | 0.800 |
+| bus column vbase | Metal3 | 0.40 | 0.0042 | 0.800 |
+| bus column vdd | Metal3 | 0.40 | 0.4031 | 0.800 |
 | bus column iref | Metal3 | 0.40 | 0.0500 | 0.800 |
 | bus column pbias | Metal3 | 0.40 | 0.0204 | 0.800 |
 | bus column ref_mid | Metal3 | 0.40 | 0.0250 | 0.800 |
 | bus column sink_mid | Metal3 | 0.40 | 0.0102 | 0.800 |
-| bus column vbm | Metal3 | 0.40 | 0.2394 | 0.800 |
-| main replica, drain strip of the PCell | Metal2 | 0.20 | 0.2394 | 0.400 |
-| main replica, Via1 pair of the PCell's drain strip | Via1 | 2 cuts | 0.2394 | 0.800 |
-| main replica, each source strip of the PCell | Metal2 | 0.20 | 0.1197 | 0.400 |
-| main replica, Via1 pair of each source strip | Via1 | 2 cuts | 0.1197 | 0.800 |
-| main replica, Via2 on the source strips | Via2 | 4 cuts | 0.2394 | 1.600 |
-| main replica, source strap to the vss pin | Metal3 | 1.24 | 0.2394 | 2.480 |
-| main replica, drain route to the vbm column | Metal2 | 0.40 | 0.2394 | 0.800 |
-| main replica, Via2 pair at the vbm column | Via2 | 2 cuts | 0.2394 | 0.800 |
-| main replica, source drop above the vss pin: 1.20 mV typical, 2.54 mV at the kit's maximum sheet and via resistance | Metal1, Via1, Via2, Metal3 | 4 Via1 and 4 Via2 cuts, 1.24 | 0.2394 |  |
+| bus column vbm | Metal3 | 0.40 | 0.2381 | 0.800 |
+| main replica, drain strip of the PCell | Metal2 | 0.20 | 0.2381 | 0.400 |
+| main replica, Via1 pair of the PCell's drain strip | Via1 | 2 cuts | 0.2381 | 0.800 |
+| main replica, each source strip of the PCell | Metal2 | 0.20 | 0.1191 | 0.400 |
+| main replica, Via1 pair of each source strip | Via1 | 2 cuts | 0.1191 | 0.800 |
+| main replica, Via2 on the source strips | Via2 | 4 cuts | 0.2381 | 1.600 |
+| main replica, source strap to the vss pin | Metal3 | 1.24 | 0.2381 | 2.480 |
+| main replica, drain route to the vbm column | Metal2 | 0.40 | 0.2381 | 0.800 |
+| main replica, Via2 pair at the vbm column | Via2 | 2 cuts | 0.2381 | 0.800 |
+| main replica, source drop above the vss pin: 1.20 mV typical, 2.53 mV at the kit's maximum sheet and via resistance | Metal1, Via1, Via2, Metal3 | 4 Via1 and 4 Via2 cuts, 1.24 | 0.2381 |  |

@@ -57,7 +57,7 @@ The item closest to its limit is the PCell's own drain strip (0.2 um of Metal2),
 |---|---|
 | DRC (`signoff run signoff/suil_mirror.toml`) | no violation |
 | LVS | 23 devices and 9 ports match |
-| m1_ratio, five corners | 95.3 (ss_cold) to 105.0 (ff_hot), against 88 to 112 |
+| m1_ratio, five corners | 95.3 (ss_cold) to 105.0 (ff_hot), against 88 to 112 (12 um PMOS fingers; see the last section) |
 | Density items | 174 within their limits |
 
 The benches/mirror_ratio.sp testbench now draws M1 as 24 units of the same RF device. The
@@ -81,3 +81,27 @@ first contact depends on the side's length. At 146.2 um the end contacts of the 
 ### Fix
 The script lengthens the ring in 50 nm steps until the two end gaps add up to at least
 0.18 um.
+
+## PMOS fingers of 48 um
+### What failed
+CI took 47 min 40 s against its aim of 25 minutes, and the two-tone transients were most of it.
+The extraction writes every finger as a device, and the PMOS diode, feed, base and top came out
+in 12 um fingers, 315 devices with their dummies out of the cell's 465. They carry only DC, yet
+a two-tone transient with the mirror as a schematic ran in 348 s against 541 s for the extracted
+one (doc/notes/twotone-convergence.md).
+
+### Fix
+Every PMOS of the array is now a finger of 48/1 um, four times the width at the same current
+per micron, so VDsat and the feed's headroom are unchanged: the diode has 5 fingers, the feed 58,
+the base 1 and the top 12. The counts keep the old ratios to the diode except two: the feed's 58
+is even, so the feed stays point-symmetric in the common-centroid array (232 uA in place of the
+229 of 229 fingers, near the 231 uA that the feed was sized for), and the top's 12 give 48 uA in
+place of 46, which moves vtop by about 1 mV. The array is drawn in two rows, and the cell is now
+111.9 by 153.0 um. The extraction holds 232 devices.
+
+From the operating point of benches/blocks/mirror_currents.sp, M1 carries 5.008 mA at tt and
+5.224 mA at ff_hot, against 5.044 and 5.252 mA with the 12 um fingers: the wider fingers' edges
+give the feed 0.9% more than its finger ratio to the diode, against 2.3% before. The cell
+passes `signoff run signoff/suil_mirror.toml` (DRC, LVS, extraction), and m1_ratio reads 94.1
+(ss_cold) to 104.5 (ff_hot) against 88 to 112. The density check lists 105 items within their
+limits, the closest still the PCell's own drain strip at 60%.
