@@ -15,13 +15,14 @@ T_SETTLE = 10e-9
 WINDOWS = 2
 
 # Transient settings shared by every two-tone bench
+# Trapezoidal integration adds no damping of its own, so the tanks keep their Q at a 4 ps step.
+# Second-order gear at 4 ps damped them enough to move the IM3 null (doc/notes/twotone-convergence.md).
 SETTINGS = {
     "reltol": 1e-5,
     "vntol": 1e-7,
     "abstol": 1e-13,
-    "method": "gear",
-    "maxord": 2,
-    "tmax": 2e-12,
+    "method": "trap",
+    "tmax": 4e-12,
 }
 
 # Tone ratios beyond this denominator are not treated as a common grid

@@ -1,7 +1,9 @@
 # Two-tone integration settings
 
 The two-tone testbench takes its transient settings from `SETTINGS` in `suil/twotone.py`:
-gear integration, maxord 2, reltol 1e-5, vntol 1e-7, abstol 1e-13 and a fixed 2 ps step.
+trapezoidal integration, reltol 1e-5, vntol 1e-7, abstol 1e-13 and a fixed 4 ps step. The
+sections below up to "Fewer mirror fingers and trapezoidal integration" were run with gear
+integration, maxord 2 and a 2 ps step, the settings of that time.
 
 ## Convergence run
 The run used a core deck with the same devices, coils, mixer and tones as the testbench (ideal
@@ -61,7 +63,45 @@ cost comes from the extracted core's device count, not from its step.
 
 The same deck with the extracted mirror replaced by its schematic, everything else as extracted,
 ran in 348 s against 541 s for the unchanged deck run beside it, and read +5.14 dBm in both. The
-extraction writes every finger as a device, and the mirror's PMOS feed, base, top and diode come
-out, with their dummies, as 315 fingers of 12 um, so about a third of each transient's time goes to bias devices that
-carry no signal. This comparison is a measurement of cost only: the sign-off simulates the
-extracted mirror, and fewer, wider fingers in its PMOS would be a change to the drawn mirror.
+extraction writes every finger as a device, and the mirror's PMOS feed, base, top and diode came
+out, with their dummies, as 315 fingers of 12 um, so about a third of each transient's time went
+to bias devices that carry no signal.
+
+## Fewer mirror fingers and trapezoidal integration
+The mirror's PMOS are now drawn in fingers of 48 um at the same current density (5, 58, 1 and 12
+fingers for the diode, feed, base and top), and its extraction holds 232 devices in place of 465.
+Then CI's deck for code 13 at -38 dBm per tone (tt, from the clean-clone run of f623167) and two
+more of its decks were run with the new mirror's extraction swapped in and the settings changed
+one at a time (scratch copies, six or seven runs side by side on the 8 cores, so the times
+compare only with each other; reduced by the testbench's own code):
+
+| Deck | Mirror | Method, step | Solver | Wall time | IIP3 | IM3 lower, upper |
+|---|---|---|---|---|---|---|
+| code 13, -38 dBm | 12 um fingers | gear, 2 ps | default | 436 s | +5.14 dBm | -86.3, -86.9 dBc |
+| code 13, -38 dBm | 12 um fingers | gear, 2 ps | KLU | 321 s | +5.14 dBm | -86.3, -86.9 dBc |
+| code 13, -38 dBm | 12 um fingers | trap, 2 ps | default | 422 s | +5.12 dBm | -86.2, -86.9 dBc |
+| code 13, -38 dBm | 12 um fingers | trap, 4 ps | default | 238 s | +5.14 dBm | -86.3, -86.9 dBc |
+| code 13, -38 dBm | 48 um fingers | gear, 2 ps | default | 316 s | +5.07 dBm | -86.1, -88.3 dBc |
+| code 13, -38 dBm | 48 um fingers | gear, 2 ps | KLU | 230 s | +5.07 dBm | -86.1, -88.3 dBc |
+| code 13, -38 dBm | 48 um fingers | trap, 1 ps | KLU | 445 s | +5.05 dBm | -86.1, -88.3 dBc |
+| code 13, -38 dBm | 48 um fingers | trap, 4 ps | KLU | 115 s | +5.07 dBm | -86.1, -88.3 dBc |
+| code 13, -38 dBm | 48 um fingers | trap, 4 ps | default | 151 s | +5.07 dBm | -86.1, -88.3 dBc |
+| code 16, -38 dBm | 48 um fingers | gear, 2 ps | KLU | 237 s | +3.56 dBm | -96.6, -83.1 dBc |
+| code 16, -38 dBm | 48 um fingers | trap, 4 ps | KLU | 116 s | +3.56 dBm | -96.6, -83.1 dBc |
+| code 0, -32 dBm | 48 um fingers | gear, 2 ps | KLU | 235 s | -1.85 dBm | -60.3, -64.2 dBc |
+| code 0, -32 dBm | 48 um fingers | trap, 4 ps | KLU | 120 s | -1.85 dBm | -60.3, -64.2 dBc |
+
+Trapezoidal integration at 4 ps reads within 0.02 dB of gear at 2 ps and of itself at 1 ps, with a
+lower product 97 dB under the tones, while gear at 4 ps had moved the null (table above). Gear
+damps a resonance by an amount that grows with the step, which lowers the tanks' Q and turns the
+phase of MA's term against the residue; the trapezoidal rule keeps an LC's energy and errs only in
+phase, by about (2 pi f h)^2 / 12, near 0.03% of frequency at 2.44 GHz and 4 ps. The testbench
+therefore runs trap at 4 ps. The passive floor deck reads IM3 at -213.5 dBc with these settings,
+and its known cubic load within 0.016 dB of the closed form (tests/test_passive_floor.py).
+
+The redrawn mirror moves code 13 by 0.07 dB (its feed gives 0.7% less current into M1 at tt, from
+the finger count and the wider fingers' edges) and cuts the transient's time by 28%.
+
+KLU saves a further 24%, but with its default pivot tolerance two of five transients (tt code 13
+and ff_hot code 29) stopped at their first step, and only a pivot tolerance of 1e-2 ran them. The
+testbench keeps the default solver, whose runs have not stopped.
