@@ -63,8 +63,10 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - Two levels 6 dB apart with a slope of 3 within 0.3, settings from a convergence run, a
        settled window with two consecutive windows agreeing, and an all-passive deck showing IM3
        below -110 dBc.
-     - tests/test_passive_floor.py (-238 dBc at reltol 1e-5 and a fixed 1 ps step). twotone
-       fails when its two windows differ by more than 0.5 dB in IM3, and prints the slope.
+     - tests/test_passive_floor.py (-213.5 dBc with the testbench's trapezoidal integration at
+       reltol 1e-5 and a fixed 4 ps step, which reads within 0.02 dB of gear at 2 ps on the
+       extracted amplifier; doc/notes/twotone-convergence.md). twotone fails when its two windows
+       differ by more than 0.5 dB in IM3, and prints the slope.
    * - 5
      - A PMOS-fed cascode gate at ss, -40 C and 1.08 V puts node x near 0.06 V and M1 in triode.
      - serious
@@ -83,7 +85,8 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
        neighbours, the aux off at both levels and the model's code at the upper level, then steps
        outward up to two codes a round, each at both levels, until both neighbours of the best
        code read lower, with 10 transients as its limit and up to six ngspice processes at once.
-       In CI it ran the one round of six transients, which sets CI's wall time (README).
+       In the CI run of 2d9235f it ran two rounds and the best code's upper level, 11 transients
+       in 803 s, the longest path of the 22 min 44 s run (README).
    * - 7
      - At ss, -40 C and 1.08 V a 5/0.13 um transmission gate near 0.55 V conducts about 35 uS, so
        the tree cannot settle within 1 us behind a large bypass.
@@ -226,7 +229,9 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
        schematic. The extraction writes every finger as a device with rfmode=1. Splitting each
        device into units took M1's gate resistance on the kit's model from 41.8 to 3.5 ohm, and
        Lg came down from 15.5 to 13.5 nH (doc/notes/rf-device-noise.md).
-     - rf at tt, extracted: NF 2.32 dB, S11 -12.3 dB, gain 18.87 dB; stability at tt: K 6.09.
+     - rf at tt, extracted: NF 2.32 dB, S11 -12.3 dB, gain 18.87 dB; stability at tt: K 6.09
+       (CI run of d60751e; 2.33 dB, -12.2 dB, 18.85 dB and 6.10 in that of 2d9235f, with the
+       mirror's PMOS redrawn).
        The same core with each unit as one device (the kit's own reading of a PCell) gives NF
        2.35 dB, S11 -11.8 dB and K 5.95 (scratch run). CI over the five corners, extracted:
        NF 1.88 to 2.75 dB, S11 -11.6 dB at worst, K 5.27 at least.
@@ -251,7 +256,8 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - The replica is one rfnmos unit exactly like M1's, between two dummy units, with its own
        Metal3 source strap and a Via2 on each of its source vias. Mbase is split around Mtop.
      - Its drop is 1.20 mV typical and 2.54 mV at the largest sheet and via resistance
-       (doc/notes/mirror-replica-layout.md). m1_ratio 95.3 to 105.0 over the corners (CI).
+       (doc/notes/mirror-replica-layout.md). m1_ratio 95.3 to 105.0 over the corners (CI),
+       94.1 to 104.5 with the mirror's PMOS in 48 um fingers (CI run of 2d9235f).
    * - 27
      - M1's body is tied only at the core's ring.
      - moderate

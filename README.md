@@ -62,53 +62,57 @@ schematics, although the drawn leaves inside them are extracted.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Gain, EMF to rfout, 2.44 GHz, worst code (rf), extracted | 18.87 dB | 19.05 dB | 17.92 dB | 19.21 dB | 18.31 dB | at least 16 dB |
-| NF, source referred to 290 K, worst code (rf), extracted | 2.32 dB | 1.90 dB | 2.75 dB | 1.88 dB | 2.69 dB | at most 5 dB, stretch 3.5 dB at tt |
-| Worst S11, 2.40 to 2.48 GHz, worst code (rf), extracted | -12.3 dB | -11.6 dB | -12.9 dB | -12.1 dB | -12.1 dB | at most -8 dB |
-| Supply power, code 31 (rf), extracted | 6.86 mW | 5.40 mW | 5.69 mW | 8.05 mW | 8.40 mW | at most 10 mW at tt |
-| M1 current, aux off (rf), extracted | 5.23 mA | 4.61 mA | 4.82 mA | 5.54 mA | 5.75 mA | |
-| Least Rollett K, 0.1 to 20 GHz, every code (stability), extracted | 6.09 | 8.16 | 6.74 | 6.35 | 5.27 | above 1 |
+| Gain, EMF to rfout, 2.44 GHz, worst code (rf), extracted | 18.85 dB | 19.01 dB | 17.89 dB | 19.17 dB | 18.29 dB | at least 16 dB |
+| NF, source referred to 290 K, worst code (rf), extracted | 2.33 dB | 1.90 dB | 2.75 dB | 1.88 dB | 2.69 dB | at most 5 dB, stretch 3.5 dB at tt |
+| Worst S11, 2.40 to 2.48 GHz, worst code (rf), extracted | -12.2 dB | -11.6 dB | -12.9 dB | -12.1 dB | -12.1 dB | at most -8 dB |
+| Supply power, code 31 (rf), extracted | 6.77 mW | 5.33 mW | 5.65 mW | 7.98 mW | 8.36 mW | at most 10 mW at tt |
+| M1 current, aux off (rf), extracted | 5.19 mA | 4.55 mA | 4.79 mA | 5.55 mA | 5.71 mA | |
+| Least Rollett K, 0.1 to 20 GHz, every code (stability), extracted | 6.10 | 8.18 | 6.75 | 6.36 | 5.27 | above 1 |
 | Greatest abs(det S) (stability), extracted | 0.985 | 0.988 | 0.987 | 0.984 | 0.983 | below 1 |
-| Gain after enable and a code step, logic acting (function), extracted | 18.78 dB | 18.95 dB | 17.69 dB | 19.21 dB | 18.22 dB | at least 16 dB |
-| vaux settling after enable or the 31 to 0 step (function), extracted | 415 ns | 1270 ns | 563 ns | 343 ns | 254 ns | 2 us (own row) |
-| vaux error left just before each tone window (function), extracted | 0.0001 LSB | 0.006 LSB | 0.0001 LSB | 0.0002 LSB | 0.002 LSB | 0.5 LSB (own row) |
-| Least VDS over VDsat, tone on (function), extracted | 135 mV | 107 mV | 98 mV | 142 mV | 95 mV | budget 100 mV |
-| Supply current with en low, 1.0 to 1.195 us after the ramp (function), extracted | 0.054 uA | 0.030 uA | 0.105 uA | 0.049 uA | 1.06 uA | 10 uA (own row) |
+| Gain after enable and a code step, logic acting (function), extracted | 18.75 dB | 18.90 dB | 17.67 dB | 19.17 dB | 18.21 dB | at least 16 dB |
+| vaux settling after enable or the 31 to 0 step (function), extracted | 565 ns | 1447 ns | 726 ns | 484 ns | 379 ns | 2 us (own row) |
+| vaux error left just before each tone window (function), extracted | 0.0001 LSB | 0.021 LSB | 0.0001 LSB | 0.0002 LSB | 0.002 LSB | 0.5 LSB (own row) |
+| Least VDS over VDsat, tone on (function), extracted | 135 mV | 108 mV | 98 mV | 143 mV | 95 mV | budget 100 mV |
+| Supply current with en low, 1.0 to 1.195 us after the ramp (function), extracted | 0.048 uA | 0.029 uA | 0.072 uA | 0.048 uA | 0.63 uA | 10 uA (own row) |
 
 The function figures use a 2.44 GHz tone of -26 dBm, the peak of the two tones at the upper
 level. The replica feed is the node short of headroom at ss_hot (98 mV) and M2 at ff_hot
 (95 mV), whose tank swings d further now that its Q is higher (`doc/notes/headroom-at-the-extremes.md`);
-M1 keeps 107 mV at ss_cold. The supply current with en low is read once it has settled, with en
+M1 keeps 108 mV at ss_cold. The supply current with en low is read once it has settled, with en
 held low for 1.2 us (`doc/notes/function-off-current.md`). Settling, the error left at the end
 of each settling interval and the off current are rows of the design's own in
 `signoff/suil.toml`. Under mismatch (8 fixed-seed samples at tt, extracted) the gain runs from
-18.53 to 19.06 dB and the supply power from 6.29 to 7.14 mW. The noise figure at tt was 2.59 dB
+18.60 to 19.17 dB and the supply power from 6.42 to 7.31 mW. vaux settles more slowly than with
+the mirror's earlier 12 um PMOS fingers (415 ns at tt and 1270 ns at ss_cold in the CI run of
+f623167), well inside the row's 2 us. The noise figure at tt was 2.59 dB
 on the kit's plain MOS model and rose to 3.79 dB when the same devices went onto its RF model,
 before the split into units won it back (`doc/notes/rf-device-noise.md`).
 
 | Two-tone, 2.40 and 2.48 GHz, -38 dBm per tone, extracted | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Model's best code | 15 | 31 | 16 | 2 | 28 |
-| Best code of the search from the model's code | 13 | 31 | 16 | 1 | 29 |
-| IIP3 there | +5.14 dBm | -1.49 dBm | +0.62 dBm | +0.92 dBm | +6.06 dBm |
-| IIP3 with the aux off (code 0) | -2.03 dBm | -3.02 dBm | -2.99 dBm | +0.34 dBm | -2.34 dBm |
-| Improvement over the aux off, best code | 7.17 dB | 1.52 dB | 3.61 dB | 0.58 dB | 8.40 dB |
-| IIP3 at the best code, -32 dBm per tone | +3.81 dBm | -1.63 dBm | +0.19 dBm | +0.84 dBm | -1.51 dBm |
-| IM3 slopes at the best code, lower and upper product | 2.42, 3.55 | 3.05, 3.05 | 2.92, 3.14 | 2.78, 3.02 | 6.09, 5.52 |
-| IM3 slopes with the aux off, lower and upper product | 2.92, 2.94 | 2.81, 2.82 | 2.94, 3.00 | 2.89, 2.94 | 3.20, 3.52 |
-| Transients of the search | 10 | 5 | 6 | 7 | 11 |
+| Model's best code | 15 | 31 | 16 | 3 | 28 |
+| Best code of the search from the model's code | 14 | 31 | 16 | 1 | 29 |
+| IIP3 there | +5.45 dBm | -1.20 dBm | +0.78 dBm | +1.15 dBm | +6.69 dBm |
+| IIP3 with the aux off (code 0) | -2.07 dBm | -2.96 dBm | -3.01 dBm | +0.47 dBm | -2.37 dBm |
+| Improvement over the aux off, best code | 7.52 dB | 1.75 dB | 3.79 dB | 0.68 dB | 9.06 dB |
+| IIP3 at the best code, -32 dBm per tone | +3.69 dBm | -1.42 dBm | +0.33 dBm | +1.13 dBm | -1.42 dBm |
+| IM3 slopes at the best code, lower and upper product | 2.03, 3.59 | 3.11, 3.07 | 2.91, 3.15 | 2.75, 3.01 | 6.02, 5.70 |
+| IM3 slopes with the aux off, lower and upper product | 2.92, 2.93 | 2.81, 2.82 | 2.94, 3.00 | 2.90, 2.93 | 3.19, 3.50 |
+| Transients of the search | 11 | 5 | 6 | 8 | 11 |
 
-The tt column is the twotone testbench in the CI run; the others come from the same testbench
-run at each corner outside CI with the command that `make corners` runs, two corners at a time
-(this revision's runs, on the same circuit as CI). Each search starts at the model's best code.
-The search ran one round at ss_cold, ss_hot and ff_cold, and two at tt and ff_hot. At ff_cold
-the best code is code 1, the bottom of the aux range, and codes 1 to 3 lie within 0.07 dB of
-each other. The IM3 slope of 3 within 0.3 binds with the aux off, in two rows of the design's
-own at tt. At ff_hot the best code's products sit on their null at -38 dBm, so the upper level
-reads 7.6 dB lower and the slopes reach 5.5 to 6.1: the cancellation there holds over a narrow
-range of input level only. At tt the lower level's +5.14 dBm falls to +3.81 dBm at the upper.
+The tt column is the twotone testbench in the CI run of 2d9235f; the others come from the same
+testbench run at each corner outside CI with the command that `make corners` runs, two corners at
+a time, on the same commit. Each search starts at the model's best code. The search ran one round
+at ss_cold and ss_hot and two at ff_cold; at tt and ff_hot it ran two, then the best code's upper
+level alone, because the best code came from the first round, which runs only the centre's upper
+level. At ff_cold the best code is code 1, the
+bottom of the aux range, and codes 1 to 4 lie within 0.14 dB of each other. The IM3 slope of 3
+within 0.3 binds with the aux off, in two rows of the design's own at tt. At ff_hot the best
+code's products sit on their null at -38 dBm, so the upper level reads 8.1 dB lower and the
+slopes reach 5.7 to 6.0: the cancellation there holds over a narrow range of input level only.
+At tt the lower level's +5.45 dBm falls to +3.69 dBm at the upper.
 
-IIP3 at the worst corner's best code (ss_cold, -1.49 dBm) lies 2.5 dB above the -4 dBm that the
+IIP3 at the worst corner's best code (ss_cold, -1.20 dBm) lies 2.8 dB above the -4 dBm that the
 specification sets at the worst corner, a row that the model judges. The specification binds
 the improvement at tt only (at least 6 dB). The cold corners and ss_hot fall short of the
 design's own budget of 6 dB at every corner, for the reason written up in
@@ -126,32 +130,33 @@ to 520 um.
 
 | Model, same corners (`make sweep`) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Best code | 15 | 31 | 16 | 2 | 28 |
-| IIP3 at the best code | +6.57 dBm | -1.00 dBm | +1.45 dBm | +2.06 dBm | +8.59 dBm |
-| IIP3 with the aux off | -2.72 dBm | -2.96 dBm | -3.38 dBm | -0.28 dBm | -2.83 dBm |
-| Gain and NF at the best code | 18.94, 2.33 dB | 19.35, 1.88 dB | 17.99, 2.75 dB | 19.21, 1.88 dB | 18.74, 2.66 dB |
-| Model less two-tone, aux off | -0.69 dB | +0.06 dB | -0.39 dB | -0.62 dB | -0.49 dB |
-| Model less two-tone, at the two-tone's best code | -1.97 dB | +0.49 dB | +0.83 dB | +1.09 dB | +2.46 dB |
+| Best code | 15 | 31 | 16 | 3 | 28 |
+| IIP3 at the best code | +7.14 dBm | -0.60 dBm | +1.63 dBm | +2.35 dBm | +9.47 dBm |
+| IIP3 with the aux off | -2.76 dBm | -2.96 dBm | -3.40 dBm | -0.31 dBm | -2.87 dBm |
+| Gain and NF at the best code | 18.91, 2.33 dB | 19.31, 1.89 dB | 17.97, 2.76 dB | 19.17, 1.89 dB | 18.73, 2.66 dB |
+| Model less two-tone, aux off | -0.69 dB | +0.00 dB | -0.39 dB | -0.78 dB | -0.50 dB |
+| Model less two-tone, at the two-tone's best code | -0.80 dB | +0.60 dB | +0.85 dB | +1.09 dB | +0.64 dB |
 
 The model takes each core device's drain current in its own vgs, vds and source voltage, so M2 is
 driven by its gate as well as by x and d (`doc/notes/model-cascode-gate.md`), and it takes the
 DC sweeps, gate charges and drain noise of one RF unit of each device, scaled by its count. Its
-best code is the two-tone search's at ss_cold and ss_hot and one code from it at ff_cold and
-ff_hot, but two codes high at tt: there the model puts its null at code 15, where the two-tone
-reads +4.15 dBm against the model's +6.57 dBm, while the two-tone's best is code 13 (+5.14 dBm),
-where the model reads +3.17 dBm. The agreement testbench in CI gives the 2.42 dB at code 15, under
-the specification's 3 dB and over the design's 1 dB. Two-tone runs with MA's fingers on the
-plain model tie the gap to MA, but a two-tone of one extracted finger of MA at 2.4 GHz is
-quasi-static within 1.4 degrees, so the RF card's non-quasi-static charge, gate resistance and
-body network do not cause it; three recorded attempts are in `doc/notes/model-rf-devices.md`,
-and the gap stands in `signoff/pending`. With the aux off the model holds the
-two-tone within 0.7 dB at every corner, and at the worst corner's best code (ss_cold) within
-0.5 dB. Its row at every corner (at least -4 dBm) is met, worst at ss_cold with -1.00 dBm. With
-every fit window halved or doubled (`make windows`), the worst corner's figure moves by 0.06 and
-0.35 dB, and tt's by 0.00 and 0.41 dB; at ff_hot a changed window's fit of the cascode at code 0
-is refused (residual 6.3e-5 of its span against the bound of 4e-5), so `make windows` fails
-there. Under mismatch (8 samples at tt, CI) the model's IIP3 runs from +2.97 to +7.05 dBm at each
-sample's own best code, codes 13 to 16 and, for one sample, 29 on the second null at the top of
+best code is the two-tone search's at ss_cold and ss_hot, one code from it at tt and ff_hot, and
+two at ff_cold, where the two-tone reads codes 1 to 4 within 0.14 dB. At tt the model puts its
+null at code 15, where the two-tone reads +4.50 dBm against the model's +7.14 dBm, while the
+two-tone's best is code 14 (+5.45 dBm), where the model reads +4.65 dBm. The agreement testbench
+in CI gives 2.64 dB at code 15 (2.42 dB in the CI run of f623167, with the mirror's earlier 12 um
+PMOS fingers), under the specification's 3 dB and over the design's 1 dB. Two-tone runs with MA's
+fingers on the plain model tie the gap to MA, but a two-tone of one extracted finger of MA at
+2.4 GHz is quasi-static within 1.4 degrees, so the RF card's non-quasi-static charge, gate
+resistance and body network do not cause it; three recorded attempts are in
+`doc/notes/model-rf-devices.md`, and the gap stands in `signoff/pending`. With the aux off the model holds the
+two-tone within 0.8 dB at every corner, and at the worst corner's best code (ss_cold) within
+0.6 dB. Its row at every corner (at least -4 dBm) is met, worst at ss_cold with -0.60 dBm. With
+every fit window halved or doubled (`make windows`, on 2d9235f), the worst corner's figure moves
+by 0.03 and 0.36 dB, and tt's by 0.03 and 0.42 dB; at ff_hot a changed window's fit of the
+cascode at code 0 is refused (residual 6.3e-5 of its span against the bound of 4e-5), so
+`make windows` fails there. Under mismatch (8 samples at tt, CI) the model's IIP3 runs from +3.56 to +7.10 dBm at each
+sample's own best code, codes 13 to 17 and, for two samples, 30 on the second null at the top of
 the range.
 
 In CI, the control logic's testbench runs every en and code combination and a reset test with
@@ -230,57 +235,57 @@ be on the path. The Python packages are numpy, scipy, scikit-rf, matplotlib and 
 | Cell | Size | DRC, LVS | Own row | Extracted wiring |
 |---|---|---|---|---|
 | suil_rf | 160.3 by 28.5 um | clean | core gm at least 22.2 mS with the aux off: 22.56 mS at worst (ss_hot) | 227 fF on x, of it 83 fF from d, 129 fF on s and 69 fF on gm |
-| suil_mirror | 119.9 by 148.3 um | clean | M1 current over iref, 88 to 112: 95.3 to 105.0 | 532 fF on vbm, 205 fF on vtop, 164 fF on vbase |
+| suil_mirror | 111.9 by 153.0 um | clean | M1 current over iref, 88 to 112: 94.1 to 104.5 | 473 fF on vbm, 158 fF on vtop, 137 fF on vbase |
 
 Both come from `signoff run signoff/suil_rf.toml` and `signoff run signoff/suil_mirror.toml`
 in the CI run, and the wiring from `signoff extract` (doc/notes/extracted-core.md). Every strap
 and via array that carries bias current in either cell lies within the kit's DC limit at ff_hot
 (`make density`, doc/notes/current-density.md), and the main replica's source sits 1.2 mV above
-vss by the geometry's sheet and via resistances. The layout fault in `tests/faults/` stops the
+vss by the geometry's sheet and via resistances. The mirror's PMOS are drawn in fingers of 48 um
+at the density of the earlier 12 um ones, so its extraction holds 232 devices in place of 465 and
+each transient of the amplifier runs about 28% faster (`doc/notes/mirror-replica-layout.md`). The layout fault in `tests/faults/` stops the
 core's bus loop one gap short, so the last unit of each row floats, and LVS catches it. One
 circuit fault writes the source coil as 1.5 nH, and the gain row catches it at every corner
-(12.75 to 13.94 dB, CI). Another writes the aux gate's coupling capacitor Cc 2.58 um wide for
+(12.74 to 13.92 dB, CI). Another writes the aux gate's coupling capacitor Cc 2.58 um wide for
 25.8 um, so MA gets too little of the gate swing to cancel M1, and the model's own row of IIP3
-over the aux off at tt catches it (0.36 dB against 6 dB, CI). A third writes the cascode gate's
-bypass 11.55 um wide for 115.5 um: it moves the model's IIP3 at the best code from +6.57 to
-+6.93 dBm at tt and from -1.00 to -0.13 dBm at ss_cold, no row catches it, and it stands in
+over the aux off at tt catches it (0.35 dB against 6 dB, CI). A third writes the cascode gate's
+bypass 11.55 um wide for 115.5 um: it moves the model's IIP3 at the best code from +7.14 to
++7.54 dBm at tt and from -0.60 to -0.03 dBm at ss_cold, no row catches it, and it stands in
 `signoff/pending` as a listed miss. The logic fault leaves select bit 0 ungated by en, and the
 logic testbench catches it.
 
 ## Testbenches and CPU time
 
-Measured in one run of `.ci/run` on commit d60751e, in a fresh clone with an empty HOME on
-8 cores, with the drawn leaves extracted. Every ngspice run uses one thread. The CPU figures are
-those that each command testbench prints for its own ngspice runs, so they grow when the cores
-are shared; the wall times of function, flow, twotone and agreement are read from the times of
-their files in `build/signoff/suil/spec`. For 12 of the run's minutes, during the two-tone
-search's first round, a job outside CI (`make windows`, Python alone) took about 2.6 of the 8
-cores, so the wall times below are somewhat longer than CI's own would be.
+Measured in one run of `.ci/run` on commit 2d9235f, in a fresh clone with an empty HOME on
+8 cores with nothing else running, with the drawn leaves extracted. Every ngspice run uses one
+thread. The CPU figures are those that each command testbench prints for its own ngspice runs,
+so they grow when the cores are shared; the wall times of function, flow, twotone and agreement
+are read from the times of their files in `build/signoff/suil/spec`.
 
 | Work | Runs | CPU each | In all |
 |---|---|---|---|
-| rf (trim sweep, AC and .noise at all 32 codes, two idle transients) | 13 | 98 to 313 s | 2329 s of CPU |
-| stability (S-parameters at all 32 codes) | 5 | 32 to 109 s | 333 s of CPU |
-| function (5.34 us transient of the whole circuit from a supply ramp) | 5 | not printed by the deck | 481 to 573 s of wall time each |
-| model (operating points, admittances, DC sweeps, capacitances and noise, then the model) | 13 | 93 to 114 s | 1335 s of CPU |
-| agreement (the model, then one two-tone transient) | 1 | 763 s | 1413 s of wall time |
-| twotone (the model, then 10 transients in two rounds about the model's best code) | 1 | 6282 s | 2013 s of wall time, the longest path |
-| logic (Icarus testbench and reset test) and flow (stock OpenROAD flow, 2 cores) | 2 | | 73 s of wall time for the flow |
-| planted faults (whole-circuit gain at every corner, model IIP3 at every corner twice, logic) | 4 | | 422 s of wall time, run side by side |
+| rf (trim sweep, AC and .noise at all 32 codes, two idle transients) | 13 | 78 to 180 s | 1487 s of CPU |
+| stability (S-parameters at all 32 codes) | 5 | 21 to 65 s | 212 s of CPU |
+| function (5.34 us transient of the whole circuit from a supply ramp) | 5 | not printed by the deck | 236 to 275 s of wall time each |
+| model (operating points, admittances, DC sweeps, capacitances and noise, then the model) | 13 | 77 to 84 s | 1046 s of CPU |
+| agreement (the model, then one two-tone transient) | 1 | 256 s | 382 s of wall time |
+| twotone (the model, then 10 transients in two rounds about the model's best code) | 1 | 2040 s | 803 s of wall time, the longest path |
+| logic (Icarus testbench and reset test) and flow (stock OpenROAD flow, 2 cores) | 2 | | 56 s of wall time for the flow |
+| planted faults (whole-circuit gain at every corner, model IIP3 at every corner twice, logic) | 4 | | 301 s of wall time, run side by side |
 | suil_rf and suil_mirror (DRC, LVS, extraction, own rows, layout fault) | 2 | | under 30 s of wall time |
-| pytest (188 tests) | 1 | | 15.6 s |
+| pytest (188 tests) | 1 | | 13.2 s |
 
-The amplifier's specification check took 2117 s of wall time and its faults 422 s. All of
-`.ci/run` took 46 min 35 s of wall time (2795 s from the README's first command to the end of
+The amplifier's specification check took 873 s of wall time and its faults 301 s. All of
+`.ci/run` took 22 min 44 s of wall time (1364 s from the README's first command to the end of
 `make test`), ending in SIGNOFF OPEN for the amplifier (its only open item is the planted
 cascode-bypass fault that no row catches, a listed miss in `signoff/pending`) and SIGNOFF PASS
-for both drawn blocks. That is over CI's aim of 25 minutes, and it stands in `signoff/pending`:
-the extraction writes every finger as a device, so each two-tone transient takes 9 to 10 minutes
-alone, about a third of it in the extracted mirror's 465 devices (`doc/notes/twotone-convergence.md`),
-and the search runs a second round while the model's null lies two codes high at tt. A second run of `.ci/run` in a fresh clone, on commit
-f623167 (whose changes after d60751e are a shared helper for the decks' control sections, which
-left every deck unchanged, one merged test, and documents), with nothing else on the machine,
-ended the same way with the same figures in every row, in 47 min 40 s (2014 s in the
-specification check, 511 s in the faults). Revisions on the kit's plain MOS model took 19 to 22
-minutes.
+for both drawn blocks. Two changes brought it under CI's aim of 25 minutes from the 47 min 40 s
+of commit f623167: the mirror's PMOS in fingers of 48 um, which halved the extracted mirror's
+devices, and the two-tone transient's trapezoidal integration at a 4 ps step, which reads within
+0.02 dB of the earlier gear at 2 ps (`doc/notes/twotone-convergence.md`). Together they took
+CI's code-13 deck from 436 s to 151 s with six other runs beside it, and in this CI run the ten
+transients of the search took about 196 s of CPU each. The sign-off starts the
+two-tone search after the rf and stability testbenches, and the search still runs two rounds
+while the model's best code lies above the two-tone's at tt. Revisions on the kit's plain MOS
+model took 19 to 22 minutes.
 

@@ -46,8 +46,8 @@ selects leaf 0, so MA is off whatever the code pins hold. Raise en, then set the
 settles within 2 us of en or of a code step. Choose the code by measuring IM3 at a few codes
 around the typical best code and taking the one where both products are lowest. The best code
 depends on the corner (table below). The model's code is a starting point: it is the
-transistors' best at ss_cold and ss_hot and one code from it at ff_cold and ff_hot, but two codes
-high at tt, so search at least two codes each side of it.
+transistors' best at ss_cold and ss_hot, one code from it at tt and ff_hot and two at ff_cold,
+where codes 1 to 4 lie within 0.14 dB, so search at least two codes each side of it.
 
 ## Performance
 
@@ -56,23 +56,23 @@ temperature extremes, tt at 1.2 V and 27 C), each at the code that the row names
 
 | Figure | Min | Typ (tt) | Max | Limit | Source, run |
 |---|---|---|---|---|---|
-| Gain, source EMF to rfout, 2.44 GHz, worst code | 17.92 dB (ss_hot) | 18.87 dB | 19.21 dB | at least 16 dB | extracted, CI |
-| Noise figure, 2.44 GHz, source at 290 K, worst code | 1.88 dB | 2.32 dB | 2.75 dB (ss_hot) | at most 5 dB (stretch 3.5 dB at tt) | extracted, .noise, CI |
-| S11, 2.40 to 2.48 GHz, worst code | -12.9 dB | -12.3 dB | -11.6 dB (ss_cold) | at most -8 dB | extracted, CI |
-| Supply power, code 31 | 5.40 mW | 6.86 mW | 8.40 mW | at most 10 mW at tt | extracted, CI |
-| Least Rollett K, 0.1 to 20 GHz, every code, mixer in place | 5.27 (ff_hot) | 6.09 | 8.16 | above 1 | extracted, CI |
+| Gain, source EMF to rfout, 2.44 GHz, worst code | 17.89 dB (ss_hot) | 18.85 dB | 19.17 dB | at least 16 dB | extracted, CI |
+| Noise figure, 2.44 GHz, source at 290 K, worst code | 1.88 dB | 2.33 dB | 2.75 dB (ss_hot) | at most 5 dB (stretch 3.5 dB at tt) | extracted, .noise, CI |
+| S11, 2.40 to 2.48 GHz, worst code | -12.9 dB | -12.2 dB | -11.6 dB (ss_cold) | at most -8 dB | extracted, CI |
+| Supply power, code 31 | 5.33 mW | 6.77 mW | 8.36 mW | at most 10 mW at tt | extracted, CI |
+| Least Rollett K, 0.1 to 20 GHz, every code, mixer in place | 5.27 (ff_hot) | 6.10 | 8.18 | above 1 | extracted, CI |
 | Greatest abs(det S), same span | 0.983 | 0.985 | 0.988 | below 1 | extracted, CI |
-| Two-tone IIP3, best code, -38 dBm per tone | -1.49 dBm (ss_cold, code 31) | +5.14 dBm (code 13) | +6.06 dBm (ff_hot, code 29) | stretch 0 dBm at tt | extracted, CI (tt) and corners |
-| Two-tone IIP3 over the aux off | 0.58 dB (ff_cold) | 7.17 dB | 8.40 dB (ff_hot) | at least 6 dB at tt | extracted, CI (tt) and corners |
-| Model IIP3, best code | -1.00 dBm (ss_cold, code 31) | +6.57 dBm (code 15) | +8.59 dBm (ff_hot) | at least -4 dBm at the worst corner | model, sweep and CI |
-| Model IIP3 under mismatch, 8 samples at tt, each at its own best code | +2.97 dBm | | +7.05 dBm | at least -4 dBm | model, CI |
-| Model against the two-tone, tt, model's best code (15) | | 2.42 dB | | at most 3 dB | model and extracted, agreement testbench, CI |
-| Gain after enable and a code step, logic acting | 17.69 dB (ss_hot) | 18.78 dB | 19.21 dB | at least 16 dB | extracted, function testbench, CI |
-| Gain under mismatch, 8 samples at tt | 18.53 dB | | 19.06 dB | at least 16 dB | extracted, CI |
-| Supply power under mismatch, 8 samples at tt | 6.29 mW | | 7.14 mW | at most 10 mW | extracted, CI |
-| vaux settling after en or the 31 to 0 step | 254 ns | 415 ns | 1270 ns (ss_cold) | 2 us (design) | extracted, function testbench, CI |
-| vaux error left before each tone window | | 0.0001 LSB | 0.006 LSB (ss_cold) | 0.5 LSB (design) | extracted, function testbench, CI |
-| Supply current with en low, less iref | 0.030 uA | 0.054 uA | 1.06 uA (ff_hot) | 10 uA (design) | extracted, function testbench, CI |
+| Two-tone IIP3, best code, -38 dBm per tone | -1.20 dBm (ss_cold, code 31) | +5.45 dBm (code 14) | +6.69 dBm (ff_hot, code 29) | stretch 0 dBm at tt | extracted, CI (tt) and corners |
+| Two-tone IIP3 over the aux off | 0.68 dB (ff_cold) | 7.52 dB | 9.06 dB (ff_hot) | at least 6 dB at tt | extracted, CI (tt) and corners |
+| Model IIP3, best code | -0.60 dBm (ss_cold, code 31) | +7.14 dBm (code 15) | +9.47 dBm (ff_hot) | at least -4 dBm at the worst corner | model, sweep and CI |
+| Model IIP3 under mismatch, 8 samples at tt, each at its own best code | +3.56 dBm | | +7.10 dBm | at least -4 dBm | model, CI |
+| Model against the two-tone, tt, model's best code (15) | | 2.64 dB | | at most 3 dB | model and extracted, agreement testbench, CI |
+| Gain after enable and a code step, logic acting | 17.67 dB (ss_hot) | 18.75 dB | 19.17 dB | at least 16 dB | extracted, function testbench, CI |
+| Gain under mismatch, 8 samples at tt | 18.60 dB | | 19.17 dB | at least 16 dB | extracted, CI |
+| Supply power under mismatch, 8 samples at tt | 6.42 mW | | 7.31 mW | at most 10 mW | extracted, CI |
+| vaux settling after en or the 31 to 0 step | 379 ns | 565 ns | 1447 ns (ss_cold) | 2 us (design) | extracted, function testbench, CI |
+| vaux error left before each tone window | | 0.0001 LSB | 0.021 LSB (ss_cold) | 0.5 LSB (design) | extracted, function testbench, CI |
+| Supply current with en low, less iref | 0.029 uA | 0.048 uA | 0.63 uA (ff_hot) | 10 uA (design) | extracted, function testbench, CI |
 | Control logic: failed checks, unknown outputs after reset | | 0, 0 | | 0, 0 | RTL in Icarus, logic testbench, CI |
 | Control logic: setup and hold slack, slow and fast, 5% derate | | 58.1 ns, 40.2 ns | | at least 0 | flow testbench, CI |
 | Control logic: routing and DRC violations | | 0 | | 0 | flow testbench, CI |
@@ -116,19 +116,20 @@ row; the gates leave on Metal4 lines.
 
 | Corner | Two-tone best code | IIP3 there | Aux off | Model best code | Model IIP3 there |
 |---|---|---|---|---|---|
-| tt | 13 | +5.14 dBm | -2.03 dBm | 15 | +6.57 dBm |
-| ss_cold | 31 | -1.49 dBm | -3.02 dBm | 31 | -1.00 dBm |
-| ss_hot | 16 | +0.62 dBm | -2.99 dBm | 16 | +1.45 dBm |
-| ff_cold | 1 | +0.92 dBm | +0.34 dBm | 2 | +2.06 dBm |
-| ff_hot | 29 | +6.06 dBm | -2.34 dBm | 28 | +8.59 dBm |
+| tt | 14 | +5.45 dBm | -2.07 dBm | 15 | +7.14 dBm |
+| ss_cold | 31 | -1.20 dBm | -2.96 dBm | 31 | -0.60 dBm |
+| ss_hot | 16 | +0.78 dBm | -3.01 dBm | 16 | +1.63 dBm |
+| ff_cold | 1 | +1.15 dBm | +0.47 dBm | 3 | +2.35 dBm |
+| ff_hot | 29 | +6.69 dBm | -2.37 dBm | 28 | +9.47 dBm |
 
 Two-tone codes come from CI at tt and from the corners' runs elsewhere, each search starting at
 the model's code; model codes come from `make sweep`. At ss_cold the best code is a second null
-at the top of the range (`notes/top-of-range-null.md`), and at ff_cold codes 1 to 3 lie within
-0.07 dB of each other, so the code matters little there. With the aux off the model holds the
-two-tone within 0.7 dB at every corner. At the two-tone's best code it reads 2.0 dB low at tt,
-0.5 and 0.8 dB high at ss_cold and ss_hot, and 1.1 and 2.5 dB high at ff_cold and ff_hot, whose
-nulls are deep and narrow (`notes/model-rf-devices.md`).
+at the top of the range (`notes/top-of-range-null.md`), and at ff_cold codes 1 to 4 lie within
+0.14 dB of each other, so the code matters little there. With the aux off the model holds the
+two-tone within 0.8 dB at every corner. At the two-tone's best code it reads 0.8 dB low at tt,
+0.6 and 0.9 dB high at ss_cold and ss_hot, and 1.1 and 0.6 dB high at ff_cold and ff_hot
+(`notes/model-rf-devices.md`). Two-tone figures come from the CI run of 2d9235f at tt and from
+the command of `make corners` on the same commit elsewhere.
 
 ## The third-order analysis for this process and band
 
@@ -156,19 +157,19 @@ five things changed.
    0.15 nH, under the 0.45 to 0.7 nH that the published choice of A3's phase asks for. Ls is now
    too small to set that phase.
 5. **Where A3's phase now comes from.** The model at tt (`make sweep`'s tt characterisation,
-   broken down by `doc/breakdown.py`) gives A3's pieces at code 0, at the two-tone's best code 13
+   broken down by `doc/breakdown.py`) gives A3's pieces at code 0, at the two-tone's best code 14
    and at the model's best code 15, each as the change when that source and its interactions with
    the others are taken out:
 
-| Source, with its interactions | Code 0 | Code 13 | Code 15 |
+| Source, with its interactions | Code 0 | Code 14 | Code 15 |
 |---|---|---|---|
-| M1's drain current (vgs, vds, source and cross terms) | 0.31 at 122 degrees | 0.31 at 122 degrees | 0.31 at 122 degrees |
-| MA's drain current | 0 | 0.15 at -8 degrees | 0.18 at -7 degrees |
-| M2, driven by its gate, x and d | 0.04 at 10 degrees | 0.05 at 22 degrees | 0.05 at 24 degrees |
-| On switch of the mixer | 0.10 at 34 degrees | 0.10 at 34 degrees | 0.10 at 34 degrees |
-| MA's gate charge | 0 | 0.10 at -105 degrees | 0.13 at -105 degrees |
+| M1's drain current (vgs, vds, source and cross terms) | 0.31 at 121 degrees | 0.32 at 122 degrees | 0.32 at 122 degrees |
+| MA's drain current | 0 | 0.16 at -8 degrees | 0.18 at -7 degrees |
+| M2, driven by its gate, x and d | 0.04 at 17 degrees | 0.05 at 28 degrees | 0.05 at 29 degrees |
+| On switch of the mixer | 0.10 at 35 degrees | 0.10 at 34 degrees | 0.10 at 34 degrees |
+| MA's gate charge | 0 | 0.12 at -105 degrees | 0.13 at -105 degrees |
 | Other charges (M1's gate, x, d, vbc, rfout) | 0.07 at 103 degrees | 0.07 at 103 degrees | 0.07 at 103 degrees |
-| All together | 0.25 at 136 degrees | 0.06 at 135 degrees | 0.02 at 140 degrees |
+| All together | 0.25 at 135 degrees | 0.04 at 132 degrees | 0.02 at 132 degrees |
 
 The unit is the IM3 phasor at rfout over F1^2 conj(F2), the product of the tones' phasors, in
 1/V^2; it depends on neither the time origin nor the level. Taken alone at code 15, M2's term is as
@@ -178,7 +179,7 @@ interaction with M1 takes most of it back. A3's phase is therefore set by M1's o
 products through x and the source, turned by the mixer's and the charges' terms, and not by Ls.
 MA's drain term and its gate charge together have to line up against that sum, which they do at
 tt and ff_hot but less well at ss_hot and not at the cold corners, where the aux device gains
-0.6 to 1.5 dB over the aux off. On the kit's RF devices the two-tone's null lies two codes below
+0.7 to 1.8 dB over the aux off. On the kit's RF devices the two-tone's null lies a code below
 the model's at tt; one finger of MA alone is quasi-static at 2.4 GHz on the RF model, so the
 cause lies in how the network carries MA's terms, not yet found (`notes/model-rf-devices.md`). The same effect, a phase between the paths that moves
 with bias, is the subject of "Third-order distortion cancellation considering phase difference in
@@ -189,7 +190,7 @@ simulation sections), which corrects it with a transmission line at 60 GHz.
 
 These stand in `signoff/pending` and CI prints them:
 
-- The model's null lies two codes above the two-tone's at tt: 2.42 dB apart at the model's code,
+- The model's null lies a code above the two-tone's at tt: 2.64 dB apart at the model's code,
   under the specification's 3 dB and over the design's 1 dB (`notes/model-rf-devices.md`).
 - The best codes at ss_cold, ff_cold and ff_hot lie within 3 codes of an end of the range, short
   of the design's budget (`notes/top-of-range-null.md`).
@@ -198,4 +199,3 @@ These stand in `signoff/pending` and CI prints them:
   (`notes/headroom-at-the-extremes.md`, `notes/cold-corner-cancellation.md`).
 - The planted fault that writes the cascode gate's bypass at a tenth is caught by no row, and
   stands as a listed miss.
-- CI takes 47 minutes on the extracted RF devices, over its aim of 25.
