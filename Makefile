@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all deps amplifier twotone corners sweep windows curves test pytest signoff crossings aux-mismatch layout density clean
+.PHONY: all deps amplifier twotone corners sweep windows curves levels test pytest signoff crossings aux-mismatch layout density clean
 
 all: amplifier
 
@@ -67,6 +67,25 @@ sweep: deps layout
 # Rerun the model from the sweep's characterisations with every fit window halved and doubled
 windows: deps
 	$(PYTHON) doc/windows.py build/sweep
+
+# Sweep the input level at each corner's two-tone best code, one corner at a time
+# The codes come from make twotone and make corners, which must have run first. Every corner
+# gets the single-tone input P1dB; tt and ss_cold get the two-tone sweep at the code and with the
+# aux off as well. Each corner runs up to eight transients at once.
+LEVEL_CORNERS := tt $(EXTREMES)
+levels: deps layout
+	@mkdir -p build/levels
+	@failed=""; for corner in $(LEVEL_CORNERS); do \
+		log=build/corners/$$corner/spec/twotone/$$corner/command.log; \
+		code=$$(sed -n 's/^code = \([0-9]*\)$$/\1/p' $$log 2>/dev/null); \
+		if [ -z "$$code" ]; then echo "no two-tone best code in $$log: run make twotone and make corners first"; exit 1; fi; \
+		echo "levels at $$corner, code $$code"; \
+		SUIL_LEVEL_CODE=$$code signoff sim signoff/suil.toml levels --corner $$corner --samples 0 \
+			--out build/levels/$$corner > build/levels/$$corner.log 2>&1 || failed="$$failed $$corner"; \
+		grep -h "^levels" build/levels/$$corner.log; \
+	done; \
+	if [ -n "$$failed" ]; then echo "levels failed at:$$failed, see build/levels/"; exit 1; fi
+	$(PYTHON) doc/levels.py build/levels doc/datasheet
 
 # Draw the datasheet's curves from rf runs and the code sweep
 CURVE_CORNERS := tt ss_hot ff_cold

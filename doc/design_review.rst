@@ -10,7 +10,9 @@ more by a reviewer who was given only the requirements and a description of the 
 reading and hand calculation (findings 17 to 20). The built amplifier, with every row on its
 testbench, was reviewed by three more reviewers, each looking for one kind of fault in the model,
 the drawn core or the testbenches (findings 21 to 30). Findings 23, 25, 26 and 27 are built
-with the core's redrawing on the kit's RF devices.
+with the core's redrawing on the kit's RF devices. A review of the model and testbenches ran the
+two-tone deck at higher levels (finding 36). Findings 31 to 35, on the 0.8 V version, are not
+listed here until that version is built.
 
 The last column says what covers each case and what was measured. Figures marked *rf*,
 *twotone*, *function* and *stability* come from ``signoff sim signoff/suil.toml BENCH`` at the
@@ -291,3 +293,14 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
        supply_off_ua (10 uA), the error read just before each tone window, and the off current
        read 1.0 to 1.195 us after the ramp (doc/notes/function-off-current.md).
      - function at every corner in CI.
+   * - 36
+     - The quoted IIP3 holds only up to about -32 dBm per tone, and the two-tone rows took the
+       -38 dBm figure where the plan meant the lower of the two levels'.
+     - serious
+     - twotone scores every code by the smaller of its IIP3 at -38 and -32 dBm per tone and the
+       rows take that figure. make levels sweeps IM3, IIP3, gain and the least VDS over VDsat of
+       M1 and M2 from -40 to -20 dBm per tone at tt and ss_cold, and finds the input P1dB at
+       every corner. The design has not widened the range yet.
+     - levels at tt, code 13: +5.07 dBm at -38 dBm, -0.37 dBm at -29 dBm, -6.55 dBm at
+       -26 dBm; M2's least VDS over VDsat falls to 40 mV at -29 dBm and -89 mV at -26 dBm
+       (doc/notes/input-range.md). The level budget stands in signoff/pending as level-range.

@@ -88,36 +88,39 @@ f623167), well inside the row's 2 us. The noise figure at tt was 2.59 dB
 on the kit's plain MOS model and rose to 3.79 dB when the same devices went onto its RF model,
 before the split into units won it back (`doc/notes/rf-device-noise.md`).
 
-| Two-tone, 2.40 and 2.48 GHz, -38 dBm per tone, extracted | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Two-tone, 2.40 and 2.48 GHz, extracted | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Model's best code | 15 | 31 | 16 | 3 | 28 |
-| Best code of the search from the model's code | 14 | 31 | 16 | 1 | 29 |
-| IIP3 there | +5.45 dBm | -1.20 dBm | +0.78 dBm | +1.15 dBm | +6.69 dBm |
-| IIP3 with the aux off (code 0) | -2.07 dBm | -2.96 dBm | -3.01 dBm | +0.47 dBm | -2.37 dBm |
-| Improvement over the aux off, best code | 7.52 dB | 1.75 dB | 3.79 dB | 0.68 dB | 9.06 dB |
-| IIP3 at the best code, -32 dBm per tone | +3.69 dBm | -1.42 dBm | +0.33 dBm | +1.13 dBm | -1.42 dBm |
-| IM3 slopes at the best code, lower and upper product | 2.03, 3.59 | 3.11, 3.07 | 2.91, 3.15 | 2.75, 3.01 | 6.02, 5.70 |
+| Best code of the search, on the smaller of the two levels' IIP3 | 13 | 31 | 15 | 1 | 24, search stopped at its limit |
+| IIP3 there, -38 dBm per tone | +5.07 dBm | -1.20 dBm | +0.73 dBm | +1.15 dBm | +5.15 dBm |
+| IIP3 there, -32 dBm per tone | +4.25 dBm | -1.42 dBm | +0.33 dBm | +1.13 dBm | -0.35 dBm |
+| IIP3 with the aux off (code 0), the smaller of the two levels' | -2.07 dBm | -2.96 dBm | -3.01 dBm | +0.47 dBm | -2.94 dBm |
+| Improvement over the aux off, on the smaller figures | 6.32 dB | 1.54 dB | 3.34 dB | 0.66 dB | 2.59 dB |
+| IM3 slopes at the best code, lower and upper product | 2.40, 3.63 | 3.11, 3.07 | 2.86, 3.13 | 2.75, 3.01 | 4.73, 4.83 |
 | IM3 slopes with the aux off, lower and upper product | 2.92, 2.93 | 2.81, 2.82 | 2.94, 3.00 | 2.90, 2.93 | 3.19, 3.50 |
-| Transients of the search | 11 | 5 | 6 | 8 | 11 |
+| Transients of the search | 12 | 6 | 12 | 10 | 14 |
+| Input P1dB, one 2.44 GHz tone at the best code (levels) | -14.9 dBm | -15.6 dBm | -15.2 dBm | -13.7 dBm | -13.7 dBm |
 
-The tt column is the twotone testbench in the CI run of 2d9235f; the others come from the same
-testbench run at each corner outside CI with the command that `make corners` runs, two corners at
-a time, on the same commit. Each search starts at the model's best code. The search ran one round
-at ss_cold and ss_hot and two at ff_cold; at tt and ff_hot it ran two, then the best code's upper
-level alone, because the best code came from the first round, which runs only the centre's upper
-level. At ff_cold the best code is code 1, the
-bottom of the aux range, and codes 1 to 4 lie within 0.14 dB of each other. The IM3 slope of 3
-within 0.3 binds with the aux off, in two rows of the design's own at tt. At ff_hot the best
-code's products sit on their null at -38 dBm, so the upper level reads 8.1 dB lower and the
-slopes reach 5.7 to 6.0: the cancellation there holds over a narrow range of input level only.
-At tt the lower level's +5.45 dBm falls to +3.69 dBm at the upper.
+The twotone testbench runs every code of its search at -38 and -32 dBm per tone and scores it by
+the smaller IIP3, and the specification's two-tone rows take that figure (finding 36 of the
+design review). Every column comes from that testbench with the command that `make twotone` and
+`make corners` run, outside CI, on the circuit of commit 2d9235f (two corners at a time); the P1dB
+row from `make levels`'s command. At tt the best code is now 13 (+5.07 and +4.25 dBm) rather than
+14 (+5.45 and +3.69 dBm), and the improvement row reads 6.32 dB against its limit of 6 dB. At
+ff_hot the cancellation holds over so narrow a range of level that the -32 dBm figure falls by
+about 0.2 dB a code up to code 29 while the -38 dBm figure rises, and the search reached its limit
+of 14 transients at code 24 still climbing. The agreement row keeps the -38 dBm figure at the
+model's code, because the model's IIP3 is its third-order term alone, which does not change with
+level. IIP3 against input level from -40 to -20 dBm per tone, at tt and ss_cold, is in
+`doc/notes/input-range.md` and the datasheet: at tt's best code it falls from +5.07 dBm at -38 dBm
+to -0.37 dBm at -29 dBm, because M2 leaves saturation at d's negative peaks.
 
-IIP3 at the worst corner's best code (ss_cold, -1.20 dBm) lies 2.8 dB above the -4 dBm that the
+IIP3 at the worst corner's best code (ss_cold, -1.42 dBm on the smaller figure) lies 2.6 dB above the -4 dBm that the
 specification sets at the worst corner, a row that the model judges. The specification binds
-the improvement at tt only (at least 6 dB). The cold corners and ss_hot fall short of the
-design's own budget of 6 dB at every corner, for the reason written up in
-`doc/notes/cold-corner-cancellation.md`, and the best codes at ss_cold, ff_cold and ff_hot sit
-within 3 codes of an end of the range, short of the design's budget.
+the improvement at tt only (at least 6 dB). Every corner but tt falls short of the design's own
+budget of 6 dB, the cold corners and ss_hot for the reason written up in
+`doc/notes/cold-corner-cancellation.md` and ff_hot for its narrow range of level, and the best
+codes at ss_cold and ff_cold sit at an end of the range, short of the design's budget.
 
 The block checks at the crossings of the ranges, and the aux gate's mismatch in codes, are in
 `doc/notes/crossings.md`. The design choices and every failure met on the way are written up in
@@ -135,7 +138,7 @@ to 520 um.
 | IIP3 with the aux off | -2.76 dBm | -2.96 dBm | -3.40 dBm | -0.31 dBm | -2.87 dBm |
 | Gain and NF at the best code | 18.91, 2.33 dB | 19.31, 1.89 dB | 17.97, 2.76 dB | 19.17, 1.89 dB | 18.73, 2.66 dB |
 | Model less two-tone, aux off | -0.69 dB | +0.00 dB | -0.39 dB | -0.78 dB | -0.50 dB |
-| Model less two-tone, at the two-tone's best code | -0.80 dB | +0.60 dB | +0.85 dB | +1.09 dB | +0.64 dB |
+| Model less two-tone at -38 dBm, at the best code of a search on -38 dBm alone (make corners on 2d9235f, before the two-level rule) | -0.80 dB | +0.60 dB | +0.85 dB | +1.09 dB | +0.64 dB |
 
 The model takes each core device's drain current in its own vgs, vds and source voltage, so M2 is
 driven by its gate as well as by x and d (`doc/notes/model-cascode-gate.md`), and it takes the
@@ -191,6 +194,7 @@ The other targets run outside CI:
 | `make sweep` | The model at every code and corner, beside the two-tone points of `make twotone` and `make corners`, into `doc/datasheet/sweep.csv`; a two-tone log without its final figures is refused |
 | `make windows` | The model again from `make sweep`'s characterisations, with every fit window halved and doubled |
 | `make curves` | The rf testbench at tt, ss_hot and ff_cold, then the datasheet's plots in `doc/datasheet/` |
+| `make levels` | The levels testbench at each corner's two-tone best code, one corner at a time: the single-tone input P1dB everywhere, and IM3, IIP3, gain and headroom against level at tt and ss_cold, into `doc/datasheet/levels.png` and `levels.csv`; needs `make twotone` and `make corners` first |
 | `make logic` | The control logic's Icarus testbench and reset test |
 | `make flow` | The stock OpenROAD flow on the control logic, with its timing and violations |
 | `make ctrl-netlist` | Rewrites `circuit/suil_ctrl.sp` from the last `make flow` |

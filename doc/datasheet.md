@@ -63,6 +63,8 @@ temperature extremes, tt at 1.2 V and 27 C), each at the code that the row names
 | Least Rollett K, 0.1 to 20 GHz, every code, mixer in place | 5.27 (ff_hot) | 6.10 | 8.18 | above 1 | extracted, CI |
 | Greatest abs(det S), same span | 0.983 | 0.985 | 0.988 | below 1 | extracted, CI |
 | Two-tone IIP3, best code, -38 dBm per tone | -1.20 dBm (ss_cold, code 31) | +5.45 dBm (code 14) | +6.69 dBm (ff_hot, code 29) | stretch 0 dBm at tt | extracted, CI (tt) and corners |
+| Input P1dB, one 2.44 GHz tone, best code | -15.6 dBm (ss_cold) | -14.9 dBm | -13.7 dBm (ff_cold, ff_hot) | | extracted, make levels |
+| Two-tone IIP3 at tt's best code, smaller of -38 and -32 dBm per tone (the rows' figure) | | +4.25 dBm (code 13), 6.32 dB over the aux off | | at least 6 dB over the aux off at tt | extracted, make twotone on the circuit of 2d9235f |
 | Two-tone IIP3 over the aux off | 0.68 dB (ff_cold) | 7.52 dB | 9.06 dB (ff_hot) | at least 6 dB at tt | extracted, CI (tt) and corners |
 | Model IIP3, best code | -0.60 dBm (ss_cold, code 31) | +7.14 dBm (code 15) | +9.47 dBm (ff_hot) | at least -4 dBm at the worst corner | model, sweep and CI |
 | Model IIP3 under mismatch, 8 samples at tt, each at its own best code | +3.56 dBm | | +7.10 dBm | at least -4 dBm | model, CI |
@@ -96,6 +98,13 @@ ss_hot and ff_cold (`make curves`).
 ![Noise figure](datasheet/noise_figure.png)
 
 Noise figure at the trimmed code, extracted core, .noise, same runs.
+
+![IM3 and IIP3 against input level](datasheet/levels.png)
+
+IM3 and IIP3 against input level per tone at tt (code 13) and ss_cold (code 31), at the best code
+and with the aux off, extracted core (`make levels`, table in `datasheet/levels.csv`). The range
+ends where M2 leaves saturation at d's negative peaks, near -30 dBm per tone at tt
+(`notes/input-range.md`).
 
 ![IIP3 against code](datasheet/iip3_code.png)
 
