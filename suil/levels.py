@@ -3,6 +3,8 @@
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from suil.twotone import check_waveform
+
 
 def tone_amplitude(t, v, t_start, frequency, periods, points=1024):
     """Peak amplitude of the line at frequency over whole periods from t_start."""
@@ -11,13 +13,7 @@ def tone_amplitude(t, v, t_start, frequency, periods, points=1024):
     if frequency <= 0 or periods < 1 or int(periods) != periods:
         raise ValueError(f"need a positive frequency and a whole number of periods "
                          f"(got {frequency:g} Hz and {periods})")
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 4:
-        raise ValueError(f"time and value must be equal 1-D arrays of at least 4 points "
-                         f"(got {t.shape} and {v.shape})")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("waveform holds nan or inf")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time points are not strictly increasing")
+    check_waveform(t, v)
     if periods >= points // 2:
         raise ValueError(f"{points} points cannot resolve {periods} periods")
     span = periods / frequency

@@ -64,6 +64,17 @@ def common_period(f1=F1, f2=F2):
     return 1.0 / base, ratio.numerator, ratio.denominator
 
 
+def check_waveform(t, v):
+    """Refuse a transient's time and value arrays that no window can be read from."""
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 4:
+        raise ValueError(f"time and value must be equal 1-D arrays of at "
+                         f"least 4 points (got {t.shape} and {v.shape})")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds nan or inf")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time points are not strictly increasing")
+
+
 def spectrum_phasors(t, v, t_start, f1=F1, f2=F2, points=1024):
     # Complex peak amplitudes, with phases taken against the window start
     t = np.asarray(t, dtype=float)
@@ -74,13 +85,7 @@ def spectrum_phasors(t, v, t_start, f1=F1, f2=F2, points=1024):
             "im3_2": 2 * harmonic_2 - harmonic_1}
 
     # Check the waveform and the window
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 4:
-        raise ValueError(f"time and value must be equal 1-D arrays of at "
-                         f"least 4 points (got {t.shape} and {v.shape})")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("waveform holds nan or inf")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time points are not strictly increasing")
+    check_waveform(t, v)
     if min(bins.values()) < 1 or max(bins.values()) >= points // 2:
         raise ValueError(f"{points} points cannot resolve harmonics "
                          f"{sorted(bins.values())} of the common grid")
