@@ -290,6 +290,9 @@ devices, and the two-tone transient's trapezoidal integration at a 4 ps step, wh
 CI's code-13 deck from 436 s to 151 s with six other runs beside it, and in this CI run the ten
 transients of the search took about 196 s of CPU each. The sign-off starts the
 two-tone search after the rf and stability testbenches, and the search still runs two rounds
-while the model's best code lies above the two-tone's at tt. Revisions on the kit's plain MOS
-model took 19 to 22 minutes.
+while the model's best code lies above the two-tone's at tt. A later run on commit 884c2d9, whose
+search runs every code at both levels (12 transients at tt, code 13, 6.32 dB over the aux off),
+took 21 min 50 s (826 s in the specification check, 308 s in the faults) and ended the same way;
+the sign-off notes the levels testbench as not run, because no row reads it. Revisions on the
+kit's plain MOS model took 19 to 22 minutes.
 
