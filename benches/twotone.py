@@ -45,15 +45,16 @@ def search(bench, centre):
             break
         evaluate(picks[:budget])
 
-    for code, score in sorted(scores().items()):
+    final = scores()
+    for code, score in sorted(final.items()):
         say(f"search: code {code:2d} IIP3 {found[(code, LEVEL_LOW_DBM)]['iip3']:.2f} dBm at "
             f"{LEVEL_LOW_DBM:g} dBm and {found[(code, LEVEL_HIGH_DBM)]['iip3']:.2f} dBm at "
             f"{LEVEL_HIGH_DBM:g} dBm, the smaller {score:.2f} dBm")
-    chosen = max(scores(), key=lambda code: (scores()[code], -code))
+    chosen = max(final, key=lambda code: (final[code], -code))
     neighbours = [code for code in (chosen - 1, chosen + 1) if code > 0 and code in CODES]
-    if all(code in scores() for code in neighbours) and len(neighbours) == 2:
+    if all(code in final for code in neighbours) and len(neighbours) == 2:
         say(f"search: both neighbours of code {chosen} read lower")
-    elif all(code in scores() for code in neighbours):
+    elif all(code in final for code in neighbours):
         say(f"search: code {chosen} lies at the end of the aux range, and its one neighbour reads lower")
     else:
         say(f"search: stopped at {TRANSIENT_LIMIT} transients before both neighbours of code "

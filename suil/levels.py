@@ -1,9 +1,8 @@
 # Single-tone reduction and the input 1 dB compression point
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
-from suil.twotone import check_waveform
+from suil.twotone import check_waveform, window_spectrum
 
 
 def tone_amplitude(t, v, t_start, frequency, periods, points=1024):
@@ -16,18 +15,7 @@ def tone_amplitude(t, v, t_start, frequency, periods, points=1024):
     check_waveform(t, v)
     if periods >= points // 2:
         raise ValueError(f"{points} points cannot resolve {periods} periods")
-    span = periods / frequency
-    slack = 1e-9 * span
-    if t_start < t[0] - slack or t_start + span > t[-1] + slack:
-        raise ValueError(f"window {t_start:.6g} to {t_start + span:.6g} s is not covered by "
-                         f"data from {t[0]:.6g} to {t[-1]:.6g} s")
-
-    # Resample the window on a uniform grid and take its line
-    first = max(np.searchsorted(t, t_start) - 4, 0)
-    last = min(np.searchsorted(t, t_start + span) + 4, len(t))
-    spline = CubicSpline(t[first:last], v[first:last])
-    grid = t_start + span * np.arange(points) / points
-    spectrum = np.fft.rfft(spline(grid)) / points
+    spectrum = window_spectrum(t, v, t_start, periods / frequency, points)
     return float(2 * abs(spectrum[int(periods)]))
 
 

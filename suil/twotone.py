@@ -75,6 +75,20 @@ def check_waveform(t, v):
         raise ValueError("time points are not strictly increasing")
 
 
+def window_spectrum(t, v, t_start, span, points):
+    """One-sided spectrum, over points, of a checked waveform resampled uniformly on one window."""
+    t_stop = t_start + span
+    slack = 1e-9 * span
+    if t_start < t[0] - slack or t_stop > t[-1] + slack:
+        raise ValueError(f"window {t_start:.6g} to {t_stop:.6g} s is not "
+                         f"covered by data from {t[0]:.6g} to {t[-1]:.6g} s")
+    first = max(np.searchsorted(t, t_start) - 4, 0)
+    last = min(np.searchsorted(t, t_stop) + 4, len(t))
+    spline = CubicSpline(t[first:last], v[first:last])
+    grid = t_start + span * np.arange(points) / points
+    return np.fft.rfft(spline(grid)) / points
+
+
 def spectrum_phasors(t, v, t_start, f1=F1, f2=F2, points=1024):
     # Complex peak amplitudes, with phases taken against the window start
     t = np.asarray(t, dtype=float)
@@ -89,19 +103,7 @@ def spectrum_phasors(t, v, t_start, f1=F1, f2=F2, points=1024):
     if min(bins.values()) < 1 or max(bins.values()) >= points // 2:
         raise ValueError(f"{points} points cannot resolve harmonics "
                          f"{sorted(bins.values())} of the common grid")
-    t_stop = t_start + period
-    slack = 1e-9 * period
-    if t_start < t[0] - slack or t_stop > t[-1] + slack:
-        raise ValueError(f"window {t_start:.6g} to {t_stop:.6g} s is not "
-                         f"covered by data from {t[0]:.6g} to {t[-1]:.6g} s")
-
-    # Resample one common period on a uniform grid
-    first = max(np.searchsorted(t, t_start) - 4, 0)
-    last = min(np.searchsorted(t, t_stop) + 4, len(t))
-    spline = CubicSpline(t[first:last], v[first:last])
-    grid = t_start + period * np.arange(points) / points
-    spectrum = np.fft.rfft(spline(grid)) / points
-
+    spectrum = window_spectrum(t, v, t_start, period, points)
     return {name: 2 * spectrum[index] for name, index in bins.items()}
 
 
