@@ -37,13 +37,13 @@ Xmixer rfout 0 suil_mixer_load
 * Each is one finger of the device it watches, driven by its terminal voltages, so its vdss is
 * that device's saturation voltage. The drawn cells keep their net names but not their device
 * names, so the devices themselves cannot be probed once extracted.
-Esm1_d sm1_d 0 xlna.xrf.x 0 1
+Esm1_d sm1_d 0 xlna.x 0 1
 Esm1_g sm1_g 0 xlna.gm 0 1
 Esm1_s sm1_s 0 xlna.s 0 1
 XSm1 sm1_d sm1_g sm1_s 0 sg13_lv_nmos w=1.2u l=0.13u ng=1
 Esm2_d sm2_d 0 xlna.d 0 1
 Esm2_g sm2_g 0 xlna.vbc 0 1
-Esm2_s sm2_s 0 xlna.xrf.x 0 1
+Esm2_s sm2_s 0 xlna.x 0 1
 XSm2 sm2_d sm2_g sm2_s 0 sg13_lv_nmos w=10u l=0.13u ng=1
 Esfeed_d sfeed_d 0 xlna.vbm 0 1
 Espbias spbias 0 xlna.xmirror.pbias 0 1

@@ -31,13 +31,13 @@ BUDGET_LEVELS = (-38.0, -29.0)
 # Saturation sense copies, as in benches/function.sp: one finger of each device, driven by its
 # terminal voltages, so its vdss is the device's saturation voltage
 SENSE = """
-Esm1_d sm1_d 0 xlna.xrf.x 0 1
+Esm1_d sm1_d 0 xlna.x 0 1
 Esm1_g sm1_g 0 xlna.gm 0 1
 Esm1_s sm1_s 0 xlna.s 0 1
 XSm1 sm1_d sm1_g sm1_s 0 sg13_lv_nmos w=1.2u l=0.13u ng=1
 Esm2_d sm2_d 0 xlna.d 0 1
 Esm2_g sm2_g 0 xlna.vbc 0 1
-Esm2_s sm2_s 0 xlna.xrf.x 0 1
+Esm2_s sm2_s 0 xlna.x 0 1
 XSm2 sm2_d sm2_g sm2_s 0 sg13_lv_nmos w=10u l=0.13u ng=1
 """
 HEADROOM = ["let head_m1 = @n.xsm1.nsg13_lv_nmos[vds] - @n.xsm1.nsg13_lv_nmos[vdss]",

@@ -2,7 +2,7 @@ SUIL RF core gm and M1 current from a DC sweep of the main gate
 .include circuit/suil_rf.sp
 
 * Core with the aux device off
-Xrf d gm ga vbc s 0 suil_rf
+Xrf d gm ga vbc s x 0 suil_rf
 Vdrain d 0 {vdd-0.3}
 Vcascode vbc 0 {vdd-0.01}
 Vsource s 0 0

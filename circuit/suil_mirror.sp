@@ -20,11 +20,13 @@ XNsink_bottom sink_mid nbias vss vss sg13_lv_nmos w=4u l=2u ng=2
 XNsink_top pbias nbias sink_mid vss sg13_lv_nmos w=32u l=1u ng=8
 
 * Cascode gate drop
-* At 1.08 V the cascode leaves M1 barely 100 mV over VDsat with no drop at all, while at 1.32 V
-* node x sits so high that M2 runs short. The drop therefore comes from a stack of three diodes,
-* which conducts only at the high supply: about 2 mV at ss, -40 C and 1.08 V, 25 mV at tt and
-* 60 mV at ff, 85 C and 1.32 V. The switch opens the stack with en low.
-XRdrop vdd vbc vss rppd w=4u l=9.2u b=0
+* At 1.08 V the cascode leaves M1 barely 100 mV over VDsat with no drop at all, while at 1.2 and
+* 1.32 V node x sits so high that M2 runs short at d's troughs. The drop therefore comes from a
+* stack of three diodes, which conducts only at the higher supplies. Rdrop of about 2 kohm gives
+* 4 mV at ss, -40 C and 1.08 V, 28 mV at ss, 85 C, 53 mV at tt and 130 mV at ff, 85 C and 1.32 V,
+* which moves headroom at the tone's troughs from M1, where it is to spare, to M2. The switch
+* opens the stack with en low.
+XRdrop vdd vbc vss rppd w=4u l=30u b=0
 XNvclamp_top vbc vbc vclamp_upper vss sg13_lv_nmos w=10u l=0.5u ng=2
 XNvclamp_mid vclamp_upper vclamp_upper vclamp_lower vss sg13_lv_nmos w=10u l=0.5u ng=2
 XNvclamp_bottom vclamp_lower vclamp_lower vclamp_switch vss sg13_lv_nmos w=10u l=0.5u ng=2
@@ -51,14 +53,15 @@ XMreplica_dummy_west vss vss vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 rfmode=1
 XMreplica_dummy_east vss vss vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 rfmode=1
 XNvbm_clamp vbm bias_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* DAC string ends, two aux replicas at densities about 100 apart
+* DAC string ends, two aux replicas at densities about 240 apart
 * The string between them carries their VGS difference, which in weak inversion is nUt times
-* the log of the density ratio. Each step is then near 0.15 nUt at every temperature, and a code
-* sets nearly the same aux current from -40 to 85 C.
+* the log of the density ratio. Each step is then near 0.18 nUt at every temperature, and a code
+* sets nearly the same aux current from -40 to 85 C. The span reaches the second null near the top
+* of the range at the slow corners with codes to spare, at some cost in resolution at tt.
 * Pbase gives 4 uA and Ptop 48 uA, from one and twelve fingers of the diode's 48 um.
 XPbase vbase pbias vdd vdd sg13_lv_pmos w=48u l=1u ng=1
 XMbase vbase vbase vss vss sg13_lv_nmos w=400u l=0.13u ng=80
 XPtop vtop pbias vdd vdd sg13_lv_pmos w=576u l=1u ng=12
-XMtop vtop vtop vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+XMtop vtop vtop vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 .ends suil_mirror

@@ -1,6 +1,6 @@
 * SUIL RF core
 
-.subckt suil_rf d gm ga vbc s vss
+.subckt suil_rf d gm ga vbc s x vss
 
 * Main device, 24 units of the kit's RF device, two 1.2 um fingers each
 * gm/ID near 5.5, where the kit's g3 is most negative, at 5 mA, 24 times the main replica.

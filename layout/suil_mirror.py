@@ -28,8 +28,8 @@ DEVICES = {
     "Mreplica": ("rfnmos", 1.2, 0.13, 2, "vbm", "vbm", "vss"),
     "Nvbm_clamp": ("nmos", 1.0, 0.13, 1, "vbm", "bias_en_b", "vss"),
     "Mbase": ("nmos", 5.0, 0.13, 80, "vbase", "vbase", "vss"),
-    "Mtop": ("nmos", 5.0, 0.13, 8, "vtop", "vtop", "vss"),
-    "Rdrop": ("rppd", 4.0, 9.2, 1, "vbc", None, "vdd"),
+    "Mtop": ("nmos", 5.0, 0.13, 4, "vtop", "vtop", "vss"),
+    "Rdrop": ("rppd", 4.0, 30.0, 1, "vbc", None, "vdd"),
     "Nvclamp_top": ("nmos", 5.0, 0.5, 2, "vbc", "vbc", "vclamp_upper"),
     "Nvclamp_mid": ("nmos", 5.0, 0.5, 2, "vclamp_upper", "vclamp_upper", "vclamp_lower"),
     "Nvclamp_bottom": ("nmos", 5.0, 0.5, 2, "vclamp_lower", "vclamp_lower", "vclamp_switch"),
@@ -48,9 +48,9 @@ CURRENTS = {
     "Nref_bottom": 0.0500, "Nref_top": 0.0500, "Nsink_bottom": 0.0204, "Nsink_top": 0.0204,
     "Pdiode": 0.0203, "Pfeed": 0.2381, "Pbase": 0.0042, "Ptop": 0.0501,
     "Npass": 0.0, "Ppass": 0.0, "Nclamp": 0.0, "Pclamp": 0.0, "Nvbm_clamp": 0.0,
-    "Mreplica": 0.2381, "Mbase": 0.0062, "Mtop": 0.0480, "Rdrop": 0.0904,
-    "Nvclamp_top": 0.0904, "Nvclamp_mid": 0.0904, "Nvclamp_bottom": 0.0904,
-    "Nvclamp_switch": 0.0904,
+    "Mreplica": 0.2381, "Mbase": 0.0066, "Mtop": 0.0476, "Rdrop": 0.0729,
+    "Nvclamp_top": 0.0729, "Nvclamp_mid": 0.0729, "Nvclamp_bottom": 0.0729,
+    "Nvclamp_switch": 0.0729,
 }
 
 # Kit DC current limits and resistances

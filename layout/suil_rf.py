@@ -426,8 +426,8 @@ def draw(drawing, density):
     ga = gate_line(drawing, aux, 1)
     vbc = gate_line(drawing, cascode, -1)
 
-    # Name node x, which is no port, for probes in the extracted netlist
-    drawing.top.shapes(drawing.layer["Metal3.text"]).insert(db.DText("x", x_strap.center().x, x_strap.center().y))
+    # Label node x as a port at the strap's west end, where its resonating coil joins it
+    drawing.label("Metal3", "x", db.DBox(x_strap.left, x_strap.bottom, x_strap.left + 2.0, x_strap.top))
 
     # Surround the rows with a substrate ring, and join the guard rings to it
     inner = drawing.top.dbbox().enlarged(OUTER_GAP, OUTER_GAP)

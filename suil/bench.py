@@ -207,7 +207,7 @@ def summed_g3(bench):
                       f"write trim_sweep_{code}.raw i(Vd)")
     bench.run("trim_sweep", "trim sweep of the common source node", f"""
 * Core alone at the bias of the operating point
-Xcore d gm ga vbc s 0 suil_rf
+Xcore d gm ga vbc s x 0 suil_rf
 Vd d 0 {values['xlna.d']:.9g}
 Vgm gm 0 {values['xlna.vbm']:.9g}
 Vga ga 0 0

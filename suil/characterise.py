@@ -15,18 +15,18 @@ from suil.netlist import NetlistError, instances, parameters, probed
 # the points themselves.
 GRID = (80e6, 4.96e9, 123)
 
-RF_NODES = ("rfin", "lgin", "gm", "s", "vbm", "ga", "vaux", "vbc", "d", "rfout")
+RF_NODES = ("rfin", "lgin", "gm", "s", "vbm", "ga", "vaux", "vbc", "d", "rfout", "x", "xb")
 AC_GROUNDS = ("vss", "vdd", "0")
 PASSIVES = ("cap_cmim", "rppd", "suil_coil", "cparasitic")
 BIAS_BLOCKS = ("suil_mirror", "suil_dac", "suil_ctrl")
 CORE = "suil_rf"
-CORE_INNER = ("x",)
+CORE_INNER = ()
 MIXER = "suil_mixer_load"
 MIXER_INNER = ("out_on", "out_off")
 
 # Operating point nodes, by their names in the core
 OP_NODES = {"d": "xlna.d", "gm": "xlna.gm", "ga": "xlna.ga", "vbc": "xlna.vbc",
-            "s": "xlna.s", "x": "xlna.xrf.x", "vaux": "xlna.vaux"}
+            "s": "xlna.s", "x": "xlna.x", "vaux": "xlna.vaux"}
 
 # Sweep spans in volts
 # Every span reaches twice the model's widest fit window beyond the codes' operating points, so
@@ -139,15 +139,14 @@ write model_op.raw {saved} {taps} v(xlna.vtop)
     levels.append(float(plot["v(xlna.vtop)"].real[0]))
 
     # Solve the core alone at each tap, one copy altered code by code
-    # x is copied to a vector of its own, because on the schematic core it is the operating
-    # point's scale, which write would put in the raw file twice.
-    parts = [f"Xcore core_d core_gm core_ga core_vbc core_s 0 {CORE}"]
+    # x is written through a vector of its own, core_x, which the reading below takes.
+    parts = [f"Xcore core_d core_gm core_ga core_vbc core_s core_xn 0 {CORE}"]
     for node in ("d", "gm", "vbc", "s"):
         parts.append(f"Vcore_{node} core_{node} 0 dc {base[node]:.9g}")
     parts.append("Vcore_ga core_ga 0 dc 0")
     blocks = []
     for code in CODES:
-        blocks += [f"alter Vcore_ga dc = {levels[code]:.9g}", "op", "let core_x = v(xcore.x)",
+        blocks += [f"alter Vcore_ga dc = {levels[code]:.9g}", "op", "let core_x = v(core_xn)",
                    f"write model_core_op_{code}.raw core_x"]
     _run(bench, "model_core_op", "model core operating point at every code", parts, blocks)
     points = {}

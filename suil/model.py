@@ -17,7 +17,7 @@ EMF_PEAK = 1e-3
 INPUT, OUTPUT = "rfin", "rfout"
 AUX_CODES = range(1, 32)
 AUX_OFF = 0
-NODES = ("rfin", "lgin", "gm", "s", "vbm", "ga", "vaux", "vbc", "d", "rfout", "x",
+NODES = ("rfin", "lgin", "gm", "s", "vbm", "ga", "vaux", "vbc", "d", "rfout", "x", "xb",
          "out_on", "out_off")
 
 # Fit windows about each operating point, in volts, with the degrees and residual bounds

@@ -260,7 +260,7 @@ def synthetic(main=None):
                   "load": stamp(("x",), LOAD, count),
                   "source": stamp(("s",), BYPASS, count),
                   "cascode_gate": stamp(("vbc",), BYPASS, count)}
-    for node in ("gm", "lgin", "vbm", "ga", "vaux", "out_on", "out_off"):
+    for node in ("gm", "lgin", "vbm", "ga", "vaux", "xb", "out_on", "out_off"):
         admittance[f"leak_{node}"] = stamp((node,), LEAK, count)
     for code in range(32):
         core = np.zeros((count, 2, 2), dtype=complex)
@@ -340,7 +340,7 @@ def test_fit_refuses_a_step():
         taylor_fit("stepped", (vgs,), stepped, (0.4,), (0.04,), (9,), 4e-5)
 
 
-UNITS_CORE = """.subckt suil_rf d gm ga vbc s vss
+UNITS_CORE = """.subckt suil_rf d gm ga vbc s x vss
 XM1_1 x gm s vss sg13_lv_nmos w=2.4u l=0.13u ng=2 rfmode=1
 XM1_2 x gm s vss sg13_lv_nmos w=2.4u l=0.13u ng=2 rfmode=1
 XMA x ga s vss sg13_lv_nmos w=100u l=0.13u ng=20

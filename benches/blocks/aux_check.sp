@@ -28,7 +28,7 @@ XDAC vtop vbase sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 vaux vdd 
 * Core with M1 off, so the drain current is MA's alone
 XRaux vaux ga 0 rppd w=1u l=93u b=0
 Vdrain d 0 {vdd}
-Xcore d 0 ga vbc 0 0 suil_rf
+Xcore d 0 ga vbc 0 x 0 suil_rf
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@ SUIL RF core block check, gm and the DC third-order null
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 * Core at the main bias, drain at vdd less 0.3 V
-Xrf d gm ga vbc s 0 suil_rf
+Xrf d gm ga vbc s x 0 suil_rf
 Vdrain d 0 {vdd-0.3}
 Vcascode vbc 0 {vdd-0.01}
 Vsource s 0 0

@@ -36,32 +36,32 @@ come from, and fails when an item exceeds its limit.
 
 | Item | Layer | Width (um) or cuts | Current at ff_hot (mA) | Limit (mA) |
 |---|---|---|---|---|
-| south row, vss track | Metal2 | 0.26 | 0.1446 | 0.520 |
-| south row, vss track, Via2 to the bus | Via2 | 1 cut | 0.1446 | 0.400 |
-| south row, vss track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0904 | 0.400 |
-| south row, vss track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0904 | 0.160 |
-| south row, vdd track | Metal2 | 0.26 | 0.0904 | 0.520 |
-| south row, vdd track, Via2 to the bus | Via2 | 1 cut | 0.0904 | 0.400 |
-| south row, vdd track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0904 | 0.400 |
-| south row, vdd track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0904 | 0.160 |
-| south row, vbc track | Metal2 | 0.26 | 0.0904 | 0.520 |
-| south row, vbc track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0904 | 0.400 |
-| south row, vbc track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0904 | 0.160 |
-| south row, vclamp_upper track | Metal2 | 0.26 | 0.0904 | 0.520 |
-| south row, vclamp_upper track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0904 | 0.400 |
-| south row, vclamp_upper track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0904 | 0.160 |
-| south row, vclamp_lower track | Metal2 | 0.26 | 0.0904 | 0.520 |
-| south row, vclamp_lower track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0904 | 0.400 |
-| south row, vclamp_lower track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0904 | 0.160 |
-| south row, vclamp_switch track | Metal2 | 0.26 | 0.0904 | 0.520 |
-| south row, vclamp_switch track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0904 | 0.400 |
-| south row, vclamp_switch track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0904 | 0.160 |
-| south row, vtop track | Metal2 | 0.26 | 0.0480 | 0.520 |
-| south row, vtop track, Via2 to the bus | Via2 | 1 cut | 0.0480 | 0.400 |
-| south row, vtop track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0120 | 0.400 |
-| south row, vtop track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0120 | 0.160 |
-| south row, vbase track | Metal2 | 0.26 | 0.0062 | 0.520 |
-| south row, vbase track, Via2 to the bus | Via2 | 1 cut | 0.0062 | 0.400 |
+| south row, vss track | Metal2 | 0.26 | 0.1271 | 0.520 |
+| south row, vss track, Via2 to the bus | Via2 | 1 cut | 0.1271 | 0.400 |
+| south row, vss track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0729 | 0.400 |
+| south row, vss track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0729 | 0.160 |
+| south row, vdd track | Metal2 | 0.26 | 0.0729 | 0.520 |
+| south row, vdd track, Via2 to the bus | Via2 | 1 cut | 0.0729 | 0.400 |
+| south row, vdd track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0729 | 0.400 |
+| south row, vdd track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0729 | 0.160 |
+| south row, vbc track | Metal2 | 0.26 | 0.0729 | 0.520 |
+| south row, vbc track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0729 | 0.400 |
+| south row, vbc track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0729 | 0.160 |
+| south row, vclamp_upper track | Metal2 | 0.26 | 0.0729 | 0.520 |
+| south row, vclamp_upper track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0729 | 0.400 |
+| south row, vclamp_upper track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0729 | 0.160 |
+| south row, vclamp_lower track | Metal2 | 0.26 | 0.0729 | 0.520 |
+| south row, vclamp_lower track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0729 | 0.400 |
+| south row, vclamp_lower track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0729 | 0.160 |
+| south row, vclamp_switch track | Metal2 | 0.26 | 0.0729 | 0.520 |
+| south row, vclamp_switch track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0729 | 0.400 |
+| south row, vclamp_switch track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0729 | 0.160 |
+| south row, vtop track | Metal2 | 0.26 | 0.0476 | 0.520 |
+| south row, vtop track, Via2 to the bus | Via2 | 1 cut | 0.0476 | 0.400 |
+| south row, vtop track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0238 | 0.400 |
+| south row, vtop track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0238 | 0.160 |
+| south row, vbase track | Metal2 | 0.26 | 0.0066 | 0.520 |
+| south row, vbase track, Via2 to the bus | Via2 | 1 cut | 0.0066 | 0.400 |
 | south row, vbase track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0002 | 0.400 |
 | south row, vbase track, Metal1 drop of its heaviest contact row | Metal1 | 0.16 | 0.0002 | 0.160 |
 | NMOS leg row 1, ref_mid track | Metal2 | 0.26 | 0.0250 | 0.520 |
@@ -124,10 +124,10 @@ come from, and fails when an item exceeds its limit.
 | PMOS row 2, pbias track | Metal2 | 0.26 | 0.0081 | 0.520 |
 | PMOS row 2, pbias track, Via2 to the bus | Via2 | 1 cut | 0.0081 | 0.400 |
 | PMOS row 2, pbias track, Via1 of its heaviest contact row | Via1 | 1 cut | 0.0041 | 0.400 |
-| bus column vss | Metal3 | 0.40 | 0.2150 | 0.800 |
+| bus column vss | Metal3 | 0.40 | 0.1975 | 0.800 |
 | bus column vtop | Metal3 | 0.40 | 0.0501 | 0.800 |
 | bus column vbase | Metal3 | 0.40 | 0.0042 | 0.800 |
-| bus column vdd | Metal3 | 0.40 | 0.4031 | 0.800 |
+| bus column vdd | Metal3 | 0.40 | 0.3856 | 0.800 |
 | bus column iref | Metal3 | 0.40 | 0.0500 | 0.800 |
 | bus column pbias | Metal3 | 0.40 | 0.0204 | 0.800 |
 | bus column ref_mid | Metal3 | 0.40 | 0.0250 | 0.800 |
