@@ -36,7 +36,7 @@ XLx x xb suil_coil l=6n
 XCb xb vss cap_cmim w=81.6u l=81.6u
 
 * Cascode gate bypass
-* 20 pF holds M2's gate still at the 80 MHz tone spacing too, where the mirror's 614 ohm
+* 20 pF holds M2's gate still at the 80 MHz tone spacing too, where the mirror's 2 kohm
 * drop resistor alone would let it move and tilt the lower IM3 product.
 XCbc vbc vss cap_cmim w=115.5u l=115.5u
 

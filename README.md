@@ -14,7 +14,7 @@ radio can trim the cancellation point after power-up. The input is a 50 ohm port
  rfin ─Cin─Lg─┬──── gm ──┐       │                            │
               │          │    d ─┴─ Cout ── rfout ──► mixer   │
              Cex   Rbm   M1 ── x ── M2 (gate vbc, Cbc to vss)  │
-              │     │    │                                    │
+              │     │    │     └─ Lx (coil) ── Cb ── vss      │
               │    vbm   │   Cc                               │
               │          │   gm ─┤├─ ga ── MA (drain x, source s)
               s ─────────┴── Ls (coil) ── vss    ga ── Raux ── vaux
@@ -41,10 +41,14 @@ code is where the two-tone search starts. The datasheet (`doc/datasheet.md`) is 
 with the curves and the account of the third-order analysis for this process and band.
 
 The DAC's 31-segment rppd string hangs between two diode-connected replicas of MA at current
-densities about 80 apart, so each step is near 0.15 nUt at every temperature and a code sets
+densities about 240 apart, so each step is near 0.18 nUt at every temperature and a code sets
 nearly the same aux current from -40 to 85 C. The cascode gate is vdd less the drop across a
-rppd fed by a stack of three diodes, which conducts only near the top of the supply range, so
-node x sits high at 1.08 V and lower at 1.32 V.
+rppd fed by a stack of three diodes, which conducts only at the higher supplies (about 4 mV at
+1.08 V and -40 C, 53 mV at tt, 130 mV at 1.32 V and 85 C), so node x sits high at 1.08 V and
+lower at 1.2 and 1.32 V, where M2 needs the room at d's troughs. Node x, between M1 and M2, is a
+port of the drawn core: a 6 nH coil (Q of 10) through 10 pF to vss resonates its 0.68 pF near
+2.44 GHz, which keeps M2's own third-order current small at the cold and slow corners
+(doc/notes/cancellation-variants.md).
 
 ## Results
 
