@@ -40,6 +40,9 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
        ff, 85 C and 1.08 V, monotonic. The string now hangs between two aux replicas, so the step
        follows nUt (doc/notes/dac-range-temperature.md). The best codes of make corners are in the
        README. The aux gate's mismatch is 0.55 codes (1 sigma, 8 seeds, make aux-mismatch).
+       Since 08f9123 the span is wider (Mtop at 4 fingers) so that the slow corners' best codes
+       sit inside the range, and the step at ss, -40 C and 1.08 V is 4.77 mV (schematic op of the
+       mirror and string), over the 4 mV; listed in signoff/pending as dac-step.
    * - 2
      - Ls scales the third-order residue but does not set its phase, so an imaginary residue of
        about 0.1 of M1's g3 caps the improvement near 10 dB.
@@ -167,17 +170,23 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - At the cold corners the aux device barely helps: 1.45 dB at ss_cold and 2.95 dB at ff_cold
        in the first cut.
      - serious
-     - None found yet. MA's gate-charge term is out of phase with the residue when cold, and three
-       recorded attempts did not close it (doc/notes/cold-corner-cancellation.md).
-     - make corners, recorded in the README: 3.0 dB at ss_cold (code 31, found from the model's
-       code) and 1.2 dB at ff_cold. Listed in signoff/pending as cold-cancellation.
+     - Node x is resonated by a 6 nH coil through 10 pF (a port of the drawn core), which keeps
+       M2's own third-order current from turning the cold residue real; the cascode gate sits
+       lower at the higher supplies and the DAC's span is wider. Three recorded attempts on the RF
+       core, each run on the model at five corners and the chosen ones by two-tone
+       (doc/notes/cancellation-variants.md). Still open at ss_cold, ss_hot and ff_hot.
+     - make corners on 08f9123, extracted: 7.66 dB at tt, 4.54 dB at ss_cold, 5.91 dB at ss_hot,
+       6.09 dB at ff_cold and 3.89 dB at ff_hot over the aux off, on the smaller of the -38 and
+       -32 dBm figures (1.54, 3.34, 0.66 and 2.59 dB at the extreme corners before). Listed in
+       signoff/pending as cold-cancellation.
    * - 17
      - M2's least VDS is at ff, 85 C and 1.08 V, outside the five corners, where the diode-stack
        drop is smallest while M2's VGS is lowest.
      - moderate
      - None needed after the run below.
      - function at ff_hot with vdd at 1.08 V, extracted: M2 keeps 105 mV with the tone on,
-       because the gain and the drain swing are lower at the low supply.
+       because the gain and the drain swing are lower at the low supply. Run on the circuit
+       before 08f9123 and not again since Rdrop grew, which lowers vbc there further.
    * - 18
      - The main replica sits at its own VGS while M1's drain sits at x, so M1's current could be
        15 to 22% low at ss and 85 C.
@@ -190,7 +199,8 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
        exceed 4 mV.
      - minor
      - Ptop was cut from 60 to 46 fingers, which lowered the span.
-     - mirror_ratio at ss_cold, schematic: 121.3 mV over 31 steps, 3.91 mV.
+     - mirror_ratio at ss_cold, schematic: 121.3 mV over 31 steps, 3.91 mV. With Mtop at 4
+       fingers since 08f9123, 4.77 mV (schematic op), listed as dac-step.
    * - 20
      - The 3588 um2 of PMOS gate on pbias could take about 1 us to slew from the 20 uA sink at
        enable, leaving little of the 2 us settling budget.
@@ -300,7 +310,8 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - twotone scores every code by the smaller of its IIP3 at -38 and -32 dBm per tone and the
        rows take that figure. make levels sweeps IM3, IIP3, gain and the least VDS over VDsat of
        M1 and M2 from -40 to -20 dBm per tone at tt and ss_cold, and finds the input P1dB at
-       every corner. The design has not widened the range yet.
-     - levels at tt, code 13: +5.07 dBm at -38 dBm, -0.37 dBm at -29 dBm, -6.55 dBm at
-       -26 dBm; M2's least VDS over VDsat falls to 40 mV at -29 dBm and -89 mV at -26 dBm
-       (doc/notes/input-range.md). The level budget stands in signoff/pending as level-range.
+       every corner. A lower cascode gate at the higher supplies gave M2 more room; the range is
+       still short of the design's budget (doc/notes/input-range.md).
+     - levels at tt on 08f9123, code 15: +5.28 dBm at -38 dBm, +4.34 dBm at -32 dBm, +0.18 dBm
+       at -29 dBm (5.09 dB lower), -5.30 dBm at -26 dBm; M2's least VDS over VDsat is 63 mV at
+       -29 dBm (40 mV before) and -70 mV at -26 dBm. Listed in signoff/pending as level-range.

@@ -66,105 +66,109 @@ schematics, although the drawn leaves inside them are extracted.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Gain, EMF to rfout, 2.44 GHz, worst code (rf), extracted | 18.85 dB | 19.01 dB | 17.89 dB | 19.17 dB | 18.29 dB | at least 16 dB |
-| NF, source referred to 290 K, worst code (rf), extracted | 2.33 dB | 1.90 dB | 2.75 dB | 1.88 dB | 2.69 dB | at most 5 dB, stretch 3.5 dB at tt |
-| Worst S11, 2.40 to 2.48 GHz, worst code (rf), extracted | -12.2 dB | -11.6 dB | -12.9 dB | -12.1 dB | -12.1 dB | at most -8 dB |
-| Supply power, code 31 (rf), extracted | 6.77 mW | 5.33 mW | 5.65 mW | 7.98 mW | 8.36 mW | at most 10 mW at tt |
-| M1 current, aux off (rf), extracted | 5.19 mA | 4.55 mA | 4.79 mA | 5.55 mA | 5.71 mA | |
-| Least Rollett K, 0.1 to 20 GHz, every code (stability), extracted | 6.10 | 8.18 | 6.75 | 6.36 | 5.27 | above 1 |
-| Greatest abs(det S) (stability), extracted | 0.985 | 0.988 | 0.987 | 0.984 | 0.983 | below 1 |
-| Gain after enable and a code step, logic acting (function), extracted | 18.75 dB | 18.90 dB | 17.67 dB | 19.17 dB | 18.21 dB | at least 16 dB |
-| vaux settling after enable or the 31 to 0 step (function), extracted | 565 ns | 1447 ns | 726 ns | 484 ns | 379 ns | 2 us (own row) |
-| vaux error left just before each tone window (function), extracted | 0.0001 LSB | 0.021 LSB | 0.0001 LSB | 0.0002 LSB | 0.002 LSB | 0.5 LSB (own row) |
-| Least VDS over VDsat, tone on (function), extracted | 135 mV | 108 mV | 98 mV | 143 mV | 95 mV | budget 100 mV |
-| Supply current with en low, 1.0 to 1.195 us after the ramp (function), extracted | 0.048 uA | 0.029 uA | 0.072 uA | 0.048 uA | 0.63 uA | 10 uA (own row) |
+| Gain, EMF to rfout, 2.44 GHz, worst code (rf), extracted | 19.02 dB | 19.30 dB | 18.22 dB | 19.19 dB | 18.24 dB | at least 16 dB |
+| NF, source referred to 290 K, worst code (rf), extracted | 2.35 dB | 1.92 dB | 2.76 dB | 1.91 dB | 2.73 dB | at most 5 dB, stretch 3.5 dB at tt |
+| Worst S11, 2.40 to 2.48 GHz, worst code (rf), extracted | -10.2 dB | -9.6 dB | -10.3 dB | -10.6 dB | -10.5 dB | at most -8 dB |
+| Supply power, code 31 (rf), extracted | 6.87 mW | 5.46 mW | 5.76 mW | 8.08 mW | 8.31 mW | at most 10 mW at tt |
+| M1 current, aux off (rf), extracted | 5.12 mA | 4.57 mA | 4.77 mA | 5.46 mA | 5.58 mA | |
+| Least Rollett K, 0.1 to 20 GHz, every code (stability), extracted | 5.84 | 7.75 | 6.36 | 6.26 | 5.21 | above 1 |
+| Greatest abs(det S) (stability), extracted | 0.986 | 0.988 | 0.987 | 0.984 | 0.983 | below 1 |
+| Gain after enable and a code step, logic acting (function), extracted | 18.95 dB | 19.21 dB | 18.03 dB | 19.20 dB | 18.21 dB | at least 16 dB |
+| vaux settling after enable or the 31 to 0 step (function), extracted | 499 ns | 1459 ns | 661 ns | 422 ns | 239 ns | 2 us (own row) |
+| vaux error left just before each tone window (function), extracted | 0.0001 LSB | 0.038 LSB | 0.0001 LSB | 0.0002 LSB | 0.002 LSB | 0.5 LSB (own row) |
+| Least VDS over VDsat, tone on (function), extracted | 156 mV | 101 mV | 98 mV | 189 mV | 160 mV | budget 100 mV |
+| Supply current with en low, 1.0 to 1.195 us after the ramp (function), extracted | 0.36 uA | 0.31 uA | 0.45 uA | 0.28 uA | 0.80 uA | 10 uA (own row) |
 
-The function figures use a 2.44 GHz tone of -26 dBm, the peak of the two tones at the upper
-level. The replica feed is the node short of headroom at ss_hot (98 mV) and M2 at ff_hot
-(95 mV), whose tank swings d further now that its Q is higher (`doc/notes/headroom-at-the-extremes.md`);
-M1 keeps 108 mV at ss_cold. The supply current with en low is read once it has settled, with en
-held low for 1.2 us (`doc/notes/function-off-current.md`). Settling, the error left at the end
-of each settling interval and the off current are rows of the design's own in
+The table comes from the CI run of 08f9123 (`.ci/run` in a fresh clone, extracted core). The
+function figures use a 2.44 GHz tone of -26 dBm, the peak of the two tones at the upper level.
+The replica feed is the node short of headroom at ss_hot (98 mV); M2 keeps 160 mV at ff_hot
+(95 mV before the cascode gate was lowered at the higher supplies) and M1 101 mV at ss_cold
+(`doc/notes/headroom-at-the-extremes.md`, `doc/notes/cancellation-variants.md`). S11 is worst
+at code 31 at 2.48 GHz, where MA's gate charge is largest since the DAC's span was widened: it
+meets the specification's -8 dB but not the design's -10 dB at ss_cold (-9.6 dB) or -12 dB at tt
+(-10.2 dB), listed in `signoff/pending`. The supply current with en low is read once it has
+settled, with en held low for 1.2 us (`doc/notes/function-off-current.md`). Settling, the error
+left at the end of each settling interval and the off current are rows of the design's own in
 `signoff/suil.toml`. Under mismatch (8 fixed-seed samples at tt, extracted) the gain runs from
-18.60 to 19.17 dB and the supply power from 6.42 to 7.31 mW. vaux settles more slowly than with
-the mirror's earlier 12 um PMOS fingers (415 ns at tt and 1270 ns at ss_cold in the CI run of
-f623167), well inside the row's 2 us. The noise figure at tt was 2.59 dB
+18.69 to 19.13 dB and the supply power from 6.29 to 7.09 mW. The noise figure at tt was 2.59 dB
 on the kit's plain MOS model and rose to 3.79 dB when the same devices went onto its RF model,
 before the split into units won it back (`doc/notes/rf-device-noise.md`).
 
 | Two-tone, 2.40 and 2.48 GHz, extracted | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Model's best code | 15 | 31 | 16 | 3 | 28 |
-| Best code of the search, on the smaller of the two levels' IIP3 | 13 | 31 | 15 | 1 | 24, search stopped at its limit |
-| IIP3 there, -38 dBm per tone | +5.07 dBm | -1.20 dBm | +0.73 dBm | +1.15 dBm | +5.15 dBm |
-| IIP3 there, -32 dBm per tone | +4.25 dBm | -1.42 dBm | +0.33 dBm | +1.13 dBm | -0.35 dBm |
-| IIP3 with the aux off (code 0), the smaller of the two levels' | -2.07 dBm | -2.96 dBm | -3.01 dBm | +0.47 dBm | -2.94 dBm |
-| Improvement over the aux off, on the smaller figures | 6.32 dB | 1.54 dB | 3.34 dB | 0.66 dB | 2.59 dB |
-| IM3 slopes at the best code, lower and upper product | 2.40, 3.63 | 3.11, 3.07 | 2.86, 3.13 | 2.75, 3.01 | 4.73, 4.83 |
-| IM3 slopes with the aux off, lower and upper product | 2.92, 2.93 | 2.81, 2.82 | 2.94, 3.00 | 2.90, 2.93 | 3.19, 3.50 |
-| Transients of the search | 12 | 6 | 12 | 10 | 14 |
-| Input P1dB, one 2.44 GHz tone at the best code (levels) | -14.9 dBm | -15.6 dBm | -15.2 dBm | -13.7 dBm | -13.7 dBm |
+| Model's best code | 16 | 26 | 27 | 8 | 20 |
+| Best code of the search, on the smaller of the two levels' IIP3 | 15 | 27 | 29 | 7 | 19 |
+| IIP3 there, -38 dBm per tone | +5.28 dBm | +3.23 dBm | +1.80 dBm | +4.68 dBm | +3.80 dBm |
+| IIP3 there, -32 dBm per tone | +4.34 dBm | +1.07 dBm | +1.96 dBm | +4.78 dBm | -0.06 dBm |
+| IIP3 with the aux off (code 0), the smaller of the two levels' | -3.32 dBm | -3.47 dBm | -4.11 dBm | -1.41 dBm | -3.95 dBm |
+| Improvement over the aux off, on the smaller figures | 7.66 dB | 4.54 dB | 5.91 dB | 6.09 dB | 3.89 dB |
+| Same on the circuit of 16ccbea, before node x was resonated | 6.32 dB | 1.54 dB | 3.34 dB | 0.66 dB | 2.59 dB |
+| IM3 slopes at the best code, lower and upper product | 3.17, 3.31 | 3.25, 3.86 | 2.68, 3.01 | 2.75, 2.97 | 4.29, 5.45 |
+| IM3 slopes with the aux off, lower and upper product | 2.98, 2.93 | 2.90, 2.72 | 2.97, 2.96 | 3.01, 2.93 | 3.15, 3.27 |
+| Transients of the search | 12 | 12 | 12 | 12 | 12 |
+| Input P1dB, one 2.44 GHz tone at the best code (levels) | -14.5 dBm | -15.6 dBm | -15.4 dBm | -13.1 dBm | -12.9 dBm |
 
 The twotone testbench runs every code of its search at -38 and -32 dBm per tone and scores it by
 the smaller IIP3, and the specification's two-tone rows take that figure (finding 36 of the
 design review). Every column comes from that testbench with the command that `make twotone` and
-`make corners` run, outside CI, on the circuit of commit 2d9235f (two corners at a time); the P1dB
-row from `make levels`'s command. At tt the best code is now 13 (+5.07 and +4.25 dBm) rather than
-14 (+5.45 and +3.69 dBm), and the improvement row reads 6.32 dB against its limit of 6 dB. At
-ff_hot the cancellation holds over so narrow a range of level that the -32 dBm figure falls by
-about 0.2 dB a code up to code 29 while the -38 dBm figure rises, and the search reached its limit
-of 14 transients at code 24 still climbing. The agreement row keeps the -38 dBm figure at the
-model's code, because the model's IIP3 is its third-order term alone, which does not change with
-level. IIP3 against input level from -40 to -20 dBm per tone, at tt and ss_cold, is in
-`doc/notes/input-range.md` and the datasheet: at tt's best code it falls from +5.07 dBm at -38 dBm
-to -0.37 dBm at -29 dBm, because M2 leaves saturation at d's negative peaks.
+`make corners` run, outside CI, on the circuit of commit 08f9123 (tt from a scratch copy of the
+same circuit, the other corners two at a time); the P1dB row from `make levels`'s command. Node
+x's resonator, the lower cascode gate at the higher supplies and the wider DAC span
+(`doc/notes/cancellation-variants.md`) lifted every corner: ff_cold now meets the design's 6 dB,
+and the least IIP3 on the smaller figure rose from -1.42 dBm (ss_cold) to -0.06 dBm (ff_hot). At
+ff_hot the -32 dBm figure falls 3.9 dB below the -38 dBm one, so the cancellation there holds
+over a narrow range of level. The agreement row keeps the -38 dBm figure at the model's code,
+because the model's IIP3 is its third-order term alone, which does not change with level. IIP3
+against input level from -40 to -20 dBm per tone, at tt and ss_cold, is in
+`doc/notes/input-range.md` and the datasheet: at tt's best code it falls from +5.28 dBm at
+-38 dBm to +0.18 dBm at -29 dBm, 5.09 dB against the design's 1 dB, because M2 leaves saturation
+at d's negative peaks (63 mV over VDsat at -29 dBm).
 
-IIP3 at the worst corner's best code (ss_cold, -1.42 dBm on the smaller figure) lies 2.6 dB above the -4 dBm that the
-specification sets at the worst corner, a row that the model judges. The specification binds
-the improvement at tt only (at least 6 dB). Every corner but tt falls short of the design's own
-budget of 6 dB, the cold corners and ss_hot for the reason written up in
-`doc/notes/cold-corner-cancellation.md` and ff_hot for its narrow range of level, and the best
-codes at ss_cold and ff_cold sit at an end of the range, short of the design's budget.
+IIP3 at the worst corner's best code (ff_hot, -0.06 dBm on the smaller figure) lies 3.9 dB above the
+-4 dBm that the specification sets at the worst corner, a row that the model judges. The
+specification binds the improvement at tt only (at least 6 dB). ss_cold, ss_hot and ff_hot fall
+short of the design's own budget of 6 dB, and ss_hot's best code, 29, lies two codes from the
+top of the range, short of the design's budget of three.
 
 The block checks at the crossings of the ranges, and the aux gate's mismatch in codes, are in
 `doc/notes/crossings.md`. The design choices and every failure met on the way are written up in
 `doc/notes/`. In short, the kit's lv NMOS has its g3 zero crossing at gm/ID of 7.8, so M1 runs
 at gm/ID near 5.5. The mixer's on switch is expansive, the same sign as the aux device, so the
-input Q was raised to let M1 outweigh it (about 2.1 on the RF devices, with Lg 13.5 nH) and
+input Q was raised to let M1 outweigh it (about 2.1 on the RF devices, with Lg 14.2 nH) and
 the output tank was loaded to a Q near 3.3 so that both IM3 products null at one code. The
 drawn cascode's drain-to-source coupling turned the residue into quadrature, so M2 was narrowed
-to 520 um.
+to 520 um, and M2's own third-order current through node x's capacitance turned the cold residue
+real, so node x is resonated by a coil outside the core.
 
-| Model, same corners (`make sweep`) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Model, same corners (`make sweep`, circuit of 08f9123) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Best code | 15 | 31 | 16 | 3 | 28 |
-| IIP3 at the best code | +7.14 dBm | -0.60 dBm | +1.63 dBm | +2.35 dBm | +9.47 dBm |
-| IIP3 with the aux off | -2.76 dBm | -2.96 dBm | -3.40 dBm | -0.31 dBm | -2.87 dBm |
-| Gain and NF at the best code | 18.91, 2.33 dB | 19.31, 1.89 dB | 17.97, 2.76 dB | 19.17, 1.89 dB | 18.73, 2.66 dB |
-| Model less two-tone, aux off | -0.69 dB | +0.00 dB | -0.39 dB | -0.78 dB | -0.50 dB |
-| Model less two-tone at -38 dBm, at the best code of a search on -38 dBm alone (make corners on 2d9235f, before the two-level rule) | -0.80 dB | +0.60 dB | +0.85 dB | +1.09 dB | +0.64 dB |
+| Best code | 16 | 26 | 27 | 8 | 20 |
+| IIP3 at the best code | +5.21 dBm | +0.60 dBm | +0.80 dBm | +4.63 dBm | +3.67 dBm |
+| IIP3 with the aux off | -3.97 dBm | -4.07 dBm | -4.58 dBm | -2.25 dBm | -3.88 dBm |
+| Gain and NF at the best code | 19.14, 2.34 dB | 19.58, 1.90 dB | 18.70, 2.71 dB | 19.21, 1.91 dB | 18.52, 2.70 dB |
+| Model less two-tone at -38 dBm, aux off | -0.65 dB | -0.60 dB | -0.47 dB | -0.88 dB | -0.41 dB |
+| Model less two-tone at -38 dBm, at the two-tone's best code | -1.27 dB | -4.23 dB | -1.92 dB | -0.79 dB | -0.36 dB |
 
 The model takes each core device's drain current in its own vgs, vds and source voltage, so M2 is
 driven by its gate as well as by x and d (`doc/notes/model-cascode-gate.md`), and it takes the
 DC sweeps, gate charges and drain noise of one RF unit of each device, scaled by its count. Its
-best code is the two-tone search's at ss_cold and ss_hot, one code from it at tt and ff_hot, and
-two at ff_cold, where the two-tone reads codes 1 to 4 within 0.14 dB. At tt the model puts its
-null at code 15, where the two-tone reads +4.50 dBm against the model's +7.14 dBm, while the
-two-tone's best is code 14 (+5.45 dBm), where the model reads +4.65 dBm. The agreement testbench
-in CI gives 2.64 dB at code 15 (2.42 dB in the CI run of f623167, with the mirror's earlier 12 um
-PMOS fingers), under the specification's 3 dB and over the design's 1 dB. Two-tone runs with MA's
-fingers on the plain model tie the gap to MA, but a two-tone of one extracted finger of MA at
-2.4 GHz is quasi-static within 1.4 degrees, so the RF card's non-quasi-static charge, gate
-resistance and body network do not cause it; three recorded attempts are in
-`doc/notes/model-rf-devices.md`, and the gap stands in `signoff/pending`. With the aux off the model holds the
-two-tone within 0.8 dB at every corner, and at the worst corner's best code (ss_cold) within
-0.6 dB. Its row at every corner (at least -4 dBm) is met, worst at ss_cold with -0.60 dBm. With
-every fit window halved or doubled (`make windows`, on 2d9235f), the worst corner's figure moves
-by 0.03 and 0.36 dB, and tt's by 0.03 and 0.42 dB; at ff_hot a changed window's fit of the
-cascode at code 0 is refused (residual 6.3e-5 of its span against the bound of 4e-5), so
-`make windows` fails there. Under mismatch (8 samples at tt, CI) the model's IIP3 runs from +3.56 to +7.10 dBm at each
-sample's own best code, codes 13 to 17 and, for two samples, 30 on the second null at the top of
-the range.
+best code lies one code from the two-tone search's at tt, ss_cold, ff_cold and ff_hot, and two
+at ss_hot. The agreement testbench in CI (08f9123) gives 1.19 dB at the model's code 16 (model
++5.21 dBm, two-tone +4.02 dBm at -38 dBm per tone), against 2.64 dB on the circuit before node x
+was resonated; it meets the specification's 3 dB and is still over the design's 1 dB. Two-tone
+runs with MA's fingers on the plain model tie the gap to MA, but a two-tone of one extracted
+finger of MA at 2.4 GHz is quasi-static within 1.4 degrees, so the RF card's non-quasi-static
+charge, gate resistance and body network do not cause it; three recorded attempts are in
+`doc/notes/model-rf-devices.md`, and the gap stands in `signoff/pending`. With the aux off the
+model holds the two-tone within 0.9 dB at every corner. At the slow corners the best code is the
+second null near the top of the range, which the model puts a code off and reads 1.9 dB (ss_hot)
+and 4.2 dB (ss_cold) low at the transistors' code. Its row at every corner (at least -4 dBm) is
+met, worst at ss_cold with +0.60 dBm. The window study (`make windows`) was last run on 2d9235f
+and not again on this circuit: there the worst corner's figure moved by 0.03 and 0.36 dB with
+every fit window halved or doubled, and tt's by 0.03 and 0.42 dB, and at ff_hot a changed
+window's fit of the cascode at code 0 was refused (residual 6.3e-5 of its span against the
+bound of 4e-5). Under mismatch (8 samples at tt, CI) the model's IIP3 runs from +3.43 to
++6.84 dBm at each sample's own best code, codes 15 to 22, every one inside the range.
 
 In CI, the control logic's testbench runs every en and code combination and a reset test with
 en low and the code unknown in Icarus: no failure and no unknown output. The stock flow gives 58.1 ns
@@ -243,7 +247,7 @@ be on the path. The Python packages are numpy, scipy, scikit-rf, matplotlib and 
 | Cell | Size | DRC, LVS | Own row | Extracted wiring |
 |---|---|---|---|---|
 | suil_rf | 160.3 by 28.5 um | clean | core gm at least 22.2 mS with the aux off: 22.56 mS at worst (ss_hot) | 227 fF on x, of it 83 fF from d, 129 fF on s and 69 fF on gm |
-| suil_mirror | 111.9 by 153.0 um | clean | M1 current over iref, 88 to 112: 94.1 to 104.5 | 473 fF on vbm, 158 fF on vtop, 137 fF on vbase |
+| suil_mirror | 115.9 by 153.0 um | clean | M1 current over iref, 88 to 112: 94.1 to 104.5 | 473 fF on vbm, 158 fF on vtop, 137 fF on vbase |
 
 Both come from `signoff run signoff/suil_rf.toml` and `signoff run signoff/suil_mirror.toml`
 in the CI run, and the wiring from `signoff extract` (doc/notes/extracted-core.md). Every strap
@@ -254,12 +258,14 @@ at the density of the earlier 12 um ones, so its extraction holds 232 devices in
 each transient of the amplifier runs about 28% faster (`doc/notes/mirror-replica-layout.md`). The layout fault in `tests/faults/` stops the
 core's bus loop one gap short, so the last unit of each row floats, and LVS catches it. One
 circuit fault writes the source coil as 1.5 nH, and the gain row catches it at every corner
-(12.74 to 13.92 dB, CI). Another writes the aux gate's coupling capacitor Cc 2.58 um wide for
-25.8 um, so MA gets too little of the gate swing to cancel M1, and the model's own row of IIP3
-over the aux off at tt catches it (0.35 dB against 6 dB, CI). A third writes the cascode gate's
-bypass 11.55 um wide for 115.5 um: it moves the model's IIP3 at the best code from +7.14 to
-+7.54 dBm at tt and from -0.60 to -0.03 dBm at ss_cold, no row catches it, and it stands in
-`signoff/pending` as a listed miss. The logic fault leaves select bit 0 ungated by en, and the
+(12.38 to 13.91 dB, CI of 08f9123). Another writes the aux gate's coupling capacitor Cc 2.0 um wide for
+20 um, so MA gets too little of the gate swing to cancel M1, and the model's own row of IIP3
+over the aux off at tt catches it (0.46 dB against 6 dB, CI of 08f9123). A third writes the
+cascode gate's bypass 11.55 um wide for 115.5 um: the model's IIP3 at the best code falls from
++5.21 to +0.19 dBm at tt and from +0.60 to -2.50 dBm at ss_cold (CI of 08f9123), still above the
+-4 dBm of the IIP3 row that it is aimed at, so it stands in `signoff/pending` as a listed miss;
+the model's row of IIP3 over the aux off reads 5.29 dB under it at tt, below its 6 dB, but the
+fault is kept aimed at the row that it was written for. The logic fault leaves select bit 0 ungated by en, and the
 logic testbench catches it.
 
 ## Testbenches and CPU time
@@ -298,5 +304,8 @@ while the model's best code lies above the two-tone's at tt. A later run on comm
 search runs every code at both levels (12 transients at tt, code 13, 6.32 dB over the aux off),
 took 21 min 50 s (826 s in the specification check, 308 s in the faults) and ended the same way;
 the sign-off notes the levels testbench as not run, because no row reads it. Revisions on the
-kit's plain MOS model took 19 to 22 minutes.
+kit's plain MOS model took 19 to 22 minutes. The run on commit 08f9123, which resonates node x
+and widens the DAC's span, passed the same way (spec 25 of 25, faults 3 of 4 with the listed
+miss, both drawn blocks signed off) in 2639 s of wall time, but with `make levels` and `make
+curves` running beside it on the same cores, so that time is not a measure of CI alone.
 

@@ -93,3 +93,36 @@ Mtop went from 8 to 4 fingers, so the string spans a density ratio near 240 in p
 each code steps about 0.18 nUt. With attempt 1's first build, model: 15, +5.69, 9.51 at tt; 25,
 -0.03, 4.29 at ss_cold; 16, +1.42, 5.97 at ss_hot; 7, +5.83, 7.78 at ff_cold; 20, +8.30, 11.79 at
 ff_hot: every best code at least 6 codes from an end, ss_cold's on the second null.
+
+## The three together, as built
+The design takes all three: Lx 6 nH and Cb 10 pF at node x, Cc 0.6 pF, Cex a fifth smaller and
+Lg back at 14.2 nH, Rdrop 30 um and Mtop at 4 fingers (commit 08f9123). Model (`make sweep`) and
+two-tone on the extracted core (the twotone testbench with the command of `make twotone` and
+`make corners`, smaller of the -38 and -32 dBm figures; tt's run came from a scratch copy of the
+same circuit):
+
+| Corner | Model code, IIP3, improvement | Two-tone code | IIP3, -38 / -32 dBm | Aux off | Improvement | Before (16ccbea) |
+|---|---|---|---|---|---|---|
+| tt | 16, +5.21, 9.18 dB | 15 | +5.28 / +4.34 dBm | -3.32 dBm | 7.66 dB | 6.32 dB, code 13 |
+| ss_cold | 26, +0.60, 4.67 dB | 27 | +3.23 / +1.07 dBm | -3.47 dBm | 4.54 dB | 1.54 dB, code 31 |
+| ss_hot | 27, +0.80, 5.39 dB | 29 | +1.80 / +1.96 dBm | -4.11 dBm | 5.91 dB | 3.34 dB, code 15 |
+| ff_cold | 8, +4.63, 6.88 dB | 7 | +4.68 / +4.78 dBm | -1.41 dBm | 6.09 dB | 0.66 dB, code 1 |
+| ff_hot | 20, +3.67, 7.55 dB | 19 | +3.80 / -0.06 dBm | -3.95 dBm | 3.89 dB | 2.59 dB, code 24 |
+
+Every corner gains, and the least IIP3 on the smaller figure rises from -1.42 dBm (ss_cold) to
+-0.06 dBm (ff_hot). ff_cold now meets the design's 6 dB; tt keeps the specification's row with
+1.66 dB to spare. Still short: ss_cold (4.54 dB), ss_hot (5.91 dB) and ff_hot (3.89 dB), whose
+-32 dBm figure falls 3.9 dB below its -38 dBm one, and ss_hot's best code, 29, lies two codes from
+the top. Headroom with the tone on (function testbench, extracted, a run of the session on this
+circuit): M2 keeps 160 mV at ff_hot (95 mV before) and M1 104 mV at ss_hot (126 mV before); the
+replica feed still keeps 98.2 mV at ss_hot, which the cascode gate does not reach.
+
+The match pays for the wider span: at code 31, where MA now carries twice the current, S11 at
+2.48 GHz reads -9.65 dB at ss_cold and -10.2 dB at tt (rf testbench, extracted, worst code, CI
+run of 08f9123; the specification's row is -8 dB, the design's budget -12 dB at tt and -10 dB at
+the worst corner, -12.2 and -11.6 dB before), and code 0 at 2.40 GHz reads -10.5 dB at ff_hot. The model puts the two ends of the band and of the code range on either side of the
+match: Lg 2% lower moves ss_cold to -10.5 dB but ff_hot to -9.6 dB, and no Lg and Cex in the grid
+(Lg x0.96 to x1, Cex x0.8 to x1) holds both under -10 dB.
+
+The agreement testbench in CI (08f9123) reads 1.19 dB at tt (model +5.21 dBm, two-tone
++4.02 dBm at code 16), against 2.64 dB before.

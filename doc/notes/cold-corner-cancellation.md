@@ -50,3 +50,8 @@ ff_cold, 3.61 dB at ss_hot and 8.40 dB at ff_hot (twotone testbench with the com
 `make corners`, extracted core), and 7.17 dB at tt in CI. The cold corners stay short; the
 phase-resolved scans above were not repeated on this core, so the cause is carried over from
 the plain-model core, not measured again.
+
+## Later
+The model's breakdown on the RF core put the cold residue's turn on M2's own third-order current
+rather than on MA's gate charge alone; resonating node x, with the other attempts, is in
+doc/notes/cancellation-variants.md.

@@ -30,3 +30,7 @@ The spans come from `signoff sim signoff/suil_mirror.toml mirror_ratio --schemat
 corner. A first version had Mtop fed with 60 uA, which gave a span of 130.6 mV at ss_cold and a
 step of 4.21 mV, above the 4 mV that the design review allows at -40 C; the top feed was cut to
 46 fingers.
+
+Later the span was widened with Mtop at 4 fingers (density ratio near 240), which put the slow
+corners' second null inside the range and the step at -40 C at 4.77 mV
+(doc/notes/cancellation-variants.md).

@@ -54,3 +54,11 @@ M1 now meets the budget at ss_cold (107 against 71 mV before). The cascode's fin
 M2 at ff_hot falls short instead. Rq went from 4.2 to 5.2 um to win back
 the cancellation at tt on the RF devices, and the higher tank Q swings d further at the
 highest supply. The replica feed at ss_hot is unchanged. Both stay in `signoff/pending`.
+
+## On the RF core with node x resonated
+Rdrop went from 9.2 to 30 um (about 2 kohm), so the drop is about 4 mV at ss_cold, 28 mV at
+ss_hot, 53 mV at tt and 130 mV at ff_hot (schematic op of the mirror, a scratch deck of the
+session). The function testbench in the CI run of 08f9123 (extracted, tone on) gives M2 160 mV at
+ff_hot (95 mV before), M1 101 mV at ss_cold and 104 mV at ss_hot, and the replica feed 98.2 mV at
+ss_hot, unchanged, since the feed's VSD is vdd less M1's replica VGS and the cascode gate does not
+reach it. The feed stays in `signoff/pending` as headroom.
