@@ -99,7 +99,7 @@ curves: deps layout
 			&& test -f build/curves/$$corner/spec/rf/$$corner/rf_wide_noise.raw \
 			|| { echo "rf did not finish at $$corner, see build/curves/"; exit 1; }; \
 	done
-	$(PYTHON) doc/curves.py build/curves doc/datasheet/sweep.csv doc/datasheet --corners tt,ss_hot,ss_cold
+	$(PYTHON) doc/curves.py build/curves doc/datasheet/sweep.csv doc/datasheet --corners tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 # Draw the core with the kit's PCells
 LAYOUT_CELLS ?= suil_rf suil_mirror

@@ -107,8 +107,8 @@ ends where M2 leaves saturation at d's negative peaks, near -30 dBm per tone at 
 
 ![IIP3 against code](datasheet/iip3_code.png)
 
-IIP3 against code at tt, ss_hot and ss_cold: the lines are the model (`make sweep`), the points
-are the two-tone testbench on the extracted core at the codes its search ran (CI at tt, the
+IIP3 against code at all five corners: the lines are the model (`make sweep`), the points
+are the two-tone testbench on the extracted core at the codes its search ran (`make twotone`'s command at tt, the
 command of `make corners` elsewhere). The table behind the plot is `datasheet/sweep.csv`, written by
 `doc/sweep.py`.
 
