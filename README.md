@@ -307,5 +307,8 @@ the sign-off notes the levels testbench as not run, because no row reads it. Rev
 kit's plain MOS model took 19 to 22 minutes. The run on commit 08f9123, which resonates node x
 and widens the DAC's span, passed the same way (spec 25 of 25, faults 3 of 4 with the listed
 miss, both drawn blocks signed off) in 2639 s of wall time, but with `make levels` and `make
-curves` running beside it on the same cores, so that time is not a measure of CI alone.
+curves` running beside it on the same cores, so that time is not a measure of CI alone. A run on
+commit 4fdda88 with nothing else running passed the same way in 1638 s (27 min 18 s; 1022 s in
+the specification check, 399 s in the faults), over the aim of 25 minutes, which stands in
+`signoff/pending` as ci-time.
 
