@@ -5,6 +5,18 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
+# Configuration of the amplifier, signoff/suil_lv.toml for the 0.8 V version
+# Another configuration's runs go under build/ in a folder of its own name, and its level sweep's
+# datasheet files with them, so that they never overwrite the 1.2 V amplifier's.
+CONFIG ?= signoff/suil.toml
+ifeq ($(CONFIG),signoff/suil.toml)
+RUNS := build
+DATASHEET := doc/datasheet
+else
+RUNS := build/$(basename $(notdir $(CONFIG)))
+DATASHEET := $(RUNS)/datasheet
+endif
+
 .PHONY: all deps amplifier twotone corners sweep windows curves levels test pytest signoff crossings aux-mismatch layout density clean
 
 all: amplifier
@@ -15,34 +27,34 @@ deps:
 # Draw the core, then run the amplifier's benches at one corner side by side
 AMPLIFIER_BENCHES := rf stability function
 amplifier: deps layout
-	@mkdir -p build/amplifier
+	@mkdir -p $(RUNS)/amplifier
 	@for bench in $(AMPLIFIER_BENCHES); do \
 		echo "$$bench at $(CORNER)"; \
-		signoff sim signoff/suil.toml $$bench --corner $(CORNER) --samples 0 \
-			--out build/amplifier/$$bench > build/amplifier/$$bench.log 2>&1 & \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 \
+			--out $(RUNS)/amplifier/$$bench > $(RUNS)/amplifier/$$bench.log 2>&1 & \
 		eval "pid_$$bench=$$!"; \
 	done; \
 	failed=""; for bench in $(AMPLIFIER_BENCHES); do \
 		eval "wait \$$pid_$$bench" || failed="$$failed $$bench"; \
-		cat build/amplifier/$$bench.log; \
+		cat $(RUNS)/amplifier/$$bench.log; \
 	done; \
-	if [ -n "$$failed" ]; then echo "failed at $(CORNER):$$failed, see build/amplifier/"; exit 1; fi
+	if [ -n "$$failed" ]; then echo "failed at $(CORNER):$$failed, see $(RUNS)/amplifier/"; exit 1; fi
 
 twotone: deps layout
-	signoff sim signoff/suil.toml twotone --corner tt --out build/corners/tt
+	signoff sim $(CONFIG) twotone --corner tt --out $(RUNS)/corners/tt
 
 # Run the two-tone search at the extreme corners, one corner at a time
 # Each search runs up to six transients at once, so a second corner would overload the cores.
 EXTREMES := ss_cold ss_hot ff_cold ff_hot
 corners: deps layout
-	@mkdir -p build/corners
+	@mkdir -p $(RUNS)/corners
 	@failed=""; for corner in $(EXTREMES); do \
 		echo "twotone at $$corner"; \
-		signoff sim signoff/suil.toml twotone --corner $$corner --out build/corners/$$corner \
-			> build/corners/$$corner.log 2>&1 || failed="$$failed $$corner"; \
+		signoff sim $(CONFIG) twotone --corner $$corner --out $(RUNS)/corners/$$corner \
+			> $(RUNS)/corners/$$corner.log 2>&1 || failed="$$failed $$corner"; \
 	done; \
-	grep -h "^twotone" $(EXTREMES:%=build/corners/%.log); \
-	if [ -n "$$failed" ]; then echo "twotone failed at:$$failed, see build/corners/"; exit 1; fi
+	grep -h "^twotone" $(EXTREMES:%=$(RUNS)/corners/%.log); \
+	if [ -n "$$failed" ]; then echo "twotone failed at:$$failed, see $(RUNS)/corners/"; exit 1; fi
 
 # Run the model over every code at each corner, then set it beside the two-tone points
 # The two-tone points come from make twotone and make corners, which must have run first, and
@@ -74,18 +86,18 @@ windows: deps
 # aux off as well. Each corner runs up to eight transients at once.
 LEVEL_CORNERS := tt $(EXTREMES)
 levels: deps layout
-	@mkdir -p build/levels
+	@mkdir -p $(RUNS)/levels $(DATASHEET)
 	@failed=""; for corner in $(LEVEL_CORNERS); do \
-		log=build/corners/$$corner/spec/twotone/$$corner/command.log; \
+		log=$(RUNS)/corners/$$corner/spec/twotone/$$corner/command.log; \
 		code=$$(sed -n 's/^code = \([0-9]*\)$$/\1/p' $$log 2>/dev/null); \
 		if [ -z "$$code" ]; then echo "no two-tone best code in $$log: run make twotone and make corners first"; exit 1; fi; \
 		echo "levels at $$corner, code $$code"; \
-		SUIL_LEVEL_CODE=$$code signoff sim signoff/suil.toml levels --corner $$corner --samples 0 \
-			--out build/levels/$$corner > build/levels/$$corner.log 2>&1 || failed="$$failed $$corner"; \
-		grep -h "^levels" build/levels/$$corner.log; \
+		SUIL_LEVEL_CODE=$$code signoff sim $(CONFIG) levels --corner $$corner --samples 0 \
+			--out $(RUNS)/levels/$$corner > $(RUNS)/levels/$$corner.log 2>&1 || failed="$$failed $$corner"; \
+		grep -h "^levels" $(RUNS)/levels/$$corner.log; \
 	done; \
-	if [ -n "$$failed" ]; then echo "levels failed at:$$failed, see build/levels/"; exit 1; fi
-	$(PYTHON) doc/levels.py build/levels doc/datasheet
+	if [ -n "$$failed" ]; then echo "levels failed at:$$failed, see $(RUNS)/levels/"; exit 1; fi
+	$(PYTHON) doc/levels.py $(RUNS)/levels $(DATASHEET)
 
 # Draw the datasheet's curves from rf runs and the code sweep
 CURVE_CORNERS := tt ss_hot ff_cold

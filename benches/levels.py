@@ -4,7 +4,8 @@
 # tone is swept to find the input P1dB at the given code. At tt and at the worst corner the two
 # tones are swept as well, at the given code and with the aux off, with the least VDS over VDsat
 # of M1 and M2 over each window. The code comes from SUIL_LEVEL_CODE (make levels takes each
-# corner's two-tone best code); without it the model's best code is used.
+# corner's two-tone best code); without it the model's best code is used, or the trim's code for
+# a top that has no model.
 
 import json
 import math
@@ -15,7 +16,7 @@ import numpy as np
 
 from suil import twotone
 from suil.bench import (TWO_TONE_SETTLE, TWO_TONE_SETTLE_LONG, Bench, BenchError, CODES, figure,
-                        fixture, main, say)
+                        headroom_let, main, say, sense_copies, sense_vectors, sensed, trim)
 from suil.levels import compression_point, tone_amplitude
 from suil.modelrun import model_codes
 
@@ -28,32 +29,22 @@ SINGLE_PERIODS = 15
 SINGLE_WINDOW_DB = 0.05
 BUDGET_LEVELS = (-38.0, -29.0)
 
-# Saturation sense copies, as in benches/function.sp: one finger of each device, driven by its
-# terminal voltages, so its vdss is the device's saturation voltage
-SENSE = """
-Esm1_d sm1_d 0 xlna.x 0 1
-Esm1_g sm1_g 0 xlna.gm 0 1
-Esm1_s sm1_s 0 xlna.s 0 1
-XSm1 sm1_d sm1_g sm1_s 0 sg13_lv_nmos w=1.2u l=0.13u ng=1
-Esm2_d sm2_d 0 xlna.d 0 1
-Esm2_g sm2_g 0 xlna.vbc 0 1
-Esm2_s sm2_s 0 xlna.x 0 1
-XSm2 sm2_d sm2_g sm2_s 0 sg13_lv_nmos w=10u l=0.13u ng=1
-"""
-HEADROOM = ["let head_m1 = @n.xsm1.nsg13_lv_nmos[vds] - @n.xsm1.nsg13_lv_nmos[vdss]",
-            "let head_m2 = @n.xsm2.nsg13_lv_nmos[vds] - @n.xsm2.nsg13_lv_nmos[vdss]"]
-SAVES = (".save v(rfout) @n.xsm1.nsg13_lv_nmos[vds] @n.xsm1.nsg13_lv_nmos[vdss] "
-         "@n.xsm2.nsg13_lv_nmos[vds] @n.xsm2.nsg13_lv_nmos[vdss]")
-
 
 def deck(bench, stem, title, code, source, tran_lines):
-    return bench.run(stem, title, fixture(code, source=source) + SENSE + tran_lines + SAVES + f"""
+    # Watch M1 and M2 through the function bench's saturation sense copies
+    devices = sensed(bench.top, legs=False)
+    saves = " ".join(vector for name, polarity in devices
+                     for vector in sense_vectors(name, polarity))
+    lets = "\n".join(headroom_let(name, polarity) for name, polarity in devices)
+    heads = " ".join(f"head_{name}" for name, _ in devices)
+    return bench.run(stem, title, bench.fixture(code, source=source) + "\n"
+                     + sense_copies(bench.top, legs=False) + "\n" + tran_lines
+                     + f".save v(rfout) {saves}" + f"""
 .control
 set filetype=binary
 run
-{HEADROOM[0]}
-{HEADROOM[1]}
-write {stem}.raw v(rfout) head_m1 head_m2
+{lets}
+write {stem}.raw v(rfout) {heads}
 .endc
 """)
 
@@ -128,9 +119,12 @@ def run():
                              f"not {given!r}")
         code = int(given)
         say(f"levels: code {code}, as given")
-    else:
+    elif bench.top.model:
         code = model_codes(bench)[1].code
         say(f"levels: code {code}, the model's best")
+    else:
+        code = trim(bench).code
+        say(f"levels: code {code}, the trim's, since {bench.top.name} has no model")
 
     jobs = [("single", code, level) for level in SINGLE_LEVELS]
     if bench.corner in TWO_TONE_CORNERS:

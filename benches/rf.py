@@ -4,8 +4,8 @@ import os
 
 import numpy as np
 
-from suil.bench import (CODES, Bench, code_alters, control, fixture, figure, main, nodesets,
-                        say, trim)
+from suil.bench import (CODES, Bench, code_alters, control, figure, main, nodesets, say,
+                        supply_power, trim)
 from suil.noise import noise_figure_db
 
 F_CENTRE = 2.44e9
@@ -13,32 +13,33 @@ BAND = (2.40e9, 2.48e9)
 BAND_POINTS = 17
 IDLE_WINDOW = (0.8e-6, 1.0e-6)
 IDLE_CODES = (0, CODES[-1])
-SOURCE_COIL = "@l.xlna.xls.l1[i]"
 WIDE = (1.5e9, 3.5e9)
 WIDE_POINTS = 41
 
 
 def run():
     bench = Bench("rf")
+    top = bench.top
     trimmed = trim(bench).code
+    supplies = " ".join(f"i({supply.source})" for supply in top.supplies)
 
     # Run AC at every code with KLU, which solves each operating point far faster
     ac_blocks, noise_blocks = [], []
     for code in CODES:
-        ac_blocks += code_alters(code, bench.vdd)
+        ac_blocks += code_alters(bench, code)
         ac_blocks += [f"ac lin {BAND_POINTS} {BAND[0]} {BAND[1]}",
                       f"write rf_ac_{code}.raw v(emf) v(rfin) v(rfout)"]
-        noise_blocks += code_alters(code, bench.vdd)
+        noise_blocks += code_alters(bench, code)
         noise_blocks += [f"noise v(rfout) Vsrc lin 1 {F_CENTRE} {F_CENTRE}",
                          f"write rf_noise_{code}.raw inoise_spectrum"]
 
     # Sweep wide at the trimmed code for the datasheet's curves, only when make curves asks
     # A noise sweep of many points leaves its integrated plot current, so step back to the spectrum.
     if os.environ.get("SUIL_CURVES") == "1":
-        ac_blocks += code_alters(trimmed, bench.vdd)
+        ac_blocks += code_alters(bench, trimmed)
         ac_blocks += [f"ac lin {WIDE_POINTS} {WIDE[0]} {WIDE[1]}",
                       "write rf_wide_ac.raw v(emf) v(rfin) v(rfout)"]
-        noise_blocks += code_alters(trimmed, bench.vdd)
+        noise_blocks += code_alters(bench, trimmed)
         noise_blocks += [f"noise v(rfout) Vsrc lin {WIDE_POINTS} {WIDE[0]} {WIDE[1]}",
                          "setplot previous",
                          "write rf_wide_noise.raw inoise_spectrum"]
@@ -46,15 +47,15 @@ def run():
     # Run .noise and the idle transients with the default solver, because KLU breaks .noise and
     # stopped the transients at their first step
     for code in IDLE_CODES:
-        noise_blocks += code_alters(code, bench.vdd)
-        noise_blocks += [f"save i(Vdd) {SOURCE_COIL}",
+        noise_blocks += code_alters(bench, code)
+        noise_blocks += [f"save {supplies} {top.source_coil}",
                          f"tran 2n {IDLE_WINDOW[1]}",
-                         f"write rf_idle_{code}.raw i(Vdd) {SOURCE_COIL}"]
+                         f"write rf_idle_{code}.raw {supplies} {top.source_coil}"]
     seeds = nodesets(bench)
     bench.run("rf_ac", "rf AC over every code",
-              fixture(0) + seeds + ".option klu\n" + control(ac_blocks))
+              bench.fixture(0) + seeds + ".option klu\n" + control(ac_blocks))
     bench.run("rf", "rf noise over every code and idle current",
-              fixture(0) + seeds + control(noise_blocks))
+              bench.fixture(0) + seeds + control(noise_blocks))
 
     # Reduce gain, match and noise at each code
     gain, s11, nf = {}, {}, {}
@@ -75,17 +76,21 @@ def run():
         nf[code] = noise_figure_db(density, bench.temp)
         say(f"code {code:2d}: gain {gain[code]:.2f} dB, S11 {s11[code]:.2f} dB, NF {nf[code]:.3f} dB")
 
-    # Average the idle currents
-    power, source = {}, {}
+    # Average the idle currents, and sum the power over the supplies
+    shares, power, source = {}, {}, {}
     for code in IDLE_CODES:
         idle = bench.raw(f"rf_idle_{code}")[0]
         time = idle.data[idle.variables[0]].real
+        currents = {supply.port: idle[f"i({supply.source.lower()})"].real
+                    for supply in top.supplies}
+        shares[code] = supply_power(bench.volts, time, currents, IDLE_WINDOW)
+        power[code] = sum(shares[code].values())
         window = (time >= IDLE_WINDOW[0]) & (time <= IDLE_WINDOW[1])
         span = IDLE_WINDOW[1] - IDLE_WINDOW[0]
-        supply = -np.trapezoid(idle["i(vdd)"].real[window], time[window]) / span
-        power[code] = supply * bench.vdd * 1e3
-        source[code] = np.trapezoid(idle[f"i({SOURCE_COIL})"].real[window], time[window]) / span
-        say(f"code {code:2d}: supply power {power[code]:.3f} mW, source current {source[code] * 1e3:.3f} mA")
+        source[code] = np.trapezoid(idle[f"i({top.source_coil})"].real[window], time[window]) / span
+        split = ", ".join(f"{port} {share:.3f} mW" for port, share in shares[code].items())
+        say(f"code {code:2d}: supply power {power[code]:.3f} mW ({split}), "
+            f"source current {source[code] * 1e3:.3f} mA")
 
     # Take the worst code of each figure
     worst_gain = min(CODES, key=lambda code: gain[code])
@@ -96,7 +101,10 @@ def run():
     figure("gain_db", gain[worst_gain])
     figure("s11_db", s11[worst_s11])
     figure("nf_db", nf[worst_nf])
-    figure("power_mw", max(power.values()))
+    highest = max(IDLE_CODES, key=lambda code: power[code])
+    figure("power_mw", power[highest])
+    for port, share in shares[highest].items():
+        figure(f"power_{port}_mw", share)
     figure("gain_trim_db", gain[trimmed])
     figure("s11_trim_db", s11[trimmed])
     figure("nf_trim_db", nf[trimmed])

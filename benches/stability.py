@@ -2,8 +2,7 @@
 
 import numpy as np
 
-from suil.bench import (CODES, PORTS, Bench, code_alters, control, fixture, figure, main,
-                        nodesets, say)
+from suil.bench import CODES, PORTS, Bench, code_alters, control, figure, main, nodesets, say
 from suil.stability import rollett, worst
 
 SWEEP = "dec 40 0.1e9 20e9"
@@ -15,11 +14,11 @@ def run():
     # Sweep S-parameters at each code in one deck, with KLU for its faster operating points
     blocks = []
     for code in CODES:
-        blocks += code_alters(code, bench.vdd)
+        blocks += code_alters(bench, code)
         blocks.append(f"sp {SWEEP}")
         blocks.append(f"write stability_{code}.raw s_1_1 s_1_2 s_2_1 s_2_2")
     bench.run("stability", "stability over every code",
-              fixture(0, source=PORTS) + nodesets(bench) + ".option klu\n" + control(blocks))
+              bench.fixture(0, source=PORTS) + nodesets(bench) + ".option klu\n" + control(blocks))
 
     # Reduce each code and take the worst
     k_all, delta_all = [], []

@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from suil import twotone
 from suil.bench import (CODES, LEVEL_HIGH_DBM, LEVEL_LOW_DBM, Bench, figure, main, say,
-                        settled_transient)
+                        settled_transient, trim)
 from suil.modelrun import model_codes
 
 PROCESSES = 8
@@ -21,8 +21,9 @@ def transient_count(found, off):
 def search(bench, centre):
     # Every code runs at both levels, and a code's figure is the smaller of its two IIP3s, so the
     # best code is the one that holds from -38 to -32 dBm per tone. The first round runs the
-    # model's best code, its neighbours and the aux off; then the search steps outward until both
-    # neighbours of the best code read lower.
+    # centre code (the model's best, or the trim's where the top has no model), its neighbours
+    # and the aux off; then the search steps outward until both neighbours of the best code read
+    # lower.
     found, off = {}, {}
 
     def evaluate(codes):
@@ -71,16 +72,23 @@ def slopes(low, high):
 
 def run():
     bench = Bench("twotone")
-    results, model_best = model_codes(bench)
-    say(f"search: centred on the model's best code {model_best.code}")
-    best, found, off = search(bench, model_best.code)
+    model_best = None
+    if bench.top.model:
+        model_best = model_codes(bench)[1]
+        centre = model_best.code
+        say(f"search: centred on the model's best code {centre}")
+    else:
+        centre = trim(bench).code
+        say(f"search: {bench.top.name} has no model, so centred on the trim's code {centre}")
+    best, found, off = search(bench, centre)
 
     low, high = found[(best, LEVEL_LOW_DBM)], found[(best, LEVEL_HIGH_DBM)]
     off_low, off_high = off[(0, LEVEL_LOW_DBM)], off[(0, LEVEL_HIGH_DBM)]
     iip3 = min(low["iip3"], high["iip3"])
     iip3_off = min(off_low["iip3"], off_high["iip3"])
     figure("code", best)
-    figure("model_code", model_best.code)
+    if model_best is not None:
+        figure("model_code", model_best.code)
     figure("iip3_dbm", iip3)
     figure("iip3_off_dbm", iip3_off)
     figure("iip3_gain_db", iip3 - iip3_off)

@@ -31,7 +31,8 @@ XCvaux vaux vss cap_cmim w=14.1u l=14.1u
 * Lx of 6 nH resonates node x's 0.68 pF, most of it M2's gate capacitance, near 2.44 GHz. M2's
 * third-order source voltage then drives about 920 ohm in place of the capacitance's 95 ohm, so
 * M2's term, which grows when cold and slow and turns the residue real there, stays small. Cb of
-* 10 pF blocks x's DC and leaves Lx's own reactance at the 80 MHz spacing.
+* 10 pF blocks x's DC. At the 80 MHz spacing the branch is Cb's 200 ohm, so M2's 1/gm still
+* sets x there, and at 2f it is Lx's 180 ohm.
 XLx x xb suil_coil l=6n
 XCb xb vss cap_cmim w=81.6u l=81.6u
 

@@ -8,7 +8,9 @@ import time
 from pathlib import Path
 from typing import NamedTuple
 
-from suil import twotone
+import numpy as np
+
+from suil import tops, twotone
 from suil.raw import read_raw
 from suil.spice import run_ngspice
 from suil.trim import TrimError, coefficients, crossing_code
@@ -19,6 +21,18 @@ CODE_BITS = 5
 TAPS = 31
 SWEEP_MV = 20
 SWEEP_STEP_MV = 1
+AUX_GATE = "ga"
+SWEPT = "s"
+
+# Benches that run the Python model, which knows one top alone
+MODEL_BENCHES = ("model", "agreement")
+
+
+# Sources of the small-signal benches
+SOURCE = """Vsrc emf 0 dc 0 ac 1
+Rsrc emf rfin 50"""
+PORTS = """Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50"""
 
 
 # Two-tone levels per tone, and the settling time before the first window
@@ -51,33 +65,75 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def top_argument(name, arguments):
+    """The top cell that the command line names, as --top NAME or --top=NAME."""
+    words = list(arguments)
+    if len(words) == 1 and words[0].startswith("--top="):
+        words = ["--top", words[0].split("=", 1)[1]]
+    if len(words) != 2 or words[0] != "--top":
+        choices = " or ".join(f"--top {cell}" for cell in tops.TOPS)
+        raise BenchError(f"{name}: give the top cell as {choices}, "
+                         f"not {' '.join(arguments) or 'no argument'}")
+    try:
+        return tops.top(words[1])
+    except tops.TopError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
 class Bench:
-    def __init__(self, name):
+    def __init__(self, name, arguments=None):
         self.name = name
+        self.top = top_argument(name, sys.argv[1:] if arguments is None else arguments)
+        if name in MODEL_BENCHES and not self.top.model:
+            raise BenchError(f"{name}: the Python model serves {tops.modelled().name} alone, "
+                             f"not {self.top.name}")
+
+        # Check the environment before anything is written
         missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
-                                   "SIGNOFF_VDD", "SIGNOFF_TEMP")
-                   if not os.environ.get(key)]
+                                   "SIGNOFF_TEMP") if not os.environ.get(key)]
         if missing:
             raise BenchError(f"{name}: {', '.join(missing)} not set; run the bench through "
-                             f"'signoff sim signoff/suil.toml {name} --corner tt'")
+                             f"'signoff sim CONFIG {name} --corner tt'")
+        unset = [supply for supply in self.top.supplies if not os.environ.get(supply.variable)]
+        if unset:
+            raise BenchError(f"{name}: " + "; ".join(
+                f"{supply.variable} not set, and {self.top.name} takes its supply {supply.port} "
+                f"from the corner's {supply.key}" for supply in unset)
+                + "; run the bench through 'signoff sim' with a configuration whose corners give "
+                f"{', '.join(supply.key for supply in self.top.supplies)}")
+        self.volts = {}
+        for supply in self.top.supplies:
+            text = os.environ[supply.variable]
+            try:
+                self.volts[supply.port] = float(text)
+            except ValueError:
+                raise BenchError(f"{name}: {supply.variable} is {text!r}, not a voltage") from None
         self.header = Path(os.environ["SIGNOFF_HEADER"])
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.vdd = self.volts["vdd"]
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.corner = os.environ.get("SIGNOFF_CORNER", "?")
         self.seed = os.environ.get("SIGNOFF_SEED", "")
-        for path in (self.header, self.netlist):
+        for path in (self.header, self.netlist, self.top.schematic):
             if not path.is_file():
                 raise BenchError(f"{name}: {path} is missing")
         self.started = time.time()
-        say(f"{name} at {self.corner}, {self.vdd:g} V, {self.temp:g} C"
+        supplies = ", ".join(f"{port} {volts:g} V" for port, volts in self.volts.items())
+        say(f"{name} of {self.top.name} at {self.corner}, {supplies}, {self.temp:g} C"
             + (f", mismatch seed {self.seed}" if self.seed else ""))
+
+    @property
+    def pin_volts(self):
+        return self.volts[self.top.pin_supply]
+
+    def fixture(self, code, source=SOURCE, enable=None):
+        return fixture(code, source, enable, self.top)
 
     def deck_text(self, title, body, lna=True):
         parts = [f"{title}", f".include {self.header}", f".include {self.netlist}"]
         if lna:
-            parts.append(f".include {ROOT / 'circuit' / 'suil_lna.sp'}")
+            parts.append(f".include {self.top.schematic}")
         parts.append(f".include {ROOT / 'benches' / 'mixer.sp'}")
         return "\n".join(parts) + "\n" + body.strip() + "\n.end\n"
 
@@ -112,15 +168,18 @@ def control(blocks):
     return ".control\n" + "\n".join(lines) + "\n.endc\n"
 
 
-def code_alters(code, vdd):
+def code_alters(bench, code):
     if code not in CODES:
         raise BenchError(f"code {code} is outside 0 to {CODES[-1]}")
-    return [f"alter Vcode{bit} dc = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(CODE_BITS)]
+    level = bench.pin_volts
+    return [f"alter Vcode{bit} dc = {level if (code >> bit) & 1 else 0:g}"
+            for bit in range(CODE_BITS)]
 
 
-def code_sources(code, level="{vdd}"):
+def code_sources(code, top):
     if code not in CODES:
         raise BenchError(f"code {code} is outside 0 to {CODES[-1]}")
+    level = top.supply(top.pin_supply).parameter
     lines = []
     for bit in range(CODE_BITS):
         value = level if (code >> bit) & 1 else "0"
@@ -128,20 +187,23 @@ def code_sources(code, level="{vdd}"):
     return "\n".join(lines)
 
 
-SOURCE = """Vsrc emf 0 dc 0 ac 1
-Rsrc emf rfin 50"""
-PORTS = """Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50"""
+def instance_nodes(ports):
+    return " ".join("0" if port == "vss" else port for port in ports)
 
 
-def fixture(code, source=SOURCE, enable="{vdd}"):
+def fixture(code, source=SOURCE, enable=None, top=None):
+    # Take the model's top where no top is given, as the model's characterisation does
+    top = top or tops.modelled()
+    supplies = "\n".join(f"{supply.source} {supply.port} 0 {supply.parameter}"
+                         for supply in top.supplies)
+    enable = enable or top.supply(top.pin_supply).parameter
     return f"""
 * Amplifier, reference and supply
-Xlna rfin rfout iref en code0 code1 code2 code3 code4 vdd 0 suil_lna
-Vdd vdd 0 {{vdd}}
+Xlna {instance_nodes(top.ports)} {top.name}
+{supplies}
 Iref 0 iref 50u
 Ven en 0 {enable}
-{code_sources(code)}
+{code_sources(code, top)}
 
 * Source and mixer load
 {source}
@@ -162,7 +224,7 @@ def nodesets(bench, code=0):
 
     Without them ngspice falls back to gmin stepping at each analysis's operating point, which
     took three quarters of the rf testbench's time. They only seed the solution."""
-    bench.run("nodeset_op", "operating point for the node sets", fixture(code) + """
+    bench.run("nodeset_op", "operating point for the node sets", bench.fixture(code) + """
 .control
 op
 write nodeset_op.raw all
@@ -180,12 +242,13 @@ write nodeset_op.raw all
 
 
 def tap_voltages(bench):
-    # Read the bias nodes and every string tap at the operating point.
+    # Read the core's held nodes and every string tap at the operating point.
     # The taps carry no DC load, so any enabled code gives them all.
-    nodes = ["xlna.vbm", "xlna.vbc", "xlna.d", "xlna.vtop"]
+    top = bench.top
+    nodes = list(dict.fromkeys([node for _, node in top.core.held] + [top.vtop]))
     nodes += [f"xlna.xdac.tap{index}" for index in range(1, TAPS)]
     saved = " ".join(f"v({node})" for node in nodes)
-    bench.run("trim_op", "trim operating point", fixture(code=1) + f"""
+    bench.run("trim_op", "trim operating point", bench.fixture(code=1) + f"""
 .control
 op
 write trim_op.raw {saved}
@@ -194,25 +257,36 @@ write trim_op.raw {saved}
     plot = bench.raw("trim_op")[0]
     values = {node: float(plot[f"v({node})"][0]) for node in nodes}
     taps = [0.0] + [values[f"xlna.xdac.tap{index}"] for index in range(1, TAPS)]
-    taps.append(values["xlna.vtop"])
+    taps.append(values[top.vtop])
     return values, taps
+
+
+def core_sources(core, values):
+    """Sources that hold the core's nodes at the operating point, with the aux gate and the
+    common source node at 0 V for the sweep to move."""
+    held = dict(core.held)
+    lines = []
+    for port in core.ports:
+        if port in held:
+            lines.append(f"{tops.source_name(port)} {port} 0 {values[held[port]]:.9g}")
+        elif port in (AUX_GATE, SWEPT):
+            lines.append(f"{tops.source_name(port)} {port} 0 0")
+    return "\n".join(lines)
 
 
 def summed_g3(bench):
     values, taps = tap_voltages(bench)
+    core = bench.top.core
+    read = tops.source_name(core.read)
     blocks = []
     for code, tap in enumerate(taps):
-        blocks.append(f"alter Vga dc = {tap:.9g}\n"
-                      f"dc Vs {-SWEEP_MV}m {SWEEP_MV}m {SWEEP_STEP_MV}m\n"
-                      f"write trim_sweep_{code}.raw i(Vd)")
+        blocks.append(f"alter {tops.source_name(AUX_GATE)} dc = {tap:.9g}\n"
+                      f"dc {tops.source_name(SWEPT)} {-SWEEP_MV}m {SWEEP_MV}m {SWEEP_STEP_MV}m\n"
+                      f"write trim_sweep_{code}.raw i({read})")
     bench.run("trim_sweep", "trim sweep of the common source node", f"""
 * Core alone at the bias of the operating point
-Xcore d gm ga vbc s x 0 suil_rf
-Vd d 0 {values['xlna.d']:.9g}
-Vgm gm 0 {values['xlna.vbm']:.9g}
-Vga ga 0 0
-Vbc vbc 0 {values['xlna.vbc']:.9g}
-Vs s 0 0
+Xcore {instance_nodes(core.ports)} {core.cell}
+{core_sources(core, values)}
 .control
 """ + "\n".join(blocks) + "\n.endc\n", lna=False)
 
@@ -221,7 +295,7 @@ Vs s 0 0
     for code in range(len(taps)):
         plot = bench.raw(f"trim_sweep_{code}")[0]
         sweep = plot.data[plot.variables[0]].real
-        current = -plot["i(vd)"].real
+        current = -plot[f"i({read.lower()})"].real
         fit = coefficients(sweep, current, order=5)
         g3.append(-fit.g3)
     return list(range(len(taps))), g3, taps
@@ -251,7 +325,7 @@ def transient(bench, code, level_dbm, settle=TWO_TONE_SETTLE):
               f"Vsrc2 emf emf1 dc 0 sin(0 {emf:.6g} {twotone.F2:g})\n"
               f"Rsrc emf rfin 50")
     bench.run(stem, f"two-tone at code {code}, {level_dbm:g} dBm per tone",
-              fixture(code, source=source)
+              bench.fixture(code, source=source)
               + twotone.transient_lines(t_settle=settle)
               + f""".save v(rfout)
 .control
@@ -287,3 +361,51 @@ def settled_transient(bench, code, level_dbm):
     except UnsettledError as error:
         say(f"{error}; running again with {TWO_TONE_SETTLE_LONG * 1e9:.0f} ns to settle")
         return dict(transient(bench, code, level_dbm, settle=TWO_TONE_SETTLE_LONG), runs=2)
+
+
+def supply_power(volts, time, currents, window):
+    """Average power drawn from each supply over the window, in mW, from the supply sources'
+    currents, which ngspice gives as flowing into the positive node."""
+    inside = (time >= window[0]) & (time <= window[1])
+    span = window[1] - window[0]
+    return {port: -float(np.trapezoid(currents[port][inside], time[inside])) / span
+            * volts[port] * 1e3 for port in volts}
+
+
+def sense_copies(top, legs=True):
+    """One-finger copies of M1 and M2, and of each mirror leg, driven by their devices' terminal
+    voltages. Each copy's vdss is its device's saturation voltage."""
+    lines = []
+    for device in top.devices:
+        copy = f"s{device.name}"
+        lines += [f"E{copy}_d {copy}_d 0 {device.drain} 0 1",
+                  f"E{copy}_g {copy}_g 0 {device.gate} 0 1",
+                  f"E{copy}_s {copy}_s 0 {device.source} 0 1",
+                  f"XS{device.name} {copy}_d {copy}_g {copy}_s 0 sg13_lv_nmos "
+                  f"w={device.finger} l=0.13u ng=1"]
+    supply = top.mirror_supply
+    for index, leg in enumerate(top.legs if legs else ()):
+        lines.append(f"Es{leg.name}_d s{leg.name}_d 0 {leg.drain} 0 1")
+        if index == 0:
+            lines.append(f"Espbias spbias 0 {top.pbias} 0 1")
+        width, length = leg.finger
+        lines.append(f"XS{leg.name} s{leg.name}_d spbias {supply} {supply} sg13_lv_pmos "
+                     f"w={width} l={length} ng=1")
+    return "\n".join(lines)
+
+
+def sensed(top, legs=True):
+    """Name and polarity of every sense copy."""
+    return ([(device.name, "nmos") for device in top.devices]
+            + [(leg.name, "pmos") for leg in (top.legs if legs else ())])
+
+
+def sense_vectors(name, polarity):
+    return tuple(f"@n.xs{name}.nsg13_lv_{polarity}[{parameter}]" for parameter in ("vds", "vdss"))
+
+
+def headroom_let(name, polarity):
+    vds, vdss = sense_vectors(name, polarity)
+    if polarity == "pmos":
+        return f"let head_{name} = abs({vds}) - abs({vdss})"
+    return f"let head_{name} = {vds} - {vdss}"

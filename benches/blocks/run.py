@@ -16,7 +16,9 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 CHECKS = {"dac": "blocks/dac_check.sp", "mirror": "blocks/mirror_check.sp",
           "currents": "blocks/mirror_currents.sp",
-          "core": "blocks/core_check.sp", "aux": "blocks/aux_check.sp"}
+          "core": "blocks/core_check.sp", "aux": "blocks/aux_check.sp",
+          "mirror_lv": "blocks/mirror_lv_check.sp"}
+LV_CHECKS = ("mirror_lv",)
 NULL_SWEEP = (-20e-3, 20e-3, 41)
 NULL_GATES = (0.0, 0.48, 97)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
@@ -33,9 +35,33 @@ CORNERS = {
     "ff_wcs_hot": ("ff", "wcs", "wcs", 85, 1.32),
 }
 
+# Corners of the 0.8 V version, each with its RF supply and its bias supply vdd_d
+LV_CORNERS = {
+    "tt": ("tt", "typ", "typ", 27, 0.80, 1.20),
+    "ss_cold": ("ss", "wcs", "wcs", -40, 0.72, 1.08),
+    "ss_hot": ("ss", "wcs", "wcs", 85, 0.72, 1.08),
+    "ff_cold": ("ff", "bcs", "bcs", -40, 0.88, 1.32),
+    "ff_hot": ("ff", "bcs", "bcs", 85, 0.88, 1.32),
+    "ff_hot_low": ("ff", "bcs", "bcs", 85, 0.72, 1.08),
+    "ss_bcs_hot": ("ss", "bcs", "bcs", 85, 0.72, 1.08),
+    "ff_wcs_cold": ("ff", "wcs", "wcs", -40, 0.88, 1.32),
+    "ff_hot_bias_low": ("ff", "bcs", "bcs", 85, 0.88, 1.08),
+    "ss_bcs_cold": ("ss", "bcs", "bcs", -40, 0.72, 1.08),
+    "ff_wcs_hot": ("ff", "wcs", "wcs", 85, 0.88, 1.32),
+}
+
+
+def corner_table(check):
+    return LV_CORNERS if check in LV_CHECKS else CORNERS
+
 
 def run(check, corner, folder, seed=None):
-    process, res, cap, temp, vdd = CORNERS[corner]
+    supplies = ""
+    if check in LV_CHECKS:
+        process, res, cap, temp, vdd, vdd_d = LV_CORNERS[corner]
+        supplies = f".param vdd_d={vdd_d:g}\n"
+    else:
+        process, res, cap, temp, vdd = CORNERS[corner]
     deck_lines = (BENCHES / CHECKS[check]).read_text().splitlines()
     circuit = ROOT / "circuit"
 
@@ -46,7 +72,8 @@ def run(check, corner, folder, seed=None):
     write_spiceinit(folder)
     stem = f"{check}_{corner}" + (f"_seed{seed}" if seed else "")
     deck = folder / f"{stem}.sp"
-    deck.write_text(f"{deck_lines[0]}\n{kit_header(process, res, cap, temp, vdd, seed)}{body}\n")
+    header = kit_header(process, res, cap, temp, vdd, seed) + supplies
+    deck.write_text(f"{deck_lines[0]}\n{header}{body}\n")
     log = run_ngspice(deck, folder, folder / f"{stem}.log")
     figures = {}
     for line in log.splitlines():
@@ -72,7 +99,7 @@ def core_null(path):
 def main():
     parser = argparse.ArgumentParser(description="Run a block check at corners.")
     parser.add_argument("check", choices=sorted(CHECKS))
-    parser.add_argument("corners", nargs="+", choices=sorted(CORNERS))
+    parser.add_argument("corners", nargs="+", choices=sorted(set(CORNERS) | set(LV_CORNERS)))
     parser.add_argument("--samples", type=int, default=0,
                         help="fixed-seed mismatch samples at each corner (seeds 1 to N)")
     parser.add_argument("--folder", default="build/blocks", help="run folder")
@@ -81,6 +108,9 @@ def main():
         parser.error("--samples must not be negative")
     if arguments.check == "aux" and arguments.samples == 1:
         parser.error("the aux check needs at least 2 samples for a sigma")
+    unknown = [name for name in arguments.corners if name not in corner_table(arguments.check)]
+    if unknown:
+        parser.error(f"the {arguments.check} check has no corner {', '.join(unknown)}")
     failed = False
     for corner in arguments.corners:
         print(f"# {arguments.check} at {corner}", flush=True)

@@ -1,0 +1,118 @@
+# Bias mirror of the 0.8 V version
+
+## Design
+suil_mirror_lv (circuit/suil_mirror_lv.sp) biases the 0.8 V amplifier from the bias supply
+vdd_d. It keeps the 1.2 V mirror's reference, gate line switch, PMOS diode, main replica and DAC
+string ends, and differs from it in four ways:
+
+- The main replica's feed has 52 fingers (208 uA, a 24th of 5 mA). M1's drain sits 30 mV below
+  the RF supply, near the replica's own VGS, so M1 needs no extra feed for its VDS.
+- Every PMOS finger is 96/1 um at 4 uA, half the 1.2 V mirror's density with the same finger
+  count. The feed keeps 124 mV of VDS over VDsat at ss_hot.
+- The top device of each self-cascode has 4 times the W/L of the bottom one at 2 um length, in
+  place of 16 times at 1 um.
+- The common-gate stage's gate vbc2 comes from two diode-connected fingers of M2's RF device,
+  fed with 138 uA. Their gate is taken from an rppd tap at 1/1.092 of vbc2.
+
+M1 and M2 are not stacked in this version, so the 1.2 V mirror's cascode gate drop is left out.
+With en low, vbm and vbc2 are clamped to vss and the PMOS gates to vdd_d.
+
+Note that the kit's model gives a wider PMOS finger a higher VSG at the same current. In one
+96/1 um finger, 4 uA needs about 35 mV more VSG than in one 48/1 um finger at tt. The halved
+density therefore gains the feed only 5 mV at ss_hot, because its VDsat is already near the
+weak-inversion floor of about 4 Ut, and the sink loses about 30 mV, keeping 148 mV.
+
+## Results
+The figures come from benches/blocks/mirror_lv_check.sp on the schematic. The testbench loads
+vbm with Rbm and M1's 24 units (drain 30 mV below vdd), vbc2 with M2's 13 units (source at
+25 mV, drain at vdd), and vbase and vtop with the DAC at code 16. An ideal 50 uA source feeds
+iref, so the supply current excludes it. The supply with en low is read 4 to 5 us after en
+falls, in a transient. You can run it at any of the corners below:
+
+    PYTHONPATH=. python3 benches/blocks/run.py mirror_lv tt ss_cold ss_hot ff_cold ff_hot
+
+| Corner | Devices | Passives | Temperature | vdd | vdd_d |
+|---|---|---|---|---|---|
+| tt | tt | typ | 27 C | 0.80 V | 1.20 V |
+| ss_cold | ss | wcs | -40 C | 0.72 V | 1.08 V |
+| ss_hot | ss | wcs | 85 C | 0.72 V | 1.08 V |
+| ff_cold | ff | bcs | -40 C | 0.88 V | 1.32 V |
+| ff_hot | ff | bcs | 85 C | 0.88 V | 1.32 V |
+| ss_bcs_hot | ss | bcs | 85 C | 0.72 V | 1.08 V |
+| ff_wcs_cold | ff | wcs | -40 C | 0.88 V | 1.32 V |
+| ff_hot_low | ff | bcs | 85 C | 0.72 V | 1.08 V |
+| ff_hot_bias_low | ff | bcs | 85 C | 0.88 V | 1.08 V |
+| ss_bcs_cold | ss | bcs | -40 C | 0.72 V | 1.08 V |
+| ff_wcs_hot | ff | wcs | 85 C | 0.88 V | 1.32 V |
+
+M1 must carry 88 to 112% of 5.0 mA, M2 at least 5.0 mA at tt and 88 to 112% of that elsewhere,
+and every leg must keep 100 mV of VDS over VDsat. The enabled supply should stay near 0.45 mA
+at tt at most, and the supply with en low must stay under 10 uA. Headroom is given for the
+tightest device of each leg, in mV. The bottom device of a self-cascode is in triode by design,
+so the reference and sink legs are judged by their top devices.
+
+| Corner | M1 | M2 | Reference | Diode and sink | Main feed | Base | Top | M2 feed | Supply | En low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.97 mA | 5.19 mA | 195 | 332 | 305 | 125 | 302 | 371 | 0.419 mA | 0.014 uA |
+| ss_cold | 4.53 mA | 5.03 mA | 286 | 173 | 139 | 289 | 425 | 384 | 0.401 mA | 0.005 uA |
+| ss_hot | 4.69 mA | 4.81 mA | 190 | 148 | 124 | 122 | 311 | 384 | 0.411 mA | 0.060 uA |
+| ff_cold | 5.25 mA | 5.52 mA | 206 | 460 | 473 | 157 | 309 | 372 | 0.429 mA | 0.025 uA |
+| ff_hot | 5.37 mA | 5.46 mA | 109 | 332 | 405 | -13 | 189 | 257 | 0.431 mA | 0.184 uA |
+| ss_bcs_hot | 4.69 mA | 4.77 mA | 190 | 148 | 124 | 124 | 310 | 383 | 0.411 mA | 0.060 uA |
+| ff_wcs_cold | 5.25 mA | 5.56 mA | 206 | 460 | 473 | 156 | 309 | 372 | 0.429 mA | 0.025 uA |
+| ff_hot_low | 4.98 mA | 4.82 mA | 109 | 264 | 241 | -14 | 188 | 256 | 0.421 mA | 0.122 uA |
+| ff_hot_bias_low | 5.24 mA | 5.36 mA | 109 | 264 | 241 | -14 | 188 | 256 | 0.421 mA | 0.122 uA |
+| ss_bcs_cold | 4.53 mA | 4.98 mA | 286 | 173 | 139 | 290 | 425 | 384 | 0.401 mA | 0.005 uA |
+| ff_wcs_hot | 5.37 mA | 5.50 mA | 109 | 332 | 405 | -16 | 189 | 258 | 0.431 mA | 0.184 uA |
+
+M1 stays within 90.5% (ss_cold) to 107.3% (ff_hot) of 5.0 mA. At ss_cold its drain is 0.69 V
+against the replica's VGS of 0.86 V, and the feed has only 0.23 V. M2 stays within 91.9%
+(ss_bcs_hot) to 107.1% (ff_wcs_cold) of its tt current. With en low, vbm and vbc2 stay under
+0.1 mV, and M1 and M2 leak at most 0.08 and 0.74 uA (ff_hot). The DAC string ends are as in the
+1.2 V mirror (vbase 250 mV and vtop 435 mV at tt).
+
+Mismatch was taken over 8 fixed-seed samples at tt (`--samples 8`). M1 carries 4.60 to 5.08 mA
+with a sigma of 3.7%, and M2 4.89 to 5.33 mA with a sigma of 3.3%. The samples average
+4.80 mA in M1, 3.4% under the run without mismatch.
+
+## M2's current from a plain replica
+### What failed
+The first cut fed one plain diode-connected finger with 98 uA. It put M2 at 4.28 mA at tt,
+3.45 mA at ss_cold (81%) and 5.10 mA at ff_hot (119%).
+
+### Cause
+M2's source sits 25 mV above vss, and its drain is at the RF supply, while the replica's drain
+is at its own VGS. With an ideal feed and a source resistor that gave the replica the same
+25 mV, M2 still moved from 88% to 113% of its tt current. The rest comes from VDS, which exceeds
+the replica's by 0.1 V at ss_cold and by 0.43 V at ff_hot, where the supply is high and VT is
+low. A plain replica fed for 5.15 mA at tt gave 85 to 116%.
+
+### Fix
+The replica's gate is taken from a tap at 1/1.092 of vbc2, so M2's gate sees 9.2% more than
+the replica's VGS. The excess follows VT and is worth most where gm/ID is high, so it lifts M2
+at the slow corners more than at the fast ones. The tap takes 7 uA, about 5% of the feed, so
+the rppd corner moves M2 by under 1%. Two fingers in place of one cut M2's sigma from 5.2% to
+3.3% for 66 uA more from vdd_d.
+
+## Reference top at the hot fast corners
+### What failed
+With the 1.2 V mirror's self-cascodes, the reference's top device kept 75 mV of VDS over VDsat
+at ff_hot.
+
+### Cause
+The top device's drain is at its gate, so its VDS is its own VGS. At 16 times the bottom's W/L
+it runs deep in weak inversion, and at 85 C its VGS is barely above the model's VDsat of about
+4 to 5 Ut.
+
+### Fix
+The reference top is now 40/2 um and the sink top 16/2 um, 4 times the bottom's W/L. The top
+keeps 109 mV at ff_hot, and the sink still gives 19.8 to 20.5 uA for 20 uA (19.9 to 20.3 uA
+before).
+
+## Base replica at the hot fast corners
+Mbase keeps -13 mV of VDS over VDsat at ff_hot, -14 mV at ff_hot_low and -16 mV at ff_wcs_hot,
+so the base leg does not meet the 100 mV rule there. vbase is 0.13 V, and Mbase's VDS is its own
+VGS in weak inversion. Pbase has more than 0.8 V, so the supply is not the limit. Only a higher
+density in Mbase would raise vbase, and that would change the string's step and span and move
+its whole range. Mbase therefore keeps the 1.2 V mirror's size and current, where it sits at the
+same vbase. With 4.3 Ut of VDS, its current is within about 1% of the saturated value.
