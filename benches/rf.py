@@ -23,15 +23,22 @@ def run():
     trimmed = trim(bench).code
     supplies = " ".join(f"i({supply.source})" for supply in top.supplies)
 
+    # Leave .noise out of a mismatch sample, because only the gain and power rows read samples and
+    # the noise sweep is a third of the bench's time, which the samples repeat eight times
+    noise_run = not bench.seed
+    if not noise_run:
+        say("mismatch sample: noise left out, since no row reads the noise figure of a sample")
+
     # Run AC at every code with KLU, which solves each operating point far faster
     ac_blocks, noise_blocks = [], []
     for code in CODES:
         ac_blocks += code_alters(bench, code)
         ac_blocks += [f"ac lin {BAND_POINTS} {BAND[0]} {BAND[1]}",
                       f"write rf_ac_{code}.raw v(emf) v(rfin) v(rfout)"]
-        noise_blocks += code_alters(bench, code)
-        noise_blocks += [f"noise v(rfout) Vsrc lin 1 {F_CENTRE} {F_CENTRE}",
-                         f"write rf_noise_{code}.raw inoise_spectrum"]
+        if noise_run:
+            noise_blocks += code_alters(bench, code)
+            noise_blocks += [f"noise v(rfout) Vsrc lin 1 {F_CENTRE} {F_CENTRE}",
+                             f"write rf_noise_{code}.raw inoise_spectrum"]
 
     # Sweep wide at the trimmed code for the datasheet's curves, only when make curves asks
     # A noise sweep of many points leaves its integrated plot current, so step back to the spectrum.
@@ -71,10 +78,12 @@ def run():
         s11[code] = float(np.max(20 * np.log10(abs((impedance - 50) / (impedance + 50)))))
 
         # Refer the source noise to 290 K
-        noise = bench.raw(f"rf_noise_{code}")[0]
-        density = float(abs(noise["inoise_spectrum"][0])) ** 2
-        nf[code] = noise_figure_db(density, bench.temp)
-        say(f"code {code:2d}: gain {gain[code]:.2f} dB, S11 {s11[code]:.2f} dB, NF {nf[code]:.3f} dB")
+        if noise_run:
+            noise = bench.raw(f"rf_noise_{code}")[0]
+            density = float(abs(noise["inoise_spectrum"][0])) ** 2
+            nf[code] = noise_figure_db(density, bench.temp)
+        noise_text = f", NF {nf[code]:.3f} dB" if noise_run else ""
+        say(f"code {code:2d}: gain {gain[code]:.2f} dB, S11 {s11[code]:.2f} dB{noise_text}")
 
     # Average the idle currents, and sum the power over the supplies
     shares, power, source = {}, {}, {}
@@ -95,19 +104,21 @@ def run():
     # Take the worst code of each figure
     worst_gain = min(CODES, key=lambda code: gain[code])
     worst_s11 = max(CODES, key=lambda code: s11[code])
-    worst_nf = max(CODES, key=lambda code: nf[code])
-    say(f"worst codes: gain {worst_gain}, S11 {worst_s11}, NF {worst_nf}")
+    say(f"worst codes: gain {worst_gain}, S11 {worst_s11}")
     figure("code", trimmed)
     figure("gain_db", gain[worst_gain])
     figure("s11_db", s11[worst_s11])
-    figure("nf_db", nf[worst_nf])
+    if noise_run:
+        worst_nf = max(CODES, key=lambda code: nf[code])
+        say(f"worst code of NF: {worst_nf}")
+        figure("nf_db", nf[worst_nf])
+        figure("nf_trim_db", nf[trimmed])
     highest = max(IDLE_CODES, key=lambda code: power[code])
     figure("power_mw", power[highest])
     for port, share in shares[highest].items():
         figure(f"power_{port}_mw", share)
     figure("gain_trim_db", gain[trimmed])
     figure("s11_trim_db", s11[trimmed])
-    figure("nf_trim_db", nf[trimmed])
     figure("power_off_code_mw", power[0])
     figure("m1_current_ma", source[0] * 1e3)
     bench.finish()

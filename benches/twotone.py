@@ -1,14 +1,15 @@
 # Two-tone IIP3 of the best code against the aux off
 
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from suil import twotone
-from suil.bench import (CODES, LEVEL_HIGH_DBM, LEVEL_LOW_DBM, Bench, figure, main, say,
-                        settled_transient, trim)
+from suil.bench import (CODES, LEVEL_HIGH_DBM, LEVEL_LOW_DBM, Bench, BenchError, figure, main,
+                        say, settled_transient, trim)
 from suil.modelrun import model_codes
 
 PROCESSES = 8
-STEP_CODES = 2
+STEP_CODES = 1
 TRANSIENT_LIMIT = 14
 LEVELS = (LEVEL_LOW_DBM, LEVEL_HIGH_DBM)
 
@@ -70,13 +71,33 @@ def slopes(low, high):
             for product in ("lower", "upper")}
 
 
+def centre_argument(arguments):
+    """The code that --centre N names, and the other arguments."""
+    words = list(arguments)
+    if "--centre" not in words:
+        return None, words
+    at = words.index("--centre")
+    if at + 1 >= len(words) or not words[at + 1].isdigit() or int(words[at + 1]) not in CODES[1:]:
+        raise BenchError(f"twotone: --centre takes a code from 1 to {CODES[-1]}, "
+                         f"not {' '.join(words[at + 1:at + 2]) or 'nothing'}")
+    return int(words[at + 1]), words[:at] + words[at + 2:]
+
+
 def run():
-    bench = Bench("twotone")
+    # Centre a top that has no model on the code that the configuration gives, else on the trim's
+    given, arguments = centre_argument(sys.argv[1:])
+    bench = Bench("twotone", arguments)
     model_best = None
     if bench.top.model:
+        if given is not None:
+            raise BenchError(f"twotone: {bench.top.name} has a model, whose best code centres "
+                             "the search, so --centre is not taken")
         model_best = model_codes(bench)[1]
         centre = model_best.code
         say(f"search: centred on the model's best code {centre}")
+    elif given is not None:
+        centre = given
+        say(f"search: {bench.top.name} has no model, so centred on the configuration's code {centre}")
     else:
         centre = trim(bench).code
         say(f"search: {bench.top.name} has no model, so centred on the trim's code {centre}")

@@ -22,19 +22,18 @@ XNsink_bottom sink_mid nbias vss vss sg13_lv_nmos w=4u l=2u ng=2
 XNsink_top pbias nbias sink_mid vss sg13_lv_nmos w=16u l=2u ng=4
 
 * PMOS diode, 5 fingers at 4 uA each
-* Every PMOS of the mirror is drawn in fingers of 96/1 um, twice the 1.2 V mirror's width at the
-* same current, which halves the density and keeps the finger count that the extraction sees. The
-* feed then keeps 124 mV of VDS over VDsat at ss, 85 C and 1.08 V. Its VDsat is already near the
-* weak-inversion floor of about 4 Ut there, so the halving gains only 5 mV of it. The model gives
-* the wider finger about 30 mV more VSG, which the sink can spare (148 mV at the same corner).
-XPdiode pbias pbias vdd vdd sg13_lv_pmos w=480u l=1u ng=5
+* Every PMOS is a finger of 48/1 um at 4 uA, as in the 1.2 V mirror. Fingers of 96 um gained the
+* feed only 5 mV at ss, 85 C and 1.08 V, since its VDsat is near the weak-inversion floor of about
+* 4 Ut there, but they doubled pbias's gate capacitance, and vtop still moved 60 mV at ss and -40 C
+* 1.2 us after enable, so vaux missed its settling row.
+XPdiode pbias pbias vdd vdd sg13_lv_pmos w=240u l=1u ng=5
 XPclamp pbias bias_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * Replica feed, 52 fingers
 * M1's drain sits 30 mV below the RF supply, near the replica's own VGS, so the feed needs no
 * allowance for M1's VDS. 52 fingers give 208 uA, a 24th of 5 mA, where the 1.2 V mirror's 58
 * would run M1 about 11% over. An even count keeps the feed symmetric in the common-centroid array.
-XPfeed vbm pbias vdd vdd sg13_lv_pmos w=4992u l=1u ng=52
+XPfeed vbm pbias vdd vdd sg13_lv_pmos w=2496u l=1u ng=52
 
 * Main replica, one of M1's 24 RF units
 * It is drawn as M1's unit, between two dummy units whose every terminal is at vss.
@@ -48,14 +47,14 @@ XNvbm_clamp vbm bias_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * the log of the density ratio. Each step is then near 0.18 nUt at every temperature, and a code
 * sets nearly the same aux current from -40 to 85 C. The span reaches the second null near the top
 * of the range at the slow corners with codes to spare, at some cost in resolution at tt.
-* Pbase gives 4 uA and Ptop 48 uA, from one and twelve fingers of the diode's 96 um.
+* Pbase gives 4 uA and Ptop 48 uA, from one and twelve fingers of the diode's 48 um.
 * Both replicas and currents are those of the 1.2 V mirror, so the step and span are unchanged.
 * At ff and 85 C, vbase falls to 0.13 V, 13 mV short of the model's weak-inversion VDsat for Mbase.
 * Its current is then within about 1% of the saturated value, and a higher vbase would move the
 * whole range, so Mbase is kept.
-XPbase vbase pbias vdd vdd sg13_lv_pmos w=96u l=1u ng=1
+XPbase vbase pbias vdd vdd sg13_lv_pmos w=48u l=1u ng=1
 XMbase vbase vbase vss vss sg13_lv_nmos w=400u l=0.13u ng=80
-XPtop vtop pbias vdd vdd sg13_lv_pmos w=1152u l=1u ng=12
+XPtop vtop pbias vdd vdd sg13_lv_pmos w=576u l=1u ng=12
 XMtop vtop vtop vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * Common-gate replica, two 10 um fingers of M2's 52
@@ -68,7 +67,7 @@ XMtop vtop vtop vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 * stays within 92 to 107% of its tt current. The feed's 34 fingers give 138 uA, of which the tap
 * takes 7 uA and each finger 66 uA, so M2 carries 5.19 mA at tt. Two fingers in place of one cut
 * M2's mismatch sigma at tt from 5.2% to 3.3% for 66 uA more from vdd_d.
-XPfeed2 vbc2 pbias vdd vdd sg13_lv_pmos w=3264u l=1u ng=34
+XPfeed2 vbc2 pbias vdd vdd sg13_lv_pmos w=1632u l=1u ng=34
 XMreplica2_west vbc2 vbc2_tap vss vss sg13_lv_nmos w=10u l=0.13u ng=1 rfmode=1
 XMreplica2_east vbc2 vbc2_tap vss vss sg13_lv_nmos w=10u l=0.13u ng=1 rfmode=1
 XNvbc2_clamp vbc2 bias_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1

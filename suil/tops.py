@@ -95,7 +95,6 @@ class Top:
 M1_FINGER = "1.2u"
 M2_FINGER = "10u"
 LEG_FINGER = ("48u", "1u")
-LEG_FINGER_LV = ("96u", "1u")
 
 TOPS = {
     "suil_lna": Top(
@@ -124,8 +123,8 @@ TOPS = {
         devices=(Device("m1", "xlna.x1", "xlna.gm", "xlna.s", M1_FINGER),
                  Device("m2", "xlna.d", "xlna.vbc2", "xlna.x2", M2_FINGER)),
         pbias="xlna.xmirror.pbias",
-        legs=(Leg("feed", "xlna.vbm", LEG_FINGER_LV), Leg("feed2", "xlna.vbc2", LEG_FINGER_LV),
-              Leg("top", "xlna.vtop", LEG_FINGER_LV)),
+        legs=(Leg("feed", "xlna.vbm", LEG_FINGER), Leg("feed2", "xlna.vbc2", LEG_FINGER),
+              Leg("top", "xlna.vtop", LEG_FINGER)),
         source_coil="@l.xlna.xls.l1[i]",
         vaux="xlna.vaux",
         vtop="xlna.vtop",

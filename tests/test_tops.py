@@ -249,9 +249,9 @@ def test_function_deck_of_the_lv_version():
     assert lines(text, "Esm1_d") == ["Esm1_d sm1_d 0 xlna.x1 0 1"]
     assert lines(text, "Esm2_s") == ["Esm2_s sm2_s 0 xlna.x2 0 1"]
     legs = lines(text, "XSfeed") + lines(text, "XStop")
-    assert legs == ["XSfeed sfeed_d spbias vdd_d vdd_d sg13_lv_pmos w=96u l=1u ng=1",
-                    "XSfeed2 sfeed2_d spbias vdd_d vdd_d sg13_lv_pmos w=96u l=1u ng=1",
-                    "XStop stop_d spbias vdd_d vdd_d sg13_lv_pmos w=96u l=1u ng=1"]
+    assert legs == ["XSfeed sfeed_d spbias vdd_d vdd_d sg13_lv_pmos w=48u l=1u ng=1",
+                    "XSfeed2 sfeed2_d spbias vdd_d vdd_d sg13_lv_pmos w=48u l=1u ng=1",
+                    "XStop stop_d spbias vdd_d vdd_d sg13_lv_pmos w=48u l=1u ng=1"]
     assert "let supply_ua = -(i(Vdd) + i(Vdd_d))*1e6" in text
     assert lines(text, "meas tran head_") == [
         f"meas tran head_{leg}_min min head_{leg} from=3.10u to=3.13u"
@@ -282,3 +282,26 @@ def test_function_figure_that_is_not_read_fails(case, message):
     with pytest.raises(BenchError, match=message):
         function.printed("\n".join(log.values()))
     print(f"{case}: refused")
+
+
+def load_twotone():
+    spec = importlib.util.spec_from_file_location("twotone_bench",
+                                                  ROOT / "benches" / "twotone.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_twotone_centre_is_taken_out_of_the_arguments():
+    twotone = load_twotone()
+    assert twotone.centre_argument(["--top", "suil_lna_lv", "--centre", "12"]) == (
+        12, ["--top", "suil_lna_lv"])
+    assert twotone.centre_argument(["--top", "suil_lna"]) == (None, ["--top", "suil_lna"])
+
+
+@pytest.mark.parametrize("words", [["--centre"], ["--centre", "0"], ["--centre", "32"],
+                                   ["--centre", "twelve"]])
+def test_twotone_centre_outside_the_codes_fails(words):
+    twotone = load_twotone()
+    with pytest.raises(BenchError, match="--centre takes a code from 1 to 31"):
+        twotone.centre_argument(["--top", "suil_lna_lv"] + words)

@@ -7,8 +7,8 @@ string ends, and differs from it in four ways:
 
 - The main replica's feed has 52 fingers (208 uA, a 24th of 5 mA). M1's drain sits 30 mV below
   the RF supply, near the replica's own VGS, so M1 needs no extra feed for its VDS.
-- Every PMOS finger is 96/1 um at 4 uA, half the 1.2 V mirror's density with the same finger
-  count. The feed keeps 124 mV of VDS over VDsat at ss_hot.
+- Every PMOS finger is 48/1 um at 4 uA, as in the 1.2 V mirror. The feed keeps 119 mV of VDS
+  over VDsat at ss_hot.
 - The top device of each self-cascode has 4 times the W/L of the bottom one at 2 um length, in
   place of 16 times at 1 um.
 - The common-gate stage's gate vbc2 comes from two diode-connected fingers of M2's RF device,
@@ -17,10 +17,6 @@ string ends, and differs from it in four ways:
 M1 and M2 are not stacked in this version, so the 1.2 V mirror's cascode gate drop is left out.
 With en low, vbm and vbc2 are clamped to vss and the PMOS gates to vdd_d.
 
-Note that the kit's model gives a wider PMOS finger a higher VSG at the same current. In one
-96/1 um finger, 4 uA needs about 35 mV more VSG than in one 48/1 um finger at tt. The halved
-density therefore gains the feed only 5 mV at ss_hot, because its VDsat is already near the
-weak-inversion floor of about 4 Ut, and the sink loses about 30 mV, keeping 148 mV.
 
 ## Results
 The figures come from benches/blocks/mirror_lv_check.sp on the schematic. The testbench loads
@@ -53,27 +49,27 @@ so the reference and sink legs are judged by their top devices.
 
 | Corner | M1 | M2 | Reference | Diode and sink | Main feed | Base | Top | M2 feed | Supply | En low |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.97 mA | 5.19 mA | 195 | 332 | 305 | 125 | 302 | 371 | 0.419 mA | 0.014 uA |
-| ss_cold | 4.53 mA | 5.03 mA | 286 | 173 | 139 | 289 | 425 | 384 | 0.401 mA | 0.005 uA |
-| ss_hot | 4.69 mA | 4.81 mA | 190 | 148 | 124 | 122 | 311 | 384 | 0.411 mA | 0.060 uA |
-| ff_cold | 5.25 mA | 5.52 mA | 206 | 460 | 473 | 157 | 309 | 372 | 0.429 mA | 0.025 uA |
-| ff_hot | 5.37 mA | 5.46 mA | 109 | 332 | 405 | -13 | 189 | 257 | 0.431 mA | 0.184 uA |
-| ss_bcs_hot | 4.69 mA | 4.77 mA | 190 | 148 | 124 | 124 | 310 | 383 | 0.411 mA | 0.060 uA |
-| ff_wcs_cold | 5.25 mA | 5.56 mA | 206 | 460 | 473 | 156 | 309 | 372 | 0.429 mA | 0.025 uA |
-| ff_hot_low | 4.98 mA | 4.82 mA | 109 | 264 | 241 | -14 | 188 | 256 | 0.421 mA | 0.122 uA |
-| ff_hot_bias_low | 5.24 mA | 5.36 mA | 109 | 264 | 241 | -14 | 188 | 256 | 0.421 mA | 0.122 uA |
-| ss_bcs_cold | 4.53 mA | 4.98 mA | 286 | 173 | 139 | 290 | 425 | 384 | 0.401 mA | 0.005 uA |
-| ff_wcs_hot | 5.37 mA | 5.50 mA | 109 | 332 | 405 | -16 | 189 | 258 | 0.431 mA | 0.184 uA |
+| tt | 4.98 mA | 5.22 mA | 195 | 366 | 300 | 126 | 302 | 372 | 0.421 mA | 0.007 uA |
+| ss_cold | 4.51 mA | 5.05 mA | 286 | 214 | 135 | 289 | 425 | 379 | 0.402 mA | 0.002 uA |
+| ss_hot | 4.68 mA | 4.83 mA | 190 | 180 | 119 | 122 | 311 | 384 | 0.411 mA | 0.032 uA |
+| ff_cold | 5.28 mA | 5.56 mA | 206 | 418 | 473 | 157 | 309 | 372 | 0.432 mA | 0.012 uA |
+| ff_hot | 5.39 mA | 5.50 mA | 109 | 298 | 405 | -13 | 189 | 258 | 0.433 mA | 0.111 uA |
+| ss_bcs_hot | 4.68 mA | 4.79 mA | 190 | 180 | 119 | 124 | 311 | 384 | 0.411 mA | 0.032 uA |
+| ff_wcs_cold | 5.28 mA | 5.61 mA | 206 | 418 | 473 | 156 | 309 | 373 | 0.432 mA | 0.012 uA |
+| ff_hot_low | 5.00 mA | 4.85 mA | 109 | 292 | 235 | -14 | 188 | 256 | 0.423 mA | 0.079 uA |
+| ff_hot_bias_low | 5.26 mA | 5.39 mA | 109 | 292 | 235 | -14 | 188 | 256 | 0.423 mA | 0.079 uA |
+| ss_bcs_cold | 4.51 mA | 4.99 mA | 286 | 214 | 135 | 290 | 425 | 379 | 0.402 mA | 0.002 uA |
+| ff_wcs_hot | 5.39 mA | 5.53 mA | 109 | 298 | 405 | -15 | 189 | 258 | 0.433 mA | 0.111 uA |
 
-M1 stays within 90.5% (ss_cold) to 107.3% (ff_hot) of 5.0 mA. At ss_cold its drain is 0.69 V
-against the replica's VGS of 0.86 V, and the feed has only 0.23 V. M2 stays within 91.9%
-(ss_bcs_hot) to 107.1% (ff_wcs_cold) of its tt current. With en low, vbm and vbc2 stay under
+M1 stays within 90.3% (ss_cold) to 107.9% (ff_hot) of 5.0 mA. At ss_cold its drain is 0.69 V
+against the replica's VGS of 0.86 V, and the feed has only 0.23 V. M2 stays within 91.8%
+(ss_bcs_hot) to 107.5% (ff_wcs_cold) of its tt current. With en low, vbm and vbc2 stay under
 0.1 mV, and M1 and M2 leak at most 0.08 and 0.74 uA (ff_hot). The DAC string ends are as in the
 1.2 V mirror (vbase 250 mV and vtop 435 mV at tt).
 
-Mismatch was taken over 8 fixed-seed samples at tt (`--samples 8`). M1 carries 4.60 to 5.08 mA
-with a sigma of 3.7%, and M2 4.89 to 5.33 mA with a sigma of 3.3%. The samples average
-4.80 mA in M1, 3.4% under the run without mismatch.
+Mismatch was taken over 8 fixed-seed samples at tt (`--samples 8`). M1 carries 4.61 to
+5.09 mA with a sigma of 3.8%, and M2 4.92 to 5.36 mA with a sigma of 3.3%. The samples average
+4.81 mA in M1, 3.4% under the run without mismatch.
 
 ## M2's current from a plain replica
 ### What failed
@@ -116,3 +112,21 @@ VGS in weak inversion. Pbase has more than 0.8 V, so the supply is not the limit
 density in Mbase would raise vbase, and that would change the string's step and span and move
 its whole range. Mbase therefore keeps the 1.2 V mirror's size and current, where it sits at the
 same vbase. With 4.3 Ut of VDS, its current is within about 1% of the saturated value.
+
+## PMOS fingers of 96 um
+### What failed
+An earlier cut drew every PMOS of this mirror in fingers of 96/1 um, half the density, to win
+feed headroom. In the function testbench at ss_cold (`signoff sim signoff/suil_lv.toml function
+--corner ss_cold`) vaux was left 7.6 half-steps above vtop at the end of the first settling
+interval, a settling error of 3.78 LSB against the row's 0.5 LSB.
+
+### Cause
+vtop itself was still rising, from 465 mV 1.2 us after enable to 527 mV 1.8 us after it. The
+wider fingers doubled the gate capacitance on pbias, which only the 20 uA diode charges, and at
+-40 C that line settles in microseconds. They gained the feed only 5 mV at ss_hot, because its
+VDsat is already near the weak-inversion floor of about 4 Ut there.
+
+### Fix
+Every PMOS is back to fingers of 48/1 um. The same testbench then gives 1579 ns of settling and
+0.075 LSB of error at ss_cold, and the feed keeps 119 mV at ss_hot. The table above is from
+`benches/blocks/run.py mirror_lv` on the 48 um fingers.
