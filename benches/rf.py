@@ -23,11 +23,13 @@ def run():
     trimmed = trim(bench).code
     supplies = " ".join(f"i({supply.source})" for supply in top.supplies)
 
-    # Leave .noise out of a mismatch sample, because only the gain and power rows read samples and
-    # the noise sweep is a third of the bench's time, which the samples repeat eight times
+    # Leave .noise and the aux-off idle run out of a mismatch sample, because only the gain and
+    # power rows read samples, and code 31 always draws the most, so the samples would repeat
+    # eight times what no row reads
     noise_run = not bench.seed
+    idle_codes = IDLE_CODES if noise_run else (CODES[-1],)
     if not noise_run:
-        say("mismatch sample: noise left out, since no row reads the noise figure of a sample")
+        say("mismatch sample: noise and the aux-off idle run left out, since no row reads them")
 
     # Run AC at every code with KLU, which solves each operating point far faster
     ac_blocks, noise_blocks = [], []
@@ -53,7 +55,7 @@ def run():
 
     # Run .noise and the idle transients with the default solver, because KLU breaks .noise and
     # stopped the transients at their first step
-    for code in IDLE_CODES:
+    for code in idle_codes:
         noise_blocks += code_alters(bench, code)
         noise_blocks += [f"save {supplies} {top.source_coil}",
                          f"tran 2n {IDLE_WINDOW[1]}",
@@ -87,7 +89,7 @@ def run():
 
     # Average the idle currents, and sum the power over the supplies
     shares, power, source = {}, {}, {}
-    for code in IDLE_CODES:
+    for code in idle_codes:
         idle = bench.raw(f"rf_idle_{code}")[0]
         time = idle.data[idle.variables[0]].real
         currents = {supply.port: idle[f"i({supply.source.lower()})"].real
@@ -113,14 +115,15 @@ def run():
         say(f"worst code of NF: {worst_nf}")
         figure("nf_db", nf[worst_nf])
         figure("nf_trim_db", nf[trimmed])
-    highest = max(IDLE_CODES, key=lambda code: power[code])
+    highest = max(idle_codes, key=lambda code: power[code])
     figure("power_mw", power[highest])
     for port, share in shares[highest].items():
         figure(f"power_{port}_mw", share)
     figure("gain_trim_db", gain[trimmed])
     figure("s11_trim_db", s11[trimmed])
-    figure("power_off_code_mw", power[0])
-    figure("m1_current_ma", source[0] * 1e3)
+    if noise_run:
+        figure("power_off_code_mw", power[0])
+        figure("m1_current_ma", source[0] * 1e3)
     bench.finish()
 
 

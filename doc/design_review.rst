@@ -11,10 +11,13 @@ reading and hand calculation (findings 17 to 20). The built amplifier, with ever
 testbench, was reviewed by three more reviewers, each looking for one kind of fault in the model,
 the drawn core or the testbenches (findings 21 to 30). Findings 23, 25, 26 and 27 are built
 with the core's redrawing on the kit's RF devices. A review of the model and testbenches ran the
-two-tone deck at higher levels (finding 36). Findings 31 to 35, on the 0.8 V version, are not
-listed here until that version is built.
+two-tone deck at higher levels (finding 36). The plan of the 0.8 V version was reviewed by hand
+calculation (findings 31 to 35), and again after the cancellation work, together with the bias of
+the 1.2 V amplifier (findings 37 to 42).
 
-The last column says what covers each case and what was measured. Figures marked *rf*,
+The last column says what covers each case and what was measured. Figures of the 0.8 V
+version come from ``signoff sim signoff/suil_lv.toml BENCH`` on its schematic (the version is not
+drawn yet) or from the CI run named in the README. Figures marked *rf*,
 *twotone*, *function* and *stability* come from ``signoff sim signoff/suil.toml BENCH`` at the
 named corner. The words *extracted* and *schematic* say which netlist of the drawn leaves
 (suil_rf and suil_mirror) was simulated. Figures marked *block check* come from
@@ -315,3 +318,88 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - levels at tt on 08f9123, code 15: +5.28 dBm at -38 dBm, +4.34 dBm at -32 dBm, +0.18 dBm
        at -29 dBm (5.09 dB lower), -5.30 dBm at -26 dBm; M2's least VDS over VDsat is 63 mV at
        -29 dBm (40 mV before) and -70 mV at -26 dBm. Listed in signoff/pending as level-range.
+   * - 31
+     - No mirror on a 0.72 V supply can bias M1's replica, whose VGS is 0.81 V at tt and 0.86 V at
+       ss.
+     - serious
+     - The 0.8 V version's mirror, DAC and logic run from vdd_d (1.08 to 1.32 V), and only M1, MA,
+       M2 and their coils draw from vdd. The power-up order is in the datasheet.
+     - function of suil_lv at every corner: vaux settles in 267 to 1579 ns with at most 0.075 LSB
+       left, every device and mirror leg keeps 119 mV or more with the tone on (ss_hot, the main
+       feed), and both supplies together draw at most 2.05 uA with en low (ff_hot).
+       doc/notes/mirror-lv.md gives each leg at the corners and crossings.
+   * - 32
+     - Each coil tuned alone makes x1 about 240 ohm and 40 degrees inductive, which cancels the
+       input's real part and takes M1 out of saturation at 0.72 V.
+     - serious
+     - x1 is padded with Cx1 (36 um, about 1.9 pF), Lp is 1.8 nH and Lsec 2 nH at k of 0.7, tuned
+       together against M2's input. A nearly real x1 still took the input's real part to about
+       10 ohm, so Ls went to 0.55 nH (doc/notes/lv-input-match.md).
+     - The x1 testbench at every corner in CI, with rows of the version's own (at most 50 ohm and
+       within 20 degrees of real from 2.40 to 2.48 GHz at codes 0 and 31): 45.7 to 49.0 ohm and
+       7.6 to 16.8 degrees, drain over gate-source swing 1.22 to 1.36. s11 and stability rows of
+       suil_lv: worst S11 -8.6 dB (ff_hot), least K 7.37.
+   * - 33
+     - 5 mA in M1 and 2.5 mA in M2 at 0.8 V already take 6 mW, so 6 mW cannot hold both branches.
+     - moderate
+     - Superseded by finding 37: M2 carries about 5 mA and the budget is 9 mW over both supplies.
+     - The power row of suil_lv sums vdd and vdd_d: 9.12 mW at tt (8.62 and 0.50 mW), over the
+       9 mW budget and inside the 10 mW row; listed in signoff/pending as lv-power.
+   * - 34
+     - The NF budget of 3.5 dB at tt lies below what the shared input network already gives on
+       the RF device model.
+     - moderate
+     - NF at most 0.3 dB above the 1.2 V amplifier's at tt, at most 4.5 dB at the worst corner.
+     - rf of suil_lv: 2.61 dB at tt against the 1.2 V amplifier's 2.35 dB (extracted), 3.09 dB at
+       ss_hot.
+   * - 35
+     - The version's rows left out the model's IIP3 at the worst corner and its agreement with
+       the two-tone at tt.
+     - moderate
+     - Both rows, and the model's mismatch row, are in signoff/suil_lv.limits.toml.
+     - They stand in signoff/pending (suil_lv:spec:iip3, agreement and iip3_mismatch) until the
+       version's model is built.
+   * - 37
+     - 2.5 mA in M2 cannot carry M1's signal current at -29 dBm per tone, about 2.5 mA peak.
+     - serious
+     - M2 is biased near 5.2 mA at tt from two fingers of its own RF device, whose gate is tapped
+       at 1/1.092 of vbc2 so that M2 holds 92 to 108% of it over the corners.
+     - Mirror block check: M2 4.83 to 5.56 mA at the corners, sigma 3.3% over 8 samples. The
+       version's two-tone at both levels in CI.
+   * - 38
+     - An 80 ohm x1 raises M1's Miller factor to about 3.2 and detunes the reused input network
+       (S11 near -5.7 dB at 2.48 GHz).
+     - serious
+     - x1 at most 50 ohm and within 20 degrees of real, with the drain-to-gate gain printed, and
+       Lg, Ls and Cex retuned with the version's core in place.
+     - As finding 32.
+   * - 39
+     - The crossings were not rerun on the changed bias, and M2's headroom at ff, 85 C and 1.08 V
+       may fall near 100 mV.
+     - moderate
+     - make crossings rerun, and the function testbench run at that crossing.
+     - doc/notes/crossings.md: every block works at every crossing; at ff, 85 C and 1.08 V the
+       cascode gate drops 71.9 mV and M2 keeps 109 mV with the tone on (extracted core). The
+       headroom on mismatch samples at the slow corners was not run.
+   * - 40
+     - The 0.8 V budgets ask more than the shared stage gives at 1.2 V (S11, IIP3, cancellation
+       away from tt).
+     - moderate
+     - A budget that both versions miss is listed with both figures, and the version's attempts go
+       to what the transformer changes.
+     - signoff/pending, rows starting lv-.
+   * - 41
+     - The 1.2 V mirror's 58 feed fingers would run M1 about 11% over at the 0.8 V version's drain
+       voltage, and the feed keeps only 98.2 mV at ss_hot.
+     - moderate
+     - suil_mirror_lv feeds the replica with 52 fingers, and its self-cascode tops are 4 times
+       their bottoms' W/L.
+     - Mirror block check: M1 4.51 to 5.39 mA (90.3 to 107.9% of 5 mA), the main feed 119 mV at
+       ss_hot. Fingers of 96 um gained the feed only 5 mV and slowed vaux's settling at ss_cold,
+       so the 48 um fingers stayed (doc/notes/mirror-lv.md).
+   * - 42
+     - The resonator's comment names Lx where Cb sets the branch at the 80 MHz spacing.
+     - minor
+     - The comment in suil_lna.sp gives the branch at 80 MHz (Cb's 200 ohm) and at 2f (Lx's
+       180 ohm).
+     - Reading.

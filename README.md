@@ -179,6 +179,74 @@ violation.
 Rows that are not met yet, budgets of the design that are missed, and parts that are not built
 yet are listed in `signoff/pending` with their reasons. CI prints that list at its end.
 
+## The 0.8 V version
+
+The 0.8 V version, suil_lna_lv, serves a radio whose RF supply comes from a 0.8 V buck
+converter. A cascode cannot keep M1 and M2 both in saturation at 0.72 V, so M1 and MA draw their
+current from vdd through the primary Lp of a transformer, and M2 is a common-gate stage whose
+source returns to vss through the secondary Lsec. Each device then keeps nearly the whole
+supply. The bias mirror, the DAC and the logic run from a second supply, vdd_d (1.08 to
+1.32 V), because M1's replica sits at a VGS of 0.81 V at tt and 0.86 V at ss, above the lowest
+vdd. M1, MA, the DAC, the logic and the coil model are the 1.2 V amplifier's own cells.
+
+```
+ vdd ────────────┬──────────────────┬──────────────────────────────┐
+                 Lp ═k 0.7═ Lsec     Ld ∥ Rq ∥ Ct                   │
+ rfin ─Cin─Lg─┬─gm── M1 ── x1 ─┘    │         │                     │
+              │      MA (drain x1)   x2 ─ M2 ─ d ── Cout ── rfout ──► mixer
+              Cex    Cx1 to vss      │   (common gate, vbc2, Cbc2)
+              s ── Ls ── vss         Lsec returns x2 to vss
+ vdd_d: iref ─► suil_mirror_lv ─► vbm, vbc2, vtop, vbase ─► suil_dac ─► vaux
+ vdd_d: en, code[4:0] ─► suil_ctrl
+```
+
+x1 is padded by Cx1 (about 1.9 pF) so that Lp is 1.6 nH and x1 stays near 40 ohm, and the pair
+(Lsec 2 nH, k 0.7, a Q of 10 each) is tuned together against M2's input. A nearly real x1 took
+away most of the input's real part through M1's gate-drain capacitance, so Ls is 0.55 nH in
+place of 0.15 nH (`doc/notes/lv-input-match.md`). M2 carries about 5.2 mA, twice its peak signal
+current at -29 dBm per tone, with its gate from two fingers of its own RF device
+(`doc/notes/mirror-lv.md`). The aux device's term reaches the output mostly through its gate
+current into the gate node, which turns between the lower and upper IM3 products, so x1 is tuned
+a little above the band and the tank is loaded lightly (Rq about 900 ohm) until both products
+null near one code (`doc/notes/lv-cancellation.md`).
+
+The version is a first cut on the schematic, in its own configuration `signoff/suil_lv.toml`.
+Its rows repeat the specification's with the same limits, and are the design's own, since the
+specification gives the version no table. The same testbenches serve both versions, told the
+top cell by `--top` and the supplies by the corners (vdd_d is a corner parameter).
+
+| Figure, schematic | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Gain, EMF to rfout, 2.44 GHz, worst code (rf) | 19.92 dB | 20.33 dB | 19.42 dB | 19.53 dB | 18.68 dB | at least 16 dB |
+| NF, source referred to 290 K, worst code (rf) | 2.63 dB | 2.15 dB | 3.07 dB | 2.14 dB | 3.02 dB | at most 5 dB, stretch 3.5 dB at tt |
+| Worst S11, 2.40 to 2.48 GHz, worst code (rf) | -11.6 dB | -9.9 dB | -12.0 dB | -12.0 dB | -11.3 dB | at most -8 dB |
+| Supply power, vdd and vdd_d (rf) | 9.14 mW (8.64 + 0.50) | 7.82 mW | 7.78 mW | 10.66 mW | 10.67 mW | at most 10 mW at tt |
+| M1 current, aux off (rf) | 4.85 mA | 4.39 mA | 4.56 mA | 5.11 mA | 5.23 mA | |
+| x1, largest magnitude and angle in the band (x1) | 41.6 ohm, 14.6 deg | 40.2, 6.8 | 43.1, 8.2 | 38.6, 23.6 | 41.0, 24.0 | 50 ohm, 20 deg |
+| Least Rollett K, 0.1 to 20 GHz, every code (stability) | 6.99 | 7.61 | 7.18 | 7.37 | 6.99 | above 1 |
+| Gain after enable and a code step, logic acting (function) | 19.82 dB | 19.87 dB | 19.14 dB | 19.50 dB | 18.80 dB | at least 16 dB |
+| vaux settling, and error left (function) | 625 ns | 1826 ns, 0.36 LSB | 837 ns | 542 ns | 279 ns | 2 us, 0.5 LSB |
+| Least VDS over VDsat, tone on (function) | 299 mV | 135 mV | 119 mV | 401 mV | 397 mV | budget 150 mV at tt, 100 mV |
+| Current from both supplies with en low (function) | 0.06 uA | 0.02 uA | 0.09 uA | 0.05 uA | 2.05 uA | 10 uA |
+
+At tt the two-tone search (8 transients, both levels, centred on code 12 from the configuration)
+gives +3.05 dBm at code 12 on the smaller of the -38 and -32 dBm figures (+3.31 and +3.05 dBm),
+against -3.23 dBm with the aux off, 6.28 dB better, with both neighbours lower (codes 11 and 13,
++1.89 and +2.58 dBm). The aux-off slopes are 3.03 and 2.98. Under mismatch (8 samples at tt)
+the gain runs from 19.83 to 20.03 dB and the supply power from 8.97 to 9.46 mW. The least
+headroom is the main replica feed's at ss_hot. The version's own planted fault writes Lp as
+16 nH for 1.6 nH, and the function row at tt catches it (5.31 dB in a scratch run of the
+patched circuit). These figures come from `signoff run
+signoff/suil_lv.toml` on the schematic, as CI runs it.
+
+Against the 1.2 V amplifier the version gains about 1 dB of gain and loses 0.28 dB of NF at tt
+(2.63 against 2.35 dB extracted), and its improvement over the aux off is smaller (6.28 against
+7.66 dB). Still open, and listed in `signoff/pending`: the model (so the rows that the model
+judges), the drawn core, the two-tone at the four extreme corners and the level sweep, x1's
+angle at the fast corners (24 degrees against 20), the power budget of 9 mW (9.14 mW), and S11's
+budget of -12 dB at tt and -10 dB at the worst corner (-11.6 and -9.9 dB, which the 1.2 V
+amplifier misses too). The datasheet has the version's pins, supplies and power-up order.
+
 ## Set-up and use
 
 You need the machine's `signoff` command, which is the project's sign-off. It is installed on the
@@ -190,7 +258,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | Installs the Python packages, draws the core, then runs the amplifier's rf, stability and function testbenches at tt side by side and prints their figures |
-| `make test` | Installs the Python packages, runs the pytest tests, draws the core, then runs `signoff run` on every configuration in `signoff/` (this is what CI runs) |
+| `make test` | Installs the Python packages, runs the pytest tests, draws the core, then runs `signoff run` on every configuration in `signoff/`, both versions included (this is what CI runs) |
 
 The other targets run outside CI:
 
@@ -210,7 +278,11 @@ The other targets run outside CI:
 | `make aux-mismatch` | MA's current at code 16 over 8 fixed-seed samples, as a shift in codes |
 
 `CORNER=ss_cold make` runs the amplifier at another corner of `signoff/suil.limits.toml`. The
-testbenches that run on the drawn core need `make layout` first.
+testbenches that run on the drawn core need `make layout` first. `make amplifier
+CONFIG=signoff/suil_lv.toml` runs the 0.8 V version's testbenches at tt instead, and CONFIG
+works the same way for `make twotone`, `make corners` and `make levels`, whose runs then go to
+`build/suil_lv/`. `make crossings` and `PYTHONPATH=. python3 benches/blocks/run.py mirror_lv tt`
+run the block checks, the second the 0.8 V version's mirror.
 
 The kit must be under `$PDK_ROOT/ihp-sg13g2` and the stock OpenROAD flow under `$FLOW_HOME`, and
 ngspice, KLayout, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD, Python 3, patch and make must
@@ -232,13 +304,13 @@ be on the path. The Python packages are numpy, scipy, scikit-rf, matplotlib and 
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | One subcircuit a file: suil_rf, suil_mirror, suil_dac, suil_ctrl (generated by the flow), suil_coil and the top level suil_lna |
+| `circuit/` | One subcircuit a file: suil_rf, suil_mirror, suil_dac, suil_ctrl (generated by the flow), suil_coil and the top level suil_lna, and for the 0.8 V version suil_rf_lv, suil_mirror_lv, suil_xfmr and the top level suil_lna_lv |
 | `logic/` | suil_ctrl in SystemVerilog and its Icarus testbench |
 | `flow/` | The stock OpenROAD flow's configuration and constraints, its script and the netlist generator |
 | `layout/` | The klayout.db scripts that draw suil_rf and suil_mirror with the kit's PCells |
-| `benches/` | Testbenches named as the rows of the specification name them, the mixer load, the drawn blocks' own rows and the block checks in `benches/blocks/` |
+| `benches/` | Testbenches named as the rows of the specification name them, each taking its top cell by `--top`, the 0.8 V version's x1 testbench, the mixer load, the drawn blocks' own rows and the block checks in `benches/blocks/` |
 | `suil/` | Measurement code (raw-file reader, two-tone reduction, noise figure, Rollett stability, trim, block-check reductions) and the model (nonlinear-current solver, fits, characterisation, amplifier network) |
-| `signoff/` | The sign-off configurations (the amplifier, and suil_rf and suil_mirror as drawn blocks), the locked limits copied unchanged, and the pending list |
+| `signoff/` | The sign-off configurations (the amplifier, the 0.8 V version with its own limits, and suil_rf and suil_mirror as drawn blocks), the locked limits copied unchanged, and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | The datasheet and its plots and code sweep with their generators (`doc/datasheet/`, `doc/sweep.py`, `doc/curves.py`), the design review table, the design notes, and pictures of the two layouts made by their scripts (`doc/layout/`) |
 
@@ -257,10 +329,13 @@ vss by the geometry's sheet and via resistances. The mirror's PMOS are drawn in 
 at the density of the earlier 12 um ones, so its extraction holds 232 devices in place of 465 and
 each transient of the amplifier runs about 28% faster (`doc/notes/mirror-replica-layout.md`). The layout fault in `tests/faults/` stops the
 core's bus loop one gap short, so the last unit of each row floats, and LVS catches it. One
-circuit fault writes the source coil as 1.5 nH, and the gain row catches it at every corner
-(12.38 to 13.91 dB, CI of 08f9123). Another writes the aux gate's coupling capacitor Cc 2.0 um wide for
-20 um, so MA gets too little of the gate swing to cancel M1, and the model's own row of IIP3
-over the aux off at tt catches it (0.46 dB against 6 dB, CI of 08f9123). A third writes the
+circuit fault writes the source coil as 1.5 nH. The gain row caught it at every corner (12.38
+to 13.91 dB, CI of 08f9123), and it is now aimed at the function row at tt, whose one
+transient costs less CPU time than the rf testbench at five corners (13.31 dB under the fault,
+a scratch run of the patched circuit). Another writes the aux gate's coupling capacitor Cc
+2.0 um wide for 20 um, so MA gets too little of the gate swing to cancel M1, and the model's own
+row of IIP3 over the aux off at tt catches it (0.46 dB against 6 dB, CI of 08f9123). A third
+writes the
 cascode gate's bypass 11.55 um wide for 115.5 um: the model's IIP3 at the best code falls from
 +5.21 to +0.19 dBm at tt and from +0.60 to -2.50 dBm at ss_cold (CI of 08f9123), still above the
 -4 dBm of the IIP3 row that it is aimed at, so it stands in `signoff/pending` as a listed miss;

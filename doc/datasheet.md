@@ -222,6 +222,78 @@ rfout's negative peaks, takes about 1.3 dB more at -26 dBm (a diagnostic run on 
 before, `notes/input-range.md`). At ss_cold's code 27 the figure falls from +3.23 dBm at
 -38 dBm to -1.55 dBm at -29 dBm.
 
+## The 0.8 V version
+
+The 0.8 V version (top cell suil_lna_lv) serves a radio whose RF supply comes from a 0.8 V buck
+converter. At 0.72 V a cascode cannot keep M1 and M2 both in saturation, so each draws its own
+current from vdd and a transformer carries M1's drain current into M2's source. M1, MA, the DAC
+and the logic are those of the 1.2 V amplifier. The version is a first cut on the schematic: its
+core is not drawn yet and it has no model yet.
+
+```
+ vdd ────────────┬──────────────────┬──────────────────────────────┐
+                 Lp ═k 0.7═ Lsec     Ld ∥ Rq ∥ Ct                   │
+ rfin ─Cin─Lg─┬─gm── M1 ── x1 ─┘    │         │                     │
+              │      MA (drain x1)   x2 ─ M2 ─ d ── Cout ── rfout ──► mixer
+              Cex    Cx1 to vss      │   (common gate, vbc2, Cbc2)
+              s ── Ls ── vss         Lsec returns x2 to vss
+ vdd_d: iref ─► suil_mirror_lv ─► vbm, vbc2, vtop, vbase ─► suil_dac ─► vaux
+ vdd_d: en, code[4:0] ─► suil_ctrl
+```
+
+| Pin | Direction | Description |
+|---|---|---|
+| rfin, rfout, iref, en, code0 to code4 | as in the 1.2 V amplifier | en and the code pins are driven from the vdd_d domain |
+| vdd | supply | 0.72 to 0.88 V, feeds M1, MA, M2 and their coils only |
+| vdd_d | supply | 1.08 to 1.32 V, feeds the bias mirror, the DAC and the logic |
+| vss | supply | ground |
+
+The mirror and the DAC need vdd_d because M1's replica sits at a VGS of 0.81 V at tt and 0.86 V
+at ss, above the lowest vdd. Bring vdd_d up before vdd or with it, and hold en low until both
+are inside their ranges. With vdd_d down the bias is off, so M1 and M2 draw no current from
+vdd, but every select is low and vaux is undefined. The function testbench ramps both supplies
+together with en low; the case of vdd up and vdd_d down was not simulated.
+
+M1's drain x1 returns to vdd through the primary Lp (1.6 nH), padded by Cx1 (about 1.9 pF),
+and M2's source x2 returns to vss through the secondary Lsec (2 nH), with k of 0.7. The pair is
+tuned together against M2's input so that x1 stays near 40 ohm, which keeps M1's drain-to-gate
+gain near 1.3, against about 0.4 by hand estimate in the 1.2 V amplifier, whose node x sees
+M2's 1/gm. M2 runs at about
+5.2 mA, twice its peak signal current at -29 dBm per tone, with its gate from two fingers of its
+own device in the mirror.
+
+**What changes in the third-order analysis.** x1 replaces the 1.2 V amplifier's node x. At the
+80 MHz spacing x1 sees little more than Lp's series loss, 2.6 ohm at 18 degrees, where node x
+saw M2's 1/gm of about 13 ohm, so the second-order products at the spacing barely move x1. At
+2f x1 sees 27.7 ohm at -46 degrees, mostly Cx1, where node x saw its resonator's 180 ohm. At the
+tones x1 is near 40 ohm, three times node x, so M1's drain swing and its gate-drain feedback are
+larger: a real x1 took away most of the input's real part, and Ls had to rise from 0.15 to
+0.55 nH to restore it (`notes/lv-input-match.md`). With Ls back in the window that the published
+analysis uses, it again turns A3's phase. What limits the cancellation is a difference between
+the two products: MA's term reaches the output mostly through its gate current into the gate
+node, whose impedance turns by about 30 degrees between 2.32 and 2.56 GHz, so the aux line
+points in different directions for the lower and upper products while the residue does not.
+Tuning x1 a little above the band and loading the tank lightly turn the two residues against
+each other until both null near one code (`notes/lv-cancellation.md`). The figures at x1 are from
+AC runs of the schematic at tt, code 12.
+
+| Figure, schematic, `signoff run signoff/suil_lv.toml` | Min | Typ (tt) | Max | Limit |
+|---|---|---|---|---|
+| Gain, source EMF to rfout, 2.44 GHz, worst code | 18.68 dB (ff_hot) | 19.92 dB | 20.33 dB | at least 16 dB |
+| Noise figure, 2.44 GHz, source at 290 K, worst code | 2.14 dB | 2.63 dB | 3.07 dB (ss_hot) | at most 5 dB |
+| Worst S11, 2.40 to 2.48 GHz, worst code | -12.0 dB | -11.6 dB | -9.9 dB (ss_cold) | at most -8 dB |
+| Supply power over vdd and vdd_d, code 31 | 7.78 mW | 9.14 mW | 10.67 mW (ff_hot) | at most 10 mW at tt |
+| x1's impedance in the band, codes 0 and 31 | | 41.6 ohm, 14.6 deg | 43.1 ohm (ss_hot), 24.0 deg (ff_hot) | design: 50 ohm, 20 deg |
+| Least Rollett K, 0.1 to 20 GHz, every code | 6.99 (ff_hot) | 6.99 | | above 1 |
+| Two-tone IIP3 at the best code (12), smaller of -38 and -32 dBm per tone | | +3.05 dBm | | stretch 0 dBm |
+| Improvement over the aux off | | 6.28 dB | | at least 6 dB at tt |
+| vaux settling after enable or the 31 to 0 step | 279 ns | 625 ns | 1826 ns (ss_cold) | 2 us |
+| Current from both supplies with en low | 0.02 uA | 0.06 uA | 2.05 uA (ff_hot) | 10 uA |
+
+The version's two-tone runs at tt only. Its model is not built yet, so the model's rows and the
+code sweep are not given, and the two-tone at the extreme corners and the level sweep were not
+run.
+
 ## Open items
 
 These stand in `signoff/pending` and CI prints them:
@@ -241,3 +313,7 @@ These stand in `signoff/pending` and CI prints them:
   review's 4 mV, both the price of the wider span.
 - The planted fault that writes the cascode gate's bypass at a tenth is caught by no row, and
   stands as a listed miss.
+- The 0.8 V version has no model and no drawn core yet. Its x1 reads up to 24 degrees from real
+  at the fast corners against the design's 20, its power at tt is 9.14 mW against the design's
+  9 mW, its S11 misses the design's -12 and -10 dB as the 1.2 V amplifier does, and its two-tone
+  was run at tt only.

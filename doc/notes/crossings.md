@@ -27,3 +27,32 @@ range covers the DC cancellation point.
 The aux gate's mismatch was taken by `make aux-mismatch`: MA's current at code 16 over 8
 fixed-seed samples at tt (schematic) is 0.55 codes (1 sigma), with shifts from -1.76 to 0.00
 codes against the run without mismatch.
+
+## Rerun on the bias of 08f9123
+The table above predates the diode stack of the cascode gate, Rdrop of 30 um, Mtop at 4 fingers
+and node x's coil. `make crossings` was run again on the schematic of the same blocks as they
+stand since 08f9123.
+
+| Check | ss_cold | ff_hot_low | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|
+| DAC step, mean | 3.91 mV | 5.67 mV | 3.87 mV | 5.75 mV |
+| DAC full-scale settling to half a step | 198 ns | 16 ns | 198 ns | 13 ns |
+| Mirror: M1 current | 4.71 mA | 5.11 mA | 4.71 mA | 5.22 mA |
+| Mirror: vbc drop | 3.6 mV | 71.9 mV | 3.0 mV | 150.2 mV |
+| Mirror: string ends, vbase and vtop | 0.380, 0.528 V | 0.134, 0.343 V | 0.382, 0.528 V | 0.132, 0.345 V |
+| Mirror: settling of vbm, vbc and vtop after enable | 690 ns | 528 ns | 671 ns | 520 ns |
+| Mirror: supply current with en low | 0.4 nA | 0.066 uA | 0.4 nA | 0.090 uA |
+| Core: gm with the aux off | 26.2 mS | 25.3 mS | 26.2 mS | 27.1 mS |
+| Core: MA gate voltage at the DC third-order null | 386 mV | 147 mV | 386 mV | 141 mV |
+
+The DAC check still feeds the aux replicas with its own ideal 4 and 46 uA, so its step is the
+string's at those currents and not the mirror's wider span. Every block works at every
+crossing. At ff, 85 C and 1.08 V the cascode gate drops 71.9 mV, between tt's 53 mV and
+ff_hot's 130 mV, so M2 keeps less room there than at ff_hot. The function testbench at that
+crossing is below.
+
+The function testbench at ff, 85 C and 1.08 V on the extracted core (`signoff sim
+signoff/suil.toml function --corner ff_hot --at vdd=1.08`) gives 17.59 dB of gain, 357 ns of
+settling and 0.70 uA with en low. With the -26 dBm tone on, M2 keeps 109 mV of VDS over VDsat,
+M1 128 mV, the replica feed 217 mV and the DAC top 604 mV, so every device keeps the 100 mV
+budget at this crossing, with M2 the closest, as expected from its smaller gate drop.
