@@ -15,15 +15,15 @@ ROOT = Path(__file__).resolve().parents[1]
 VOLTS = {"SIGNOFF_VDD": "0.8", "SIGNOFF_VDD_D": "1.2"}
 
 
-def load_function():
-    spec = importlib.util.spec_from_file_location("function_bench",
-                                                  ROOT / "benches" / "function.py")
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench",
+                                                  ROOT / "benches" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-function = load_function()
+function = load_bench("function")
 
 
 @pytest.fixture
@@ -284,16 +284,8 @@ def test_function_figure_that_is_not_read_fails(case, message):
     print(f"{case}: refused")
 
 
-def load_twotone():
-    spec = importlib.util.spec_from_file_location("twotone_bench",
-                                                  ROOT / "benches" / "twotone.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_twotone_centre_is_taken_out_of_the_arguments():
-    twotone = load_twotone()
+    twotone = load_bench("twotone")
     assert twotone.centre_argument(["--top", "suil_lna_lv", "--centre", "12"]) == (
         12, ["--top", "suil_lna_lv"])
     assert twotone.centre_argument(["--top", "suil_lna"]) == (None, ["--top", "suil_lna"])
@@ -302,6 +294,6 @@ def test_twotone_centre_is_taken_out_of_the_arguments():
 @pytest.mark.parametrize("words", [["--centre"], ["--centre", "0"], ["--centre", "32"],
                                    ["--centre", "twelve"]])
 def test_twotone_centre_outside_the_codes_fails(words):
-    twotone = load_twotone()
+    twotone = load_bench("twotone")
     with pytest.raises(BenchError, match="--centre takes a code from 1 to 31"):
         twotone.centre_argument(["--top", "suil_lna_lv"] + words)
