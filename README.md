@@ -233,16 +233,19 @@ At tt the two-tone search (8 transients, both levels, centred on code 12 from th
 gives +3.05 dBm at code 12 on the smaller of the -38 and -32 dBm figures (+3.31 and +3.05 dBm),
 against -3.23 dBm with the aux off, 6.28 dB better, with both neighbours lower (codes 11 and 13,
 +1.89 and +2.58 dBm). The aux-off slopes are 3.03 and 2.98. Under mismatch (8 samples at tt)
-the gain runs from 19.83 to 20.03 dB and the supply power from 8.97 to 9.46 mW. The least
+the gain runs from 19.83 to 20.03 dB and the supply power from 8.97 to 9.45 mW. The least
 headroom is the main replica feed's at ss_hot. The version's own planted fault writes Lp as
 16 nH for 1.6 nH, and the function row at tt catches it (5.31 dB in a scratch run of the
 patched circuit). These figures come from `signoff run
-signoff/suil_lv.toml` on the schematic, as CI runs it.
+signoff/suil_lv.toml` in the CI run of 2784293, on the schematic.
 
 Against the 1.2 V amplifier the version gains about 1 dB of gain and loses 0.28 dB of NF at tt
 (2.63 against 2.35 dB extracted), and its improvement over the aux off is smaller (6.28 against
-7.66 dB). Still open, and listed in `signoff/pending`: the model (so the rows that the model
-judges), the drawn core, the two-tone at the four extreme corners and the level sweep, x1's
+7.66 dB). At the extreme corners (`make corners CONFIG=signoff/suil_lv.toml`, schematic) the
+version gains only 1.75 dB (ss_cold), 4.33 dB (ss_hot), 3.71 dB (ff_cold) and 1.10 dB (ff_hot)
+over the aux off, against 4.5 to 6.1 dB for the 1.2 V amplifier (`doc/notes/lv-cancellation.md`).
+Still open, and listed in `signoff/pending`: the model (so the rows that the model
+judges), the drawn core, the cancellation away from tt, the level sweep, x1's
 angle at the fast corners (24 degrees against 20), the power budget of 9 mW (9.14 mW), and S11's
 budget of -12 dB at tt and -10 dB at the worst corner (-11.6 and -9.9 dB, which the 1.2 V
 amplifier misses too). The datasheet has the version's pins, supplies and power-up order.
@@ -345,45 +348,41 @@ logic testbench catches it.
 
 ## Testbenches and CPU time
 
-Measured in one run of `.ci/run` on commit 2d9235f, in a fresh clone with an empty HOME on
-8 cores with nothing else running, with the drawn leaves extracted. Every ngspice run uses one
-thread. The CPU figures are those that each command testbench prints for its own ngspice runs,
-so they grow when the cores are shared; the wall times of function, flow, twotone and agreement
-are read from the times of their files in `build/signoff/suil/spec`.
+Measured in one run of `.ci/run` on commit 2784293, in a fresh clone with an empty HOME and
+`CI=true`, on 8 cores with nothing else running, under `/usr/bin/time`. The whole run took
+9537 s of CPU (8981 s user and 556 s sys), that is 159 CPU-minutes for both versions together,
+against the 200 CPU-minutes that a later machine of 2 cores allows, and 1531 s (25 min 31 s) of
+wall time. Every ngspice run uses one thread. The CPU figures below are those that each command
+testbench prints for its own ngspice runs, so they grow when the cores are shared.
 
-| Work | Runs | CPU each | In all |
-|---|---|---|---|
-| rf (trim sweep, AC and .noise at all 32 codes, two idle transients) | 13 | 78 to 180 s | 1487 s of CPU |
-| stability (S-parameters at all 32 codes) | 5 | 21 to 65 s | 212 s of CPU |
-| function (5.34 us transient of the whole circuit from a supply ramp) | 5 | not printed by the deck | 236 to 275 s of wall time each |
-| model (operating points, admittances, DC sweeps, capacitances and noise, then the model) | 13 | 77 to 84 s | 1046 s of CPU |
-| agreement (the model, then one two-tone transient) | 1 | 256 s | 382 s of wall time |
-| twotone (the model, then 10 transients in two rounds about the model's best code) | 1 | 2040 s | 803 s of wall time, the longest path |
-| logic (Icarus testbench and reset test) and flow (stock OpenROAD flow, 2 cores) | 2 | | 56 s of wall time for the flow |
-| planted faults (whole-circuit gain at every corner, model IIP3 at every corner twice, logic) | 4 | | 301 s of wall time, run side by side |
-| suil_rf and suil_mirror (DRC, LVS, extraction, own rows, layout fault) | 2 | | under 30 s of wall time |
-| pytest (188 tests) | 1 | | 13.2 s |
+| Work | 1.2 V amplifier, extracted core | 0.8 V version, schematic |
+|---|---|---|
+| rf (trim sweep, AC and .noise at all 32 codes, idle transients), 5 corners and 8 samples | 1448 s (75 to 242 s a run) | 520 s (27 to 85 s a run) |
+| stability (S-parameters at all 32 codes), 5 corners | 302 s | 116 s |
+| function (5.34 us transient of the whole circuit from a supply ramp), 5 corners | 1134 s | 368 s |
+| x1 (x1's impedance in the band at codes 0 and 31), 5 corners | | 20 s |
+| model (characterisation, then the model), 5 corners and 8 samples | 1125 s | not built |
+| agreement (the model, then one two-tone transient) | 339 s | not built |
+| twotone at tt (10 transients after the model; 8 for the version, centred on code 12) | 2468 s | 703 s |
+| specification check, wall time | 915 s | 250 s |
+| planted faults, wall time | 258 s (4 faults, one a listed miss) | 57 s (1 fault) |
 
-The amplifier's specification check took 873 s of wall time and its faults 301 s. All of
-`.ci/run` took 22 min 44 s of wall time (1364 s from the README's first command to the end of
-`make test`), ending in SIGNOFF OPEN for the amplifier (its only open item is the planted
-cascode-bypass fault that no row catches, a listed miss in `signoff/pending`) and SIGNOFF PASS
-for both drawn blocks. Two changes brought it under CI's aim of 25 minutes from the 47 min 40 s
-of commit f623167: the mirror's PMOS in fingers of 48 um, which halved the extracted mirror's
-devices, and the two-tone transient's trapezoidal integration at a 4 ps step, which reads within
-0.02 dB of the earlier gear at 2 ps (`doc/notes/twotone-convergence.md`). Together they took
-CI's code-13 deck from 436 s to 151 s with six other runs beside it, and in this CI run the ten
-transients of the search took about 196 s of CPU each. The sign-off starts the
-two-tone search after the rf and stability testbenches, and the search still runs two rounds
-while the model's best code lies above the two-tone's at tt. A later run on commit 884c2d9, whose
-search runs every code at both levels (12 transients at tt, code 13, 6.32 dB over the aux off),
-took 21 min 50 s (826 s in the specification check, 308 s in the faults) and ended the same way;
-the sign-off notes the levels testbench as not run, because no row reads it. Revisions on the
-kit's plain MOS model took 19 to 22 minutes. The run on commit 08f9123, which resonates node x
-and widens the DAC's span, passed the same way (spec 25 of 25, faults 3 of 4 with the listed
-miss, both drawn blocks signed off) in 2639 s of wall time, but with `make levels` and `make
-curves` running beside it on the same cores, so that time is not a measure of CI alone. A run on
-commit 4fdda88 with nothing else running passed the same way in 1638 s (27 min 18 s; 1022 s in
-the specification check, 399 s in the faults), over the aim of 25 minutes, which stands in
-`signoff/pending` as ci-time.
+The drawn blocks' DRC, LVS, extraction, own rows and layout fault took under 30 s of wall time,
+and pytest (222 tests) 22 s. The run ended in SIGNOFF OPEN for the amplifier (its only open item
+is the planted cascode-bypass fault that no row catches, a listed miss in `signoff/pending`),
+SIGNOFF OPEN for the 0.8 V version (the three rows that its model would judge and x1's angle at
+the fast corners, all in `signoff/pending`) and SIGNOFF PASS for both drawn blocks. The commit
+after it, 7ed33dc, only merges two test helpers; pytest passed on it, and CI was not run again.
 
+Four changes kept both versions inside the CPU budget, where the amplifier alone took 188
+CPU-minutes on commit 68edd79. CI runs the README's test command alone, because the main job's
+testbenches at tt repeated what the sign-off runs. The rf testbench leaves .noise and the aux-off
+idle run out of a mismatch sample, because only the gain and power rows read samples and code 31
+always draws the most. The two-tone search steps one code at a time, so at tt it ran 10
+transients in place of 12 with the same best code and figures. The source coil fault and the
+version's transformer fault are aimed at the function row at tt, one transient in place of the
+rf testbench at five corners. Every row, corner and fault stays as it was. Earlier revisions
+are recorded in the git history: on commit 4fdda88 the amplifier alone took 27 min 18 s of wall
+time, and two changes had brought it from the 47 min 40 s of commit f623167 (the mirror's PMOS
+in fingers of 48 um, and the two-tone transient's trapezoidal integration at a 4 ps step,
+`doc/notes/twotone-convergence.md`).

@@ -277,7 +277,7 @@ Tuning x1 a little above the band and loading the tank lightly turn the two resi
 each other until both null near one code (`notes/lv-cancellation.md`). The figures at x1 are from
 AC runs of the schematic at tt, code 12.
 
-| Figure, schematic, `signoff run signoff/suil_lv.toml` | Min | Typ (tt) | Max | Limit |
+| Figure, schematic, CI run of 2784293 | Min | Typ (tt) | Max | Limit |
 |---|---|---|---|---|
 | Gain, source EMF to rfout, 2.44 GHz, worst code | 18.68 dB (ff_hot) | 19.92 dB | 20.33 dB | at least 16 dB |
 | Noise figure, 2.44 GHz, source at 290 K, worst code | 2.14 dB | 2.63 dB | 3.07 dB (ss_hot) | at most 5 dB |
@@ -290,9 +290,11 @@ AC runs of the schematic at tt, code 12.
 | vaux settling after enable or the 31 to 0 step | 279 ns | 625 ns | 1826 ns (ss_cold) | 2 us |
 | Current from both supplies with en low | 0.02 uA | 0.06 uA | 2.05 uA (ff_hot) | 10 uA |
 
-The version's two-tone runs at tt only. Its model is not built yet, so the model's rows and the
-code sweep are not given, and the two-tone at the extreme corners and the level sweep were not
-run.
+The version's two-tone at the extreme corners (`make corners CONFIG=signoff/suil_lv.toml`,
+schematic) gives 1.75 dB over the aux off at ss_cold (code 8), 4.33 dB at ss_hot (code 10),
+3.71 dB at ff_cold (code 8) and 1.10 dB at ff_hot (code 12), so the cancellation holds at tt
+alone for now. Its model is not built yet, so the model's rows and the code sweep are not
+given, and the level sweep was not run.
 
 ## Open items
 
@@ -315,5 +317,5 @@ These stand in `signoff/pending` and CI prints them:
   stands as a listed miss.
 - The 0.8 V version has no model and no drawn core yet. Its x1 reads up to 24 degrees from real
   at the fast corners against the design's 20, its power at tt is 9.14 mW against the design's
-  9 mW, its S11 misses the design's -12 and -10 dB as the 1.2 V amplifier does, and its two-tone
-  was run at tt only.
+  9 mW, its S11 misses the design's -12 and -10 dB as the 1.2 V amplifier does, and its
+  cancellation reaches the design's 6 dB at tt only.

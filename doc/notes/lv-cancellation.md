@@ -55,3 +55,27 @@ The built tuning holds x1 within 16 degrees of real at tt and the slow corners, 
 to 24 degrees at the fast corners, over the design's 20. A larger Cx1, which turns x1 back
 towards real, cut the improvement, so the angle stands in `signoff/pending`. The improvement
 is short of the design's 8 dB at tt. The two-tone search in CI gives the built circuit's figure.
+
+## At the extreme corners
+`make corners CONFIG=signoff/suil_lv.toml` ran the two-tone search at the four extreme corners
+on the built circuit (commit 2784293, schematic), each centred on code 12 and limited to 14
+transients. The target reports a failure at every corner, because `signoff sim` also judges
+the rows meant for tt there (iip3_gain at 6 dB), and the figures below are those that each
+search printed.
+
+| Corner | Best code | IIP3 at -38 and -32 dBm per tone | Aux off, smaller | Improvement | Search |
+|---|---|---|---|---|---|
+| tt (CI) | 12 | +3.31, +3.05 dBm | -3.23 dBm | 6.28 dB | both neighbours lower |
+| ss_cold | 8 | -1.14, -1.51 dBm | -3.26 dBm | 1.75 dB | stopped at 14 transients, still rising towards code 7 |
+| ss_hot | 10 | +2.57, +2.18 dBm | -2.15 dBm | 4.33 dB | both neighbours lower |
+| ff_cold | 8 | +0.37, +0.37 dBm | -3.34 dBm | 3.71 dB | stopped at 14 transients, still rising towards code 7 |
+| ff_hot | 12 | -0.11, -3.44 dBm | -4.54 dBm | 1.10 dB | both neighbours lower |
+
+Away from tt the version cancels far less than the 1.2 V amplifier, whose improvements at the
+same corners are 4.5 to 6.1 dB. At both cold corners the best code lies below 8, so the search
+from code 12 did not reach it. At ff_hot the -32 dBm figure falls 3.3 dB under the -38 dBm one,
+and with the aux off the upper product's slope is 3.40, so the amplifier's own large-signal
+behaviour already shows at -32 dBm there. At ss_cold the upper product's slope with the aux off
+reads -0.02 between the two levels, which means that product sits near a null of its own at
+code 0; it was not traced further. The cause of the narrow cancellation over corners, whether
+the gate node's turn between the products or x1's tuning, is not found yet.
