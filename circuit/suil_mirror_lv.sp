@@ -64,10 +64,11 @@ XMtop vtop vtop vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 * therefore taken from a tap at 1/1.092 of vbc2, which gives M2's gate 9.2% more than the
 * replica's VGS. That excess grows with VT and with the cold corners' gm/ID. It makes up the
 * source lift at ss, and it shrinks at ff, where M2's high VDS already adds current. M2 then
-* stays within 92 to 107% of its tt current. The feed's 34 fingers give 138 uA, of which the tap
-* takes 7 uA and each finger 66 uA, so M2 carries 5.19 mA at tt. Two fingers in place of one cut
-* M2's mismatch sigma at tt from 5.2% to 3.3% for 66 uA more from vdd_d.
-XPfeed2 vbc2 pbias vdd vdd sg13_lv_pmos w=1632u l=1u ng=34
+* stays within 92 to 108% of its tt current. The feed's 32 fingers give 130 uA, of which the tap
+* takes 7 uA and each finger 62 uA, so M2 carries 4.93 mA at tt, about twice its peak signal
+* current at -29 dBm per tone, and the version stays inside its 9 mW. Two fingers in place of one
+* cut M2's mismatch sigma at tt from 5.2% to 3.3% for 66 uA more from vdd_d.
+XPfeed2 vbc2 pbias vdd vdd sg13_lv_pmos w=1536u l=1u ng=32
 XMreplica2_west vbc2 vbc2_tap vss vss sg13_lv_nmos w=10u l=0.13u ng=1 rfmode=1
 XMreplica2_east vbc2 vbc2_tap vss vss sg13_lv_nmos w=10u l=0.13u ng=1 rfmode=1
 XNvbc2_clamp vbc2 bias_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
