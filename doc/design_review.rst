@@ -324,9 +324,9 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - serious
      - The 0.8 V version's mirror, DAC and logic run from vdd_d (1.08 to 1.32 V), and only M1, MA,
        M2 and their coils draw from vdd. The power-up order is in the datasheet.
-     - function of suil_lv at every corner (CI of 2784293): vaux settles in 279 to 1826 ns with
-       at most 0.36 LSB left (ss_cold), every device and mirror leg keeps 119 mV or more with the
-       tone on (ss_hot, the main feed), and both supplies together draw at most 2.05 uA with en
+     - function of suil_lv at every corner (CI of 90a3fc0): vaux settles in 277 to 1815 ns with
+       at most 0.34 LSB left (ss_cold), every device and mirror leg keeps 119 mV or more with the
+       tone on (ss_hot, the main feed), and both supplies together draw at most 2.04 uA with en
        low (ff_hot).
        doc/notes/mirror-lv.md gives each leg at the corners and crossings.
    * - 32
@@ -337,23 +337,23 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
        together against M2's input. A nearly real x1 still took the input's real part to about
        10 ohm, so Ls went to 0.55 nH (doc/notes/lv-input-match.md).
      - The x1 testbench at every corner in CI, with rows of the version's own (at most 50 ohm and
-       within 20 degrees of real from 2.40 to 2.48 GHz at codes 0 and 31): 38.6 to 43.1 ohm, and
-       6.8 to 14.6 degrees at tt and the slow corners but 23.6 and 24.0 degrees at the fast ones,
-       listed in signoff/pending; drain over gate-source swing 1.11 to 1.20. s11 and stability
-       rows of suil_lv: worst S11 -9.9 dB (ss_cold), least K 6.99.
+       within 20 degrees of real from 2.40 to 2.48 GHz at codes 0 and 31, CI of 90a3fc0): 38.7 to
+       43.4 ohm, and 6.3 to 14.1 degrees at tt and the slow corners but 23.1 and 23.5 degrees at
+       the fast ones, listed in signoff/pending; drain over gate-source swing 1.12 to 1.21. s11
+       and stability rows of suil_lv: worst S11 -9.8 dB (ss_cold), least K 7.05.
    * - 33
      - 5 mA in M1 and 2.5 mA in M2 at 0.8 V already take 6 mW, so 6 mW cannot hold both branches.
      - moderate
      - Superseded by finding 37: M2 carries about 5 mA and the budget is 9 mW over both supplies.
-     - The power row of suil_lv sums vdd and vdd_d: 9.14 mW at tt (8.64 and 0.50 mW), over the
-       9 mW budget and inside the 10 mW row; listed in signoff/pending as lv-power.
+     - The power row of suil_lv sums vdd and vdd_d: 8.95 mW at tt (8.46 and 0.49 mW, CI of
+       90a3fc0), inside the 9 mW budget, with M2's feed at 32 fingers (9.14 mW at 34 fingers).
    * - 34
      - The NF budget of 3.5 dB at tt lies below what the shared input network already gives on
        the RF device model.
      - moderate
      - NF at most 0.3 dB above the 1.2 V amplifier's at tt, at most 4.5 dB at the worst corner.
-     - rf of suil_lv in CI: 2.63 dB at tt against the 1.2 V amplifier's 2.35 dB (extracted),
-       3.07 dB at ss_hot.
+     - rf of suil_lv in CI (90a3fc0): 2.63 dB at tt against the 1.2 V amplifier's 2.35 dB
+       (extracted), 3.07 dB at ss_hot.
    * - 35
      - The version's rows left out the model's IIP3 at the worst corner and its agreement with
        the two-tone at tt.
@@ -364,11 +364,12 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
    * - 37
      - 2.5 mA in M2 cannot carry M1's signal current at -29 dBm per tone, about 2.5 mA peak.
      - serious
-     - M2 is biased near 5.2 mA at tt from two fingers of its own RF device, whose gate is tapped
-       at 1/1.092 of vbc2 so that M2 holds 92 to 108% of it over the corners.
-     - Mirror block check: M2 4.83 to 5.56 mA at the corners, sigma 3.3% over 8 samples. The
-       version's two-tone at both levels in CI: 6.28 dB over the aux off at tt, code 12. The
-       level sweep was not run for the version.
+     - M2 is biased near 4.9 mA at tt, about twice its peak signal current at -29 dBm per tone by
+       hand estimate, from two fingers of its own RF device, whose gate is tapped at 1/1.092 of
+       vbc2 so that M2 holds 92 to 108% of it over the corners.
+     - Mirror block check: M2 4.56 to 5.26 mA at the corners, sigma 3.3% over 8 samples (with the
+       earlier 34-finger feed). The version's two-tone at both levels in CI: 6.51 dB over the aux
+       off at tt, code 13. The level sweep was not run for the version.
    * - 38
      - An 80 ohm x1 raises M1's Miller factor to about 3.2 and detunes the reused input network
        (S11 near -5.7 dB at 2.48 GHz).
@@ -390,7 +391,7 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - moderate
      - A budget that both versions miss is listed with both figures, and the version's attempts go
        to what the transformer changes.
-     - signoff/pending, rows starting lv- (power, S11, cancellation, the mirror's base replica,
+     - signoff/pending, rows starting lv- (S11, cancellation, the mirror's base replica,
        the level sweep) with both versions' figures where both miss.
    * - 41
      - The 1.2 V mirror's 58 feed fingers would run M1 about 11% over at the 0.8 V version's drain

@@ -203,7 +203,7 @@ vdd. M1, MA, the DAC, the logic and the coil model are the 1.2 V amplifier's own
 x1 is padded by Cx1 (about 1.9 pF) so that Lp is 1.6 nH and x1 stays near 40 ohm, and the pair
 (Lsec 2 nH, k 0.7, a Q of 10 each) is tuned together against M2's input. A nearly real x1 took
 away most of the input's real part through M1's gate-drain capacitance, so Ls is 0.55 nH in
-place of 0.15 nH (`doc/notes/lv-input-match.md`). M2 carries about 5.2 mA, twice its peak signal
+place of 0.15 nH (`doc/notes/lv-input-match.md`). M2 carries about 4.9 mA, about twice its peak signal
 current at -29 dBm per tone, with its gate from two fingers of its own RF device
 (`doc/notes/mirror-lv.md`). The aux device's term reaches the output mostly through its gate
 current into the gate node, which turns between the lower and upper IM3 products, so x1 is tuned
@@ -217,38 +217,39 @@ top cell by `--top` and the supplies by the corners (vdd_d is a corner parameter
 
 | Figure, schematic | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Gain, EMF to rfout, 2.44 GHz, worst code (rf) | 19.92 dB | 20.33 dB | 19.42 dB | 19.53 dB | 18.68 dB | at least 16 dB |
-| NF, source referred to 290 K, worst code (rf) | 2.63 dB | 2.15 dB | 3.07 dB | 2.14 dB | 3.02 dB | at most 5 dB, stretch 3.5 dB at tt |
-| Worst S11, 2.40 to 2.48 GHz, worst code (rf) | -11.6 dB | -9.9 dB | -12.0 dB | -12.0 dB | -11.3 dB | at most -8 dB |
-| Supply power, vdd and vdd_d (rf) | 9.14 mW (8.64 + 0.50) | 7.82 mW | 7.78 mW | 10.66 mW | 10.67 mW | at most 10 mW at tt |
+| Gain, EMF to rfout, 2.44 GHz, worst code (rf) | 19.88 dB | 20.28 dB | 19.37 dB | 19.48 dB | 18.65 dB | at least 16 dB |
+| NF, source referred to 290 K, worst code (rf) | 2.63 dB | 2.16 dB | 3.07 dB | 2.14 dB | 3.02 dB | at most 5 dB, stretch 3.5 dB at tt |
+| Worst S11, 2.40 to 2.48 GHz, worst code (rf) | -11.5 dB | -9.8 dB | -11.9 dB | -11.9 dB | -11.4 dB | at most -8 dB |
+| Supply power, vdd and vdd_d (rf) | 8.95 mW (8.46 + 0.49) | 7.65 mW | 7.64 mW | 10.44 mW | 10.44 mW | at most 10 mW at tt |
 | M1 current, aux off (rf) | 4.85 mA | 4.39 mA | 4.56 mA | 5.11 mA | 5.23 mA | |
-| x1, largest magnitude and angle in the band (x1) | 41.6 ohm, 14.6 deg | 40.2, 6.8 | 43.1, 8.2 | 38.6, 23.6 | 41.0, 24.0 | 50 ohm, 20 deg |
-| Least Rollett K, 0.1 to 20 GHz, every code (stability) | 6.99 | 7.61 | 7.18 | 7.37 | 6.99 | above 1 |
-| Gain after enable and a code step, logic acting (function) | 19.82 dB | 19.87 dB | 19.14 dB | 19.50 dB | 18.80 dB | at least 16 dB |
-| vaux settling, and error left (function) | 625 ns | 1826 ns, 0.36 LSB | 837 ns | 542 ns | 279 ns | 2 us, 0.5 LSB |
-| Least VDS over VDsat, tone on (function) | 299 mV | 135 mV | 119 mV | 401 mV | 397 mV | budget 150 mV at tt, 100 mV |
-| Current from both supplies with en low (function) | 0.06 uA | 0.02 uA | 0.09 uA | 0.05 uA | 2.05 uA | 10 uA |
+| x1, largest magnitude and angle in the band (x1) | 41.8 ohm, 14.1 deg | 40.4, 6.3 | 43.4, 8.6 | 38.7, 23.1 | 41.2, 23.5 | 50 ohm, 20 deg |
+| Least Rollett K, 0.1 to 20 GHz, every code (stability) | 7.05 | 7.70 | 7.26 | 7.45 | 7.07 | above 1 |
+| Gain after enable and a code step, logic acting (function) | 19.78 dB | 19.81 dB | 19.10 dB | 19.47 dB | 18.77 dB | at least 16 dB |
+| vaux settling, and error left (function) | 618 ns | 1815 ns, 0.34 LSB | 827 ns | 535 ns | 277 ns | 2 us, 0.5 LSB |
+| Least VDS over VDsat, tone on (function) | 299 mV | 135 mV | 119 mV | 406 mV | 402 mV | budget 150 mV at tt, 100 mV |
+| Current from both supplies with en low (function) | 0.06 uA | 0.02 uA | 0.09 uA | 0.05 uA | 2.04 uA | 10 uA |
 
-At tt the two-tone search (8 transients, both levels, centred on code 12 from the configuration)
-gives +3.05 dBm at code 12 on the smaller of the -38 and -32 dBm figures (+3.31 and +3.05 dBm),
-against -3.23 dBm with the aux off, 6.28 dB better, with both neighbours lower (codes 11 and 13,
-+1.89 and +2.58 dBm). The aux-off slopes are 3.03 and 2.98. Under mismatch (8 samples at tt)
-the gain runs from 19.83 to 20.03 dB and the supply power from 8.97 to 9.45 mW. The least
+At tt the two-tone search (8 transients, both levels, centred on code 13 from the configuration)
+gives +3.25 dBm at code 13 on the smaller of the -38 and -32 dBm figures (+3.60 and +3.25 dBm),
+against -3.25 dBm with the aux off, 6.51 dB better, with both neighbours lower (codes 12 and 14,
++2.80 and +2.28 dBm). The aux-off slopes are 3.03 and 2.98. Under mismatch (8 samples at tt)
+the gain runs from 19.79 to 19.99 dB and the supply power from 8.77 to 9.24 mW. The least
 headroom is the main replica feed's at ss_hot. The version's own planted fault writes Lp as
 16 nH for 1.6 nH, and the function row at tt catches it (5.31 dB in a scratch run of the
-patched circuit). These figures come from `signoff run
-signoff/suil_lv.toml` in the CI run of 2784293, on the schematic.
+patched circuit). These figures come from `signoff run signoff/suil_lv.toml` in the CI run of
+90a3fc0, on the schematic.
 
-Against the 1.2 V amplifier the version gains about 1 dB of gain and loses 0.28 dB of NF at tt
-(2.63 against 2.35 dB extracted), and its improvement over the aux off is smaller (6.28 against
-7.66 dB). At the extreme corners (`make corners CONFIG=signoff/suil_lv.toml`, schematic) the
-version gains only 1.75 dB (ss_cold), 4.33 dB (ss_hot), 3.71 dB (ff_cold) and 1.10 dB (ff_hot)
-over the aux off, against 4.5 to 6.1 dB for the 1.2 V amplifier (`doc/notes/lv-cancellation.md`).
-Still open, and listed in `signoff/pending`: the model (so the rows that the model
-judges), the drawn core, the cancellation away from tt, the level sweep, x1's
-angle at the fast corners (24 degrees against 20), the power budget of 9 mW (9.14 mW), and S11's
-budget of -12 dB at tt and -10 dB at the worst corner (-11.6 and -9.9 dB, which the 1.2 V
-amplifier misses too). The datasheet has the version's pins, supplies and power-up order.
+Against the 1.2 V amplifier the version gains about 0.9 dB of gain and loses 0.27 dB of NF at
+tt (2.63 against 2.35 dB extracted), and its improvement over the aux off is smaller (6.51
+against 7.66 dB). At the extreme corners (`make corners CONFIG=signoff/suil_lv.toml` on 2784293,
+schematic, with M2's feed at 34 fingers) the version gained only 1.75 dB (ss_cold), 4.33 dB
+(ss_hot), 3.71 dB (ff_cold) and 1.10 dB (ff_hot) over the aux off, against 4.5 to 6.1 dB for
+the 1.2 V amplifier (`doc/notes/lv-cancellation.md`). Still open, and listed in
+`signoff/pending`: the model (so the rows that the model judges), the drawn core, the
+cancellation away from tt, the level sweep, x1's angle at the fast corners (23.5 degrees against
+20), and S11's budget of -12 dB at tt and -10 dB at the worst corner (-11.5 and -9.8 dB, which
+the 1.2 V amplifier misses too). The datasheet has the version's pins, supplies and power-up
+order.
 
 ## Set-up and use
 
@@ -348,31 +349,32 @@ logic testbench catches it.
 
 ## Testbenches and CPU time
 
-Measured in one run of `.ci/run` on commit 2784293, in a fresh clone with an empty HOME and
+Measured in one run of `.ci/run` on commit 90a3fc0, in a fresh clone with an empty HOME and
 `CI=true`, on 8 cores with nothing else running, under `/usr/bin/time`. The whole run took
-9537 s of CPU (8981 s user and 556 s sys), that is 159 CPU-minutes for both versions together,
-against the 200 CPU-minutes that a later machine of 2 cores allows, and 1531 s (25 min 31 s) of
-wall time. Every ngspice run uses one thread. The CPU figures below are those that each command
+10423 s of CPU (9834 s user and 590 s sys), that is 174 CPU-minutes for both versions together,
+against the 200 CPU-minutes that a later machine of 2 cores allows, and 1670 s (27 min 50 s) of
+wall time. The run before it, on 2784293 with M2's feed at 34 fingers, took 159 CPU-minutes and
+25 min 31 s, so the figure moves by about a tenth from run to run with how the sign-off shares
+the cores. Every ngspice run uses one thread. The CPU figures below are those that each command
 testbench prints for its own ngspice runs, so they grow when the cores are shared.
 
 | Work | 1.2 V amplifier, extracted core | 0.8 V version, schematic |
 |---|---|---|
-| rf (trim sweep, AC and .noise at all 32 codes, idle transients), 5 corners and 8 samples | 1448 s (75 to 242 s a run) | 520 s (27 to 85 s a run) |
-| stability (S-parameters at all 32 codes), 5 corners | 302 s | 116 s |
-| function (5.34 us transient of the whole circuit from a supply ramp), 5 corners | 1134 s | 368 s |
-| x1 (x1's impedance in the band at codes 0 and 31), 5 corners | | 20 s |
-| model (characterisation, then the model), 5 corners and 8 samples | 1125 s | not built |
-| agreement (the model, then one two-tone transient) | 339 s | not built |
-| twotone at tt (10 transients after the model; 8 for the version, centred on code 12) | 2468 s | 703 s |
-| specification check, wall time | 915 s | 250 s |
-| planted faults, wall time | 258 s (4 faults, one a listed miss) | 57 s (1 fault) |
+| rf (trim sweep, AC and .noise at all 32 codes, idle transients), 5 corners and 8 samples | 1493 s (77 to 255 s a run) | 648 s (28 to 116 s a run) |
+| stability (S-parameters at all 32 codes), 5 corners | 290 s | 128 s |
+| function (5.34 us transient of the whole circuit from a supply ramp), 5 corners | 1130 s | 575 s |
+| x1 (x1's impedance in the band at codes 0 and 31), 5 corners | | 25 s |
+| model (characterisation, then the model), 5 corners and 8 samples | 1179 s | not built |
+| agreement (the model, then one two-tone transient) | 337 s | not built |
+| twotone at tt (10 transients after the model; 8 for the version, centred on code 13) | 2480 s | 1049 s |
+| specification check, wall time | 918 s | 345 s |
+| planted faults, wall time | 275 s (4 faults, one a listed miss) | 75 s (1 fault) |
 
-The drawn blocks' DRC, LVS, extraction, own rows and layout fault took under 30 s of wall time,
+The drawn blocks' DRC, LVS, extraction, own rows and layout fault took under 40 s of wall time,
 and pytest (222 tests) 22 s. The run ended in SIGNOFF OPEN for the amplifier (its only open item
 is the planted cascode-bypass fault that no row catches, a listed miss in `signoff/pending`),
 SIGNOFF OPEN for the 0.8 V version (the three rows that its model would judge and x1's angle at
-the fast corners, all in `signoff/pending`) and SIGNOFF PASS for both drawn blocks. The commit
-after it, 7ed33dc, only merges two test helpers; pytest passed on it, and CI was not run again.
+the fast corners, all in `signoff/pending`) and SIGNOFF PASS for both drawn blocks.
 
 Four changes kept both versions inside the CPU budget, where the amplifier alone took 188
 CPU-minutes on commit 68edd79. CI runs the README's test command alone, because the main job's

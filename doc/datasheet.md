@@ -259,7 +259,7 @@ and M2's source x2 returns to vss through the secondary Lsec (2 nH), with k of 0
 tuned together against M2's input so that x1 stays near 40 ohm, which keeps M1's drain-to-gate
 gain near 1.3, against about 0.4 by hand estimate in the 1.2 V amplifier, whose node x sees
 M2's 1/gm. M2 runs at about
-5.2 mA, twice its peak signal current at -29 dBm per tone, with its gate from two fingers of its
+4.9 mA, about twice its peak signal current at -29 dBm per tone, with its gate from two fingers of its
 own device in the mirror.
 
 **What changes in the third-order analysis.** x1 replaces the 1.2 V amplifier's node x. At the
@@ -277,23 +277,23 @@ Tuning x1 a little above the band and loading the tank lightly turn the two resi
 each other until both null near one code (`notes/lv-cancellation.md`). The figures at x1 are from
 AC runs of the schematic at tt, code 12.
 
-| Figure, schematic, CI run of 2784293 | Min | Typ (tt) | Max | Limit |
+| Figure, schematic, CI run of 90a3fc0 | Min | Typ (tt) | Max | Limit |
 |---|---|---|---|---|
-| Gain, source EMF to rfout, 2.44 GHz, worst code | 18.68 dB (ff_hot) | 19.92 dB | 20.33 dB | at least 16 dB |
+| Gain, source EMF to rfout, 2.44 GHz, worst code | 18.65 dB (ff_hot) | 19.88 dB | 20.28 dB | at least 16 dB |
 | Noise figure, 2.44 GHz, source at 290 K, worst code | 2.14 dB | 2.63 dB | 3.07 dB (ss_hot) | at most 5 dB |
-| Worst S11, 2.40 to 2.48 GHz, worst code | -12.0 dB | -11.6 dB | -9.9 dB (ss_cold) | at most -8 dB |
-| Supply power over vdd and vdd_d, code 31 | 7.78 mW | 9.14 mW | 10.67 mW (ff_hot) | at most 10 mW at tt |
-| x1's impedance in the band, codes 0 and 31 | | 41.6 ohm, 14.6 deg | 43.1 ohm (ss_hot), 24.0 deg (ff_hot) | design: 50 ohm, 20 deg |
-| Least Rollett K, 0.1 to 20 GHz, every code | 6.99 (ff_hot) | 6.99 | | above 1 |
-| Two-tone IIP3 at the best code (12), smaller of -38 and -32 dBm per tone | | +3.05 dBm | | stretch 0 dBm |
-| Improvement over the aux off | | 6.28 dB | | at least 6 dB at tt |
-| vaux settling after enable or the 31 to 0 step | 279 ns | 625 ns | 1826 ns (ss_cold) | 2 us |
-| Current from both supplies with en low | 0.02 uA | 0.06 uA | 2.05 uA (ff_hot) | 10 uA |
+| Worst S11, 2.40 to 2.48 GHz, worst code | -11.9 dB | -11.5 dB | -9.8 dB (ss_cold) | at most -8 dB |
+| Supply power over vdd and vdd_d, code 31 | 7.64 mW | 8.95 mW | 10.44 mW (ff_hot) | at most 10 mW at tt |
+| x1's impedance in the band, codes 0 and 31 | | 41.8 ohm, 14.1 deg | 43.4 ohm (ss_hot), 23.5 deg (ff_hot) | design: 50 ohm, 20 deg |
+| Least Rollett K, 0.1 to 20 GHz, every code | 7.05 (tt) | 7.05 | | above 1 |
+| Two-tone IIP3 at the best code (13), smaller of -38 and -32 dBm per tone | | +3.25 dBm | | stretch 0 dBm |
+| Improvement over the aux off | | 6.51 dB | | at least 6 dB at tt |
+| vaux settling after enable or the 31 to 0 step | 277 ns | 618 ns | 1815 ns (ss_cold) | 2 us |
+| Current from both supplies with en low | 0.02 uA | 0.06 uA | 2.04 uA (ff_hot) | 10 uA |
 
-The version's two-tone at the extreme corners (`make corners CONFIG=signoff/suil_lv.toml`,
-schematic) gives 1.75 dB over the aux off at ss_cold (code 8), 4.33 dB at ss_hot (code 10),
-3.71 dB at ff_cold (code 8) and 1.10 dB at ff_hot (code 12), so the cancellation holds at tt
-alone for now. Its model is not built yet, so the model's rows and the code sweep are not
+The version's two-tone at the extreme corners (`make corners CONFIG=signoff/suil_lv.toml` on
+2784293, schematic, with M2's feed at 34 fingers) gives 1.75 dB over the aux off at ss_cold
+(code 8), 4.33 dB at ss_hot (code 10), 3.71 dB at ff_cold (code 8) and 1.10 dB at ff_hot
+(code 12), so the cancellation holds at tt alone for now. Its model is not built yet, so the model's rows and the code sweep are not
 given, and the level sweep was not run.
 
 ## Open items
@@ -315,7 +315,6 @@ These stand in `signoff/pending` and CI prints them:
   review's 4 mV, both the price of the wider span.
 - The planted fault that writes the cascode gate's bypass at a tenth is caught by no row, and
   stands as a listed miss.
-- The 0.8 V version has no model and no drawn core yet. Its x1 reads up to 24 degrees from real
-  at the fast corners against the design's 20, its power at tt is 9.14 mW against the design's
-  9 mW, its S11 misses the design's -12 and -10 dB as the 1.2 V amplifier does, and its
+- The 0.8 V version has no model and no drawn core yet. Its x1 reads up to 23.5 degrees from
+  real at the fast corners against the design's 20, its S11 misses the design's -12 and -10 dB as the 1.2 V amplifier does, and its
   cancellation reaches the design's 6 dB at tt only.
