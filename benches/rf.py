@@ -5,7 +5,7 @@ import os
 import numpy as np
 
 from suil.bench import (CODES, Bench, code_alters, control, figure, main, nodesets, say,
-                        supply_power, trim)
+                        supply_power, trim, window_average)
 from suil.noise import noise_figure_db
 
 F_CENTRE = 2.44e9
@@ -96,9 +96,7 @@ def run():
                     for supply in top.supplies}
         shares[code] = supply_power(bench.volts, time, currents, IDLE_WINDOW)
         power[code] = sum(shares[code].values())
-        window = (time >= IDLE_WINDOW[0]) & (time <= IDLE_WINDOW[1])
-        span = IDLE_WINDOW[1] - IDLE_WINDOW[0]
-        source[code] = np.trapezoid(idle[f"i({top.source_coil})"].real[window], time[window]) / span
+        source[code] = window_average(time, idle[f"i({top.source_coil})"].real, IDLE_WINDOW)
         split = ", ".join(f"{port} {share:.3f} mW" for port, share in shares[code].items())
         say(f"code {code:2d}: supply power {power[code]:.3f} mW ({split}), "
             f"source current {source[code] * 1e3:.3f} mA")

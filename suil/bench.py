@@ -363,13 +363,17 @@ def settled_transient(bench, code, level_dbm):
         return dict(transient(bench, code, level_dbm, settle=TWO_TONE_SETTLE_LONG), runs=2)
 
 
+def window_average(time, values, window):
+    """Time average of a waveform over the window."""
+    inside = (time >= window[0]) & (time <= window[1])
+    return float(np.trapezoid(values[inside], time[inside])) / (window[1] - window[0])
+
+
 def supply_power(volts, time, currents, window):
     """Average power drawn from each supply over the window, in mW, from the supply sources'
     currents, which ngspice gives as flowing into the positive node."""
-    inside = (time >= window[0]) & (time <= window[1])
-    span = window[1] - window[0]
-    return {port: -float(np.trapezoid(currents[port][inside], time[inside])) / span
-            * volts[port] * 1e3 for port in volts}
+    return {port: -window_average(time, currents[port], window) * volts[port] * 1e3
+            for port in volts}
 
 
 def sense_copies(top, legs=True):
