@@ -354,8 +354,12 @@ Measured in one run of `.ci/run` on commit 90a3fc0, in a fresh clone with an emp
 10423 s of CPU (9834 s user and 590 s sys), that is 174 CPU-minutes for both versions together,
 against the 200 CPU-minutes that a later machine of 2 cores allows, and 1670 s (27 min 50 s) of
 wall time. The run before it, on 2784293 with M2's feed at 34 fingers, took 159 CPU-minutes and
-25 min 31 s, so the figure moves by about a tenth from run to run with how the sign-off shares
-the cores. Every ngspice run uses one thread. The CPU figures below are those that each command
+25 min 31 s, and the run after it, on bebd0f2 (the same circuits and testbenches, with one
+averaging helper shared), took 11909 s, 198.5 CPU-minutes, and 1888 s (31 min 28 s) of wall
+time, with every testbench of the amplifier about a fifth slower than on 90a3fc0 for the same
+work (its twotone took 3061 s for the same 10 transients). The CPU time therefore moves by
+about a quarter with the host's speed, and on a slow host the run lands at the 200 CPU-minute
+limit and over CI's aim of 30 minutes; this stands in `signoff/pending` as ci-cpu. Every ngspice run uses one thread. The CPU figures below are those that each command
 testbench prints for its own ngspice runs, so they grow when the cores are shared.
 
 | Work | 1.2 V amplifier, extracted core | 0.8 V version, schematic |
