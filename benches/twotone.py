@@ -22,8 +22,8 @@ def transient_count(found, off):
 def search(bench, centre):
     # Every code runs at both levels, and a code's figure is the smaller of its two IIP3s, so the
     # best code is the one that holds from -38 to -32 dBm per tone. The first round runs the
-    # centre code (the model's best, or the trim's where the top has no model), its neighbours
-    # and the aux off; then the search steps outward until both neighbours of the best code read
+    # centre code (the model's best, else the configuration's or the trim's), its neighbours and
+    # the aux off; then the search steps outward until both neighbours of the best code read
     # lower.
     found, off = {}, {}
 
