@@ -408,3 +408,9 @@ on the schematic. *make corners* is the twotone search at the four extreme corne
      - The comment in suil_lna.sp gives the branch at 80 MHz (Cb's 200 ohm) and at 2f (Lx's
        180 ohm).
      - Reading.
+   * - 43
+     - The documents had the code chosen once after power-up and ff_hot as the worst corner; the
+       null moves with temperature, and ff at 85 C and 1.08 V reads lower.
+     - minor
+     - README and datasheet say both.
+     - Reading.

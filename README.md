@@ -5,8 +5,9 @@ IHP SG13G2 with sg13_lv MOS at 1.08 to 1.32 V and -40 to 85 C. It is an inductiv
 degenerated cascode linearised by derivative superposition. The main device M1 runs in strong
 inversion, where its g3 is negative. An auxiliary device MA in weak inversion, in parallel at RF,
 supplies a positive g3 that cancels it. MA's gate is set by a 5-bit resistor-string DAC, so the
-radio can trim the cancellation point after power-up. The input is a 50 ohm port across 2.40 to
-2.48 GHz, and the output is ac-coupled through a cap_cmim into a passive mixer.
+radio can trim the cancellation point after power-up and again whenever the temperature or
+supply moves. The input is a 50 ohm port across 2.40 to 2.48 GHz, and the output is ac-coupled
+through a cap_cmim into a passive mixer.
 
 ```
  vdd ────────────────────────────┬───────────────────────────┐
@@ -42,13 +43,13 @@ with the curves and the account of the third-order analysis for this process and
 
 The DAC's 31-segment rppd string hangs between two diode-connected replicas of MA at current
 densities about 240 apart, so each step is near 0.18 nUt at every temperature and a code sets
-nearly the same aux current from -40 to 85 C. The cascode gate is vdd less the drop across a
-rppd fed by a stack of three diodes, which conducts only at the higher supplies (about 4 mV at
-1.08 V and -40 C, 53 mV at tt, 130 mV at 1.32 V and 85 C), so node x sits high at 1.08 V and
-lower at 1.2 and 1.32 V, where M2 needs the room at d's troughs. Node x, between M1 and M2, is a
-port of the drawn core: a 6 nH coil (Q of 10) through 10 pF to vss resonates its 0.68 pF near
-2.44 GHz, which keeps M2's own third-order current small at the cold and slow corners
-(doc/notes/cancellation-variants.md).
+nearly the same aux current from -40 to 85 C, although the best code itself moves with
+temperature. The cascode gate is vdd less the drop across a rppd fed by a stack of three diodes,
+which conducts only at the higher supplies (about 4 mV at 1.08 V and -40 C, 53 mV at tt, 130 mV
+at 1.32 V and 85 C), so node x sits high at 1.08 V and lower at 1.2 and 1.32 V, where M2 needs
+the room at d's troughs. Node x, between M1 and M2, is a port of the drawn core: a 6 nH coil (Q
+of 10) through 10 pF to vss resonates its 0.68 pF near 2.44 GHz, which keeps M2's own
+third-order current small at the cold and slow corners (doc/notes/cancellation-variants.md).
 
 ## Results
 
@@ -124,11 +125,14 @@ against input level from -40 to -20 dBm per tone, at tt and ss_cold, is in
 -38 dBm to +0.18 dBm at -29 dBm, 5.09 dB against the design's 1 dB, because M2 leaves saturation
 at d's negative peaks (63 mV over VDsat at -29 dBm).
 
-IIP3 at the worst corner's best code (ff_hot, -0.06 dBm on the smaller figure) lies 3.9 dB above the
--4 dBm that the specification sets at the worst corner, a row that the model judges. The
-specification binds the improvement at tt only (at least 6 dB). ss_cold, ss_hot and ff_hot fall
-short of the design's own budget of 6 dB, and ss_hot's best code, 29, lies two codes from the
-top of the range, short of the design's budget of three.
+IIP3 at the best code of the worst of the five corners (ff_hot, -0.06 dBm on the smaller figure)
+lies 3.9 dB above the -4 dBm that the specification sets at the worst corner, a row that the
+model judges. At fast devices, 85 C and 1.08 V, inside the operating range, the best code's
+two-tone IIP3 reads lower than at ff_hot, nearer the -4 dBm, and the aux device's improvement is
+smaller than at any of the five corners. The specification binds the improvement at tt only (at
+least 6 dB). ss_cold, ss_hot and ff_hot fall short of the design's own budget of 6 dB, and
+ss_hot's best code, 29, lies two codes from the top of the range, short of the design's budget
+of three.
 
 The block checks at the crossings of the ranges, and the aux gate's mismatch in codes, are in
 `doc/notes/crossings.md`. The design choices and every failure met on the way are written up in

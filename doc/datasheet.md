@@ -4,9 +4,9 @@ SUIL is a 2.4 GHz low-noise amplifier for the receiver of a wireless microcontro
 SG13G2 with sg13_lv MOS. It is an inductively degenerated cascode whose third-order distortion
 is cancelled by derivative superposition: an auxiliary device MA in weak inversion runs in
 parallel with the main device M1 at RF, and its gate bias is set by a 5-bit code. Your radio's
-calibration chooses the code after power-up. The amplifier drives a passive mixer through a
-cap_cmim coupling capacitor. The coils are lumped models with a Q of 10 and lie outside the drawn
-core.
+calibration chooses the code after power-up and again whenever the temperature or supply has
+moved. The amplifier drives a passive mixer through a cap_cmim coupling capacitor. The coils are
+lumped models with a Q of 10 and lie outside the drawn core.
 
 Each figure below names the run that made it and says whether it comes from the extracted core
 (the drawn RF core and bias mirrors, extracted, inside the schematic top level) or the model. In
@@ -45,14 +45,18 @@ Hold en low while vdd ramps. With en low the bias and DAC currents are off and t
 selects leaf 0, so MA is off whatever the code pins hold. Raise en, then set the code. vaux
 settles within 2 us of en or of a code step. Choose the code by measuring IM3 at a few codes
 around the typical best code and taking the one where both products are lowest. The best code
-depends on the corner (table below). The model's code is a starting point: it is one code from
-the transistors' best at tt, ss_cold, ff_cold and ff_hot and two at ss_hot, so search at least
-two codes each side of it.
+depends on the corner (table below). It also moves with temperature and supply on one chip, so
+repeat the search whenever either has moved since the last one. A code chosen at 27 C and held
+at -40 C gives no improvement over the aux device off. The model's code is a starting point: it
+is one code from the transistors' best at tt, ss_cold, ff_cold and ff_hot and two at ss_hot, so
+search at least two codes each side of it.
 
 ## Performance
 
 Min and max are over the five corners of the specification (ss and ff at their supply and
-temperature extremes, tt at 1.2 V and 27 C), each at the code that the row names.
+temperature extremes, tt at 1.2 V and 27 C), each at the code that the row names. They do not
+bound the crossings of supply and temperature. At ff, 85 C and 1.08 V the two-tone IIP3 and its
+improvement over the aux off read lower than at ff_hot.
 
 | Figure | Min | Typ (tt) | Max | Limit | Source, run |
 |---|---|---|---|---|---|
