@@ -361,9 +361,12 @@ wall time. The run before it, on 2784293 with M2's feed at 34 fingers, took 159 
 25 min 31 s, and the run after it, on bebd0f2 (the same circuits and testbenches, with one
 averaging helper shared), took 11909 s, 198.5 CPU-minutes, and 1888 s (31 min 28 s) of wall
 time, with every testbench of the amplifier about a fifth slower than on 90a3fc0 for the same
-work (its twotone took 3061 s for the same 10 transients). The CPU time therefore moves by
-about a quarter with the host's speed, and on a slow host the run lands at the 200 CPU-minute
-limit and over CI's aim of 30 minutes; this stands in `signoff/pending` as ci-cpu. Every ngspice run uses one thread. The CPU figures below are those that each command
+work (its twotone took 3061 s for the same 10 transients). The latest, on 2f4479e (documents
+changed only), took 12659 s (11984 s user and 675 s sys), 211 CPU-minutes, and 1976 s (32 min
+56 s) of wall time, with the same verdicts and figures and the amplifier's twotone at 3422 s for
+the same 10 transients. The CPU time of the same work therefore moves by about a third from run
+to run on these hosts, and on the slower ones the run goes over the 200 CPU-minute limit and CI's
+aim of 30 minutes; this stands in `signoff/pending` as ci-cpu. Every ngspice run uses one thread. The CPU figures below are those that each command
 testbench prints for its own ngspice runs, so they grow when the cores are shared.
 
 | Work | 1.2 V amplifier, extracted core | 0.8 V version, schematic |
